@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# netlist.py: schematic netlists rendered from the design record
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import jinja2
+
+from woolly_cells import BUILD, PACKAGE, record as design_record
+
+CELLS  = ("current_core", "dummy_cell")
+FOLDER = BUILD / "netlist"
+
+
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(PACKAGE / "templates"),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def render(cell, record):
+    return environment().get_template(f"{cell}.spice.j2").render(record=record)
+
+
+def write(record, folder=FOLDER):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in CELLS:
+        path = folder / f"{cell}.spice"
+        path.write_text(render(cell, record))
+        written.append(path)
+    return written
+
+
+if __name__ == "__main__":
+    source = sys.argv[1] if len(sys.argv) > 1 else design_record.RECORD
+    for path in write(design_record.load(source)):
+        print(path)
