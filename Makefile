@@ -10,7 +10,7 @@ STAMP   := build/.installed
 
 export PYTHONHASHSEED := 0
 
-.PHONY: all install tables pelgrom record netlist layout extract bench test signoff clean
+.PHONY: all install tables pelgrom record netlist layout extract bench doc test signoff clean
 
 all: layout
 
@@ -30,7 +30,9 @@ tables: $(STAMP)
 pelgrom: $(STAMP)
 	$(PYTHON) -m woolly_cells.pelgrom
 
-$(RECORD): $(STAMP)
+SIZING  := $(addprefix woolly_cells/,spice.py tables.py pelgrom.py sizing.py record.py)
+
+$(RECORD): $(STAMP) $(SIZING) signoff/dac6.limits.toml
 	$(PYTHON) -m woolly_cells.sizing
 
 record: $(RECORD)
@@ -48,6 +50,9 @@ extract: layout
 
 bench: extract
 	$(PYTHON) -m woolly_cells.bench
+
+doc: bench
+	$(PYTHON) -m woolly_cells.document $(RECORD)
 
 # ---- checks ----------------------------------------------------------------
 

@@ -3,12 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import json
-import subprocess
 import sys
-from datetime import date
 from pathlib import Path
 
-from woolly_cells import BUILD, ROOT, DesignError, record as design_record, spice
+from woolly_cells import BUILD, ROOT, DesignError, record as design_record, run_stamp, spice
 
 EXTRACTED = BUILD / "extracted" / "current_core.spice"
 SCHEMATIC = BUILD / "netlist" / "current_core.spice"
@@ -60,13 +58,8 @@ def compare(record, measured):
     return rows
 
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "uncommitted tree"
-
-
 def report(record, rows, path=REPORT):
-    run = f"`make bench` on {date.today().isoformat()}, tree at {commit()}"
+    run = run_stamp("make bench")
     lines = [
         "# Current core bench",
         "",

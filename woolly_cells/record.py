@@ -44,5 +44,5 @@ def save(record, path=RECORD):
     check(record)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
+    path.write_text(json.dumps(record, indent=2) + "\n")
     return path

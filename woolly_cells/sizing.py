@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from woolly_cells import DesignError, pelgrom, record as design_record, spice, tables
+from woolly_cells import DesignError, pelgrom, record as design_record, run_stamp, spice, tables
 
 # ---- targets ---------------------------------------------------------------
 
@@ -403,10 +403,11 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
 
     return {
         "design":       "dac6",
-        "run":          "make record (woolly_cells.sizing)",
+        "run":          run_stamp("make record"),
         "segmentation": {"row_bits": targets.row_bits, "column_bits": targets.column_bits},
         "matrix":       {"rows": targets.rows, "columns": targets.columns, "dummy_ring": 1},
         "unit_current": targets.unit_current,
+        "units":        targets.units,
         "targets":      {key: getattr(targets, key) for key in targets.__dataclass_fields__},
         "devices":      devices,
         "load":         load,

@@ -134,6 +134,8 @@ def model_lines(corner, mismatch=False):
 
 def header(corner, seed=None):
     """Models, temperature and supply of one corner; a seed draws one mismatch sample."""
+    if seed is not None and int(seed) < 1:
+        raise DesignError(f"mismatch seed {seed} is below 1, which ngspice skips")
     lines = model_lines(corner, mismatch=seed is not None)
     lines += [f".option seed={int(seed or 1)}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
     return "\n".join(lines) + "\n"

@@ -4,6 +4,7 @@
 
 import json
 import sys
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,6 +27,12 @@ VDS_STEP   = 0.05
 VSB_STOP   = 1.5
 VSB_STEP   = 0.1
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vth", "vdsat")
+DERIVED    = ("ft",)
+
+# Currents and conductances change by decades below threshold, so they are interpolated as
+# asinh(value / FLOOR): logarithmic above the floor, linear through the zero at VDS = 0.
+EXPONENTIAL = ("id", "gm", "gds", "gmbs")
+FLOOR       = 1e-15
 DEVICES    = {"nfet_01v8": ("sky130_fd_pr__nfet_01v8", 1)}
 
 
@@ -59,7 +66,16 @@ def assemble(result, device, corner):
                     raise spice.SimulationError(f"sweep {index_vsb} of {device} at {corner.name} lacks {name}")
                 arrays[name][index_length, index_vsb] = column.reshape(len(vds), len(vgs)) / (
                     WIDTH if name in ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd") else 1.0)
+    arrays.update(derive(arrays))
     return Table(device, corner.name, corner.temp, np.array(LENGTHS), vsb, vds, vgs, arrays)
+
+
+def derive(arrays):
+    """Transit frequency gm / (2 pi cgg), zero where the gate holds no charge."""
+    cgg = arrays["cgg"]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ft = np.where(cgg > 0, arrays["gm"] / (2 * np.pi * cgg), 0.0)
+    return {"ft": ft}
 
 
 def build(devices=tuple(DEVICES), corner_names=None, folder=FOLDER):
@@ -103,10 +119,10 @@ class Table:
         try:
             with np.load(path) as data:
                 meta = json.loads(str(data["meta"]))
-                arrays = {name: data[f"q_{name}"] for name in QUANTITIES}
+                arrays = {name: data[f"q_{name}"] for name in QUANTITIES + DERIVED}
                 table = cls(meta["device"], meta["corner"], meta["temp"], data["lengths"], data["vsb"],
                             data["vds"], data["vgs"], arrays)
-        except (KeyError, ValueError, OSError) as error:
+        except (KeyError, ValueError, OSError, EOFError, zipfile.BadZipFile) as error:
             raise DesignError(f"gm/ID table {path} can't be read: {error}") from error
         shape = (len(table.lengths), len(table.vsb), len(table.vds), len(table.vgs))
         if any(value.shape != shape for value in table.arrays.values()):
@@ -128,8 +144,10 @@ class Table:
     def _interpolator(self, quantity, index):
         cache = self.__dict__.setdefault("_interpolators", {})
         if (quantity, index) not in cache:
-            cache[(quantity, index)] = RegularGridInterpolator(
-                (self.vsb, self.vds, self.vgs), self.arrays[quantity][index], bounds_error=True)
+            grid = self.arrays[quantity][index]
+            if quantity in EXPONENTIAL:
+                grid = np.arcsinh(grid / FLOOR)
+            cache[(quantity, index)] = RegularGridInterpolator((self.vsb, self.vds, self.vgs), grid, bounds_error=True)
         return cache[(quantity, index)]
 
     def lookup(self, quantity, length, vgs, vds, vsb=0.0):
@@ -138,8 +156,13 @@ class Table:
             raise DesignError(f"the tables hold no {quantity}")
         self._check(vgs, vds, vsb)
         interpolate = self._interpolator(quantity, self._length_index(length))
-        points = np.broadcast_arrays(np.asarray(vsb, float), np.asarray(vds, float), np.asarray(vgs, float))
+
+        # A point that rounding put a hair past an edge sits on the edge
+        points = np.broadcast_arrays(*(np.clip(np.asarray(value, float), grid_axis[0], grid_axis[-1])
+                                       for value, grid_axis in ((vsb, self.vsb), (vds, self.vds), (vgs, self.vgs))))
         value = interpolate(np.stack(points, axis=-1))
+        if quantity in EXPONENTIAL:
+            value = np.sinh(value) * FLOOR
         return value.item() if value.size == 1 else value
 
     def gm_id(self, length, vgs, vds, vsb=0.0):
@@ -152,6 +175,8 @@ class Table:
             raise DesignError(f"{quantity} does not rise with VGS at L = {length}, VDS = {vds}, VSB = {vsb}")
         if target < values[0] or target > values[-1]:
             raise OffGrid(f"{quantity} = {target} is not reached on the VGS grid at L = {length}")
+        if quantity in EXPONENTIAL:
+            return float(np.interp(np.arcsinh(target / FLOOR), np.arcsinh(values / FLOOR), self.vgs))
         return float(np.interp(target, values, self.vgs))
 
 

@@ -1,0 +1,90 @@
+{%- set d = record.devices -%}
+{%- set t = record.targets -%}
+{%- set u = record.unit_source -%}
+{%- set p = u.pelgrom -%}
+{%- set worst = record.worst.inl_se -%}
+# dac6 current core sizing
+
+This file is written by woolly_cells.document (`make doc`) from the design record made by {{ record.run }}. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
+
+## 1 Design
+
+The current core of each dac6 cell is a unit source, a cascode above it and a differential pair of switches above the cascode, all nfet_01v8. The tool sizes them in that order from its own gm/ID tables (nfet_01v8 at tt, ss and ff, W = 1 um, L from 0.15 um to 4 um, VGS and VDS to 2.0 V, VSB to 1.5 V) and its own Pelgrom fit. The sizes below are those of the record named above.
+
+| device | W (um) | L (um) | fingers | choice |
+|---|---|---|---|---|
+| unit source | {{ d.source.w }} | {{ d.source.l }} | {{ d.source.fingers }} | gm/ID {{ u.gm_id }} at tt, smallest gate area that holds every corner |
+| cascode | {{ d.cascode.w }} | {{ d.cascode.l }} | {{ d.cascode.fingers }} | gm/ID {{ t.cascode_gm_id }} at tt, shortest length that holds every corner |
+| switch | {{ d.switch.w }} | {{ d.switch.l }} | {{ d.switch.fingers }} | minimum length, gm/ID {{ t.switch_gm_id }} at tt |
+
+The loads are res_high_po of W = {{ record.load.w }} um and L = {{ record.load.l }} um. The bias resistor RB is {{ "%.1f" % (record.bias.rb_ohm / 1000) }} kohm of {{ record.bias.model }}.
+
+## 2 Unit source
+
+The random part of the INL budget allows a unit-current sigma of {{ "%.1f" % (t.sigma_max * 100) }} %. The mismatch of one source follows the Pelgrom law
+
+    sigma(dI/I)^2 = (gm/ID)^2 AVT^2 / (W L) + ABETA^2 / (W L)
+
+The fit to 200 devices at each of four geometries (tt, fixed seeds) gives AVT = {{ "%.2f" % p.avt_mv_um }} mV um and ABETA = {{ "%.2f" % p.abeta_pct_um }} % um, with an rms error of {{ "%.0f" % (p.rms_error * 100) }} % over its {{ p.points }} points. The kit draws a threshold shift whose spread carries an extra length and width factor besides 1/sqrt(W L), so the two-term law reads low on small devices and high on large ones (worst {{ "%+.0f" % (p.worst.error * 100) }} % at W = {{ p.worst.w }} um, L = {{ p.worst.l }} um). The tool therefore ranks candidates by the fit and then runs 200 copies of the chosen source (seed {{ u.sample_seed }}) before it accepts it.
+
+For each swept length and each gm/ID from 4 to 16, the tables give the width that carries {{ "%.0f" % (record.unit_current * 1e6) }} uA, and the fit gives its sigma. Of the {{ u.candidates }} candidates, the smallest gate area whose stack keeps its headroom at every corner is W = {{ d.source.w }} um and L = {{ d.source.l }} um at gm/ID {{ u.gm_id }}. Its predicted sigma is {{ "%.2f" % (u.sigma * 100) }} %, and the mismatch run gives {{ "%.2f" % (u.sampled_sigma * 100) }} %. Smaller sources need a higher gm/ID and so a larger overdrive to fit the sigma, which leaves the cascode short of headroom at ss. {{ record.trials.count }} combinations of source and cascode were tried.
+
+## 3 Cascode and output resistance
+
+The thesis models the matrix as K sources of current I and output resistance rL in parallel with the load (Vout = -(K I)(RLOAD || rL/K), 10-bit double-segmented thermometer-coded current steering DAC, section 3.6). For one output this is
+
+    V(K) = K I R rL / (rL + K R)
+
+where R is the load. To first order in R/rL, V(K) = K I R (1 - K R / rL). The end-point line runs through V(0) = 0 and V(N), so the deviation from it at code K is
+
+    INL(K) = V(K) - (K/N) V(N) = K (N - K) I R^2 / rL
+
+which is largest at mid code. With one LSB equal to I R, the single-ended INL is
+
+    INL = N^2 R / (4 rL)   LSB
+
+For dac6, N = {{ record.units }}. A limit of {{ t.rl_inl_max }} LSB at the worst corner needs rL of at least N^2 R / (4 x {{ t.rl_inl_max }}). The differential output V(OUTN) - V(OUTP) holds K sources on one load and N - K on the other, so the bow is odd about mid code and cancels to first order.
+
+rL is the output resistance of the whole stack. Each stage above the source multiplies the resistance below it by its intrinsic gain:
+
+    r(n) = r(n-1) + ro(n) + (gm(n) + gmb(n)) ro(n) r(n-1)
+
+with r(0) = ro of the source. The conducting switch is saturated and counts as a second cascode. The tool evaluates the stack at the lowest output voltage of each corner with the tables' gm, gmb and gds at the solved node voltages, and takes the shortest cascode length that keeps the single-ended INL under the limit at the worst corner and keeps the headroom of section 5. The exact curve V(K) is used for the figure, and the first-order formula serves as its check in the tests.
+
+The table below gives rL and the INL due to rL at each corner.
+
+| corner | load (ohm) | rL (Mohm) | rL needed (Mohm) | single-ended INL (LSB) | differential INL (LSB) |
+|---|---|---|---|---|---|
+{%- for name, c in record.corners.items() %}
+| {{ name }} | {{ "%.1f" % c.load }} | {{ "%.0f" % (c.rl / 1e6) }} | {{ "%.1f" % (record.units ** 2 * c.load / (4 * t.rl_inl_max) / 1e6) }} | {{ "%.4f" % c.inl_se }} | {{ "%.1e" % c.inl_diff }} |
+{%- endfor %}
+
+The worst corner is {{ worst.corner }} with {{ "%.4f" % worst.lsb }} LSB.
+
+## 4 Loads and bias resistor
+
+Each load is sized for {{ "%.1f" % (t.swing / (record.units * record.unit_current)) }} ohm at tt, so that {{ "%.0f" % (record.units * record.unit_current * 1e6) }} uA gives {{ t.swing }} V. Its value at each corner comes from an operating point of the kit's res_high_po in the combined sky130.lib.spice, with that corner's resistor section and temperature, so the temperature coefficients are included.
+
+RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exceed the cascode's overdrive plus its body-effect threshold shift, so that the reference source stays saturated, and stay below the cascode's threshold, so that the reference cascode stays saturated. The tool puts RB in the middle of this window at tt and checks both edges at every corner, with RB scaled by the corner value of its resistor.
+
+| corner | RB scale | window low (V) | window high (V) | IBIAS x RB (V) |
+|---|---|---|---|---|
+{%- for name, window in record.bias.window_v.items() %}
+| {{ name }} | {{ "%.3f" % record.bias.scale[name] }} | {{ "%.3f" % window[0] }} | {{ "%.3f" % window[1] }} | {{ "%.3f" % (record.unit_current * record.bias.rb_ohm * record.bias.scale[name]) }} |
+{%- endfor %}
+
+## 5 Headroom
+
+The node voltages below are solved from the tables at the lowest output of each corner, with the switch gate at the supply. A margin is the node's saturation room less its target (source {{ "%.0f" % (t.source_margin * 1000) }} mV, cascode {{ "%.0f" % (t.cascode_margin * 1000) }} mV, switch {{ "%.0f" % (t.switch_margin * 1000) }} mV). Every margin must be positive.
+
+| corner | supply (V) | lowest output (V) | common node (V) | source drain (V) | VB_SRC (V) | VB_CAS (V) | source margin (mV) | cascode margin (mV) | switch margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+{%- for name, c in record.corners.items() %}
+| {{ name }} | {{ c.vdd }} | {{ "%.3f" % c.lowest }} | {{ "%.3f" % c.common }} | {{ "%.3f" % c.middle }} | {{ "%.3f" % c.vb_src }} | {{ "%.3f" % c.vb_cas }} | {{ "%.0f" % (c.margins.source * 1000) }} | {{ "%.0f" % (c.margins.cascode * 1000) }} | {{ "%.0f" % (c.margins.switch * 1000) }} |
+{%- endfor %}
+
+The cascode margin at ss is the one that binds. The crossing of the switch gates, which pulls the common node down during a transition, is sized against it in the unit cell.
+
+## 6 Check against the extracted cell
+
+The current core bench report (section 2) measures the unit current and rL at the bias voltages above. The test suite holds the tt figures to the prediction: the current within 20 % and rL within a factor of 1.5. The tables are swept at W = 1 um, and the kit's narrow-width terms move ID/W by several percent at the drawn widths, which is why the current tolerance is wider than the table's own error.

@@ -1,0 +1,53 @@
+# woolly-cells
+
+woolly-cells is a Python tool that sizes current-steering DACs and their bias on SKY130 1.8 V devices, and draws them. Its first product is dac6, a 6-bit double-segmented thermometer DAC (3 row bits and 3 column bits) meant to sit beside a noisy digital core on a shuttle die. The tool builds gm/ID tables and a Pelgrom fit from its own ngspice runs, sizes every device from them into one design record, and renders the schematics, benches and Magic layouts from that record.
+
+## 1 Set-up
+
+Two commands do all the set-up on a fresh machine of the project's kind, from the root of a clone:
+
+    make signoff      # builds everything from source and runs the sign-off of dac6
+    make test         # builds what the tests need and runs them
+
+Both install the Python package and its dependencies (numpy, scipy, pandas, jinja2 and pytest, all from PyPI) into the current python3 first. `bash .ci/run` does both in order, prints each stage's time and the open items, and fails when either fails.
+
+## 2 Tools
+
+The project needs the tools below on PATH. They come with the machine and are not installed by the project.
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, the specification table and the faults |
+| ngspice | every simulation, with the kit's combined sky130.lib.spice |
+| magic, netgen | layout generation in batch, and the extraction and matching that signoff runs |
+| klayout | the kit's DRC deck, run by signoff |
+
+The sky130A kit must lie under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run signoff/dac6.toml` means that dac6 is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the one list of what is not met yet.
+
+## 3 Flow
+
+The table below lists the make targets. Each writes only under build/, which is never committed.
+
+| target | what it makes |
+|---|---|
+| tables | gm/ID tables of nfet_01v8 at tt, ss and ff (build/tables) |
+| pelgrom | the Pelgrom fit from 200-device mismatch runs (build/pelgrom) |
+| record | the design record build/design/dac6.json, from the tables and the fit |
+| netlist | schematic netlists of the cells (build/netlist) |
+| layout | Magic layouts and GDS of the cells (build/gds) |
+| extract | extracted netlists from signoff (build/extracted) |
+| bench | the current core bench on the extracted cell, and its report |
+| doc | the sizing datasheet doc/sizing.md, rendered from the record |
+
+## 4 Repository
+
+The folders below hold the project.
+
+| folder | contents |
+|---|---|
+| woolly_cells/ | the tool: runner, tables, Pelgrom fit, sizing, netlist and layout writers, benches |
+| woolly_cells/templates/ | Jinja2 templates of schematics, decks and the sizing datasheet |
+| signoff/ | dac6.toml, the locked limits copied from the specification, and the pending list |
+| doc/ | sizing datasheet, bench report, design review table and CI times |
+| tests/ | pytest, with own inputs in tests/cases and fault patches in tests/faults |
+| .ci/run | installs, builds, runs the tests and the sign-off |

@@ -1,0 +1,85 @@
+# dac6 current core sizing
+
+This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit d666dda with local changes. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
+
+## 1 Design
+
+The current core of each dac6 cell is a unit source, a cascode above it and a differential pair of switches above the cascode, all nfet_01v8. The tool sizes them in that order from its own gm/ID tables (nfet_01v8 at tt, ss and ff, W = 1 um, L from 0.15 um to 4 um, VGS and VDS to 2.0 V, VSB to 1.5 V) and its own Pelgrom fit. The sizes below are those of the record named above.
+
+| device | W (um) | L (um) | fingers | choice |
+|---|---|---|---|---|
+| unit source | 2.76 | 2.0 | 1 | gm/ID 7.5 at tt, smallest gate area that holds every corner |
+| cascode | 1.34 | 0.15 | 1 | gm/ID 14.0 at tt, shortest length that holds every corner |
+| switch | 0.74 | 0.15 | 1 | minimum length, gm/ID 12.0 at tt |
+
+The loads are res_high_po of W = 5.73 um and L = 5.72 um. The bias resistor RB is 50.0 kohm of sky130_fd_pr__res_xhigh_po.
+
+## 2 Unit source
+
+The random part of the INL budget allows a unit-current sigma of 2.0 %. The mismatch of one source follows the Pelgrom law
+
+    sigma(dI/I)^2 = (gm/ID)^2 AVT^2 / (W L) + ABETA^2 / (W L)
+
+The fit to 200 devices at each of four geometries (tt, fixed seeds) gives AVT = 3.94 mV um and ABETA = 0.49 % um, with an rms error of 24 % over its 28 points. The kit draws a threshold shift whose spread carries an extra length and width factor besides 1/sqrt(W L), so the two-term law reads low on small devices and high on large ones (worst -45 % at W = 0.5 um, L = 0.5 um). The tool therefore ranks candidates by the fit and then runs 200 copies of the chosen source (seed 7401) before it accepts it.
+
+For each swept length and each gm/ID from 4 to 16, the tables give the width that carries 10 uA, and the fit gives its sigma. Of the 64 candidates, the smallest gate area whose stack keeps its headroom at every corner is W = 2.76 um and L = 2.0 um at gm/ID 7.5. Its predicted sigma is 1.28 %, and the mismatch run gives 1.21 %. Smaller sources need a higher gm/ID and so a larger overdrive to fit the sigma, which leaves the cascode short of headroom at ss. 22 combinations of source and cascode were tried.
+
+## 3 Cascode and output resistance
+
+The thesis models the matrix as K sources of current I and output resistance rL in parallel with the load (Vout = -(K I)(RLOAD || rL/K), thesis section 3.6). For one output this is
+
+    V(K) = K I R rL / (rL + K R)
+
+where R is the load. To first order in R/rL, V(K) = K I R (1 - K R / rL). The end-point line runs through V(0) = 0 and V(N), so the deviation from it at code K is
+
+    INL(K) = V(K) - (K/N) V(N) = K (N - K) I R^2 / rL
+
+which is largest at mid code. With one LSB equal to I R, the single-ended INL is
+
+    INL = N^2 R / (4 rL)   LSB
+
+For dac6, N = 63. A limit of 0.1 LSB at the worst corner needs rL of at least N^2 R / (4 x 0.1). The differential output V(OUTN) - V(OUTP) holds K sources on one load and N - K on the other, so the bow is odd about mid code and cancels to first order.
+
+rL is the output resistance of the whole stack. Each stage above the source multiplies the resistance below it by its intrinsic gain:
+
+    r(n) = r(n-1) + ro(n) + (gm(n) + gmb(n)) ro(n) r(n-1)
+
+with r(0) = ro of the source. The conducting switch is saturated and counts as a second cascode. The tool evaluates the stack at the lowest output voltage of each corner with the tables' gm, gmb and gds at the solved node voltages, and takes the shortest cascode length that keeps the single-ended INL under the limit at the worst corner and keeps the headroom of section 5. The exact curve V(K) is used for the figure, and the first-order formula serves as its check in the tests.
+
+The table below gives rL and the INL due to rL at each corner.
+
+| corner | load (ohm) | rL (Mohm) | rL needed (Mohm) | single-ended INL (LSB) | differential INL (LSB) |
+|---|---|---|---|---|---|
+| ff | 331.9 | 199 | 3.3 | 0.0017 | 3.4e-08 |
+| ss | 473.6 | 184 | 4.7 | 0.0025 | 7.9e-08 |
+| tt | 396.8 | 244 | 3.9 | 0.0016 | 3.2e-08 |
+
+The worst corner is ss with 0.0025 LSB.
+
+## 4 Loads and bias resistor
+
+Each load is sized for 396.8 ohm at tt, so that 630 uA gives 0.25 V. Its value at each corner comes from an operating point of the kit's res_high_po in the combined sky130.lib.spice, with that corner's resistor section and temperature, so the temperature coefficients are included.
+
+RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exceed the cascode's overdrive plus its body-effect threshold shift, so that the reference source stays saturated, and stay below the cascode's threshold, so that the reference cascode stays saturated. The tool puts RB in the middle of this window at tt and checks both edges at every corner, with RB scaled by the corner value of its resistor.
+
+| corner | RB scale | window low (V) | window high (V) | IBIAS x RB (V) |
+|---|---|---|---|---|
+| ff | 0.850 | 0.189 | 0.762 | 0.425 |
+| ss | 1.149 | 0.306 | 0.722 | 0.575 |
+| tt | 1.000 | 0.246 | 0.754 | 0.500 |
+
+## 5 Headroom
+
+The node voltages below are solved from the tables at the lowest output of each corner, with the switch gate at the supply. A margin is the node's saturation room less its target (source 100 mV, cascode 50 mV, switch 50 mV). Every margin must be positive.
+
+| corner | supply (V) | lowest output (V) | common node (V) | source drain (V) | VB_SRC (V) | VB_CAS (V) | source margin (mV) | cascode margin (mV) | switch margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff | 1.98 | 1.771 | 1.068 | 0.400 | 0.816 | 1.241 | 119 | 559 | 589 |
+| ss | 1.62 | 1.322 | 0.689 | 0.516 | 0.818 | 1.393 | 134 | 3 | 446 |
+| tt | 1.8 | 1.550 | 0.867 | 0.455 | 0.821 | 1.321 | 128 | 278 | 539 |
+
+The cascode margin at ss is the one that binds. The crossing of the switch gates, which pulls the common node down during a transition, is sized against it in the unit cell.
+
+## 6 Check against the extracted cell
+
+The bench of the extracted current core (current_core_bench.md in this folder) measures the unit current and rL at the bias voltages above. The test suite holds the tt figures to the prediction: the current within 20 % and rL within a factor of 1.5. The tables are swept at W = 1 um, and the kit's narrow-width terms move ID/W by several percent at the drawn widths, which is why the current tolerance is wider than the table's own error.
