@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
-* dummy_cell.spice: current core with every terminal on VSSA
+* dummy_cell.spice: shorted current core with the column straps
 * ----------------------------------------------------------------------------
 * Rendered by woolly_cells.netlist from the design record {{ record.run }}.
 * w is the total over nf fingers, as Magic extracts it; the record holds one finger.
 
-.subckt dummy_cell VSSA
+.subckt dummy_cell OUTP OUTN VB_CAS VB_SRC VSSA
 {%- set s = record.devices %}
 XSWP VSSA VSSA VSSA VSSA {{ s.switch.model }}  w={{ (s.switch.w * s.switch.fingers) | round(4) }} l={{ s.switch.l }} nf={{ s.switch.fingers }}
 XSWN VSSA VSSA VSSA VSSA {{ s.switch.model }}  w={{ (s.switch.w * s.switch.fingers) | round(4) }} l={{ s.switch.l }} nf={{ s.switch.fingers }}

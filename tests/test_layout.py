@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# test_layout.py: Magic scripts of the current core and dummy cell
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from woolly_cells import DesignError, layout, netlist
+
+CASES  = Path(__file__).parent / "cases"
+METALS = {"m1", "m2", "m3"}
+
+
+@pytest.fixture(scope="module")
+def provisional():
+    return json.loads((CASES / "record_provisional.json").read_text())
+
+
+def ports(cell, record):
+    line = next(line for line in netlist.render(cell, record).splitlines() if line.startswith(".subckt"))
+    return line.split()[2:]
+
+
+def painted(script):
+    """{layer: [box]} painted in the top cell, and [(text, layer, box)] of its labels."""
+    shapes, labels = {}, []
+    for line in script.splitlines():
+        words = line.split()
+        if words[:1] == ["shape"]:
+            shapes.setdefault(words[1], []).append([float(value) for value in words[2:]])
+        elif words[:1] == ["pin"]:
+            labels.append((words[1], words[2], [float(value) for value in words[3:]]))
+    return shapes, labels
+
+
+def inside(box, shape):
+    return shape[0] <= box[0] and shape[1] <= box[1] and box[2] <= shape[2] and box[3] <= shape[3]
+
+
+def fake_magic(folder, body):
+    """A magic on PATH that runs body as a shell script, and a kit folder for its startup file."""
+    (folder / "magic").write_text("#!/bin/sh\n" + body + "\n")
+    (folder / "magic").chmod(0o755)
+    rcfile = folder / "kit" / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    rcfile.parent.mkdir(parents=True)
+    rcfile.write_text("")
+    return folder / "kit"
+
+
+# ---- labels ----------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", ["current_core", "dummy_cell"])
+def test_every_port_is_labelled_on_metal_of_the_top_cell(cell, provisional, tmp_path):
+    shapes, labels = painted(layout.scripts(provisional, tmp_path)[cell])
+    assert sorted(text for text, _, _ in labels) == sorted(ports(cell, provisional))
+    for text, layer, box in labels:
+        assert layer in METALS, text
+        assert any(inside(box, shape) for shape in shapes.get(layer, [])), f"{text} lies on no {layer} shape"
+
+
+def test_outputs_and_bias_lines_are_metal_3_straps_over_the_cell(provisional, tmp_path):
+    plan = layout.Floorplan(provisional)
+    shapes, labels = painted(layout.scripts(provisional, tmp_path)["current_core"])
+    for text, layer, box in labels:
+        if text in ("OUTP", "OUTN", "VB_SRC", "VB_CAS"):
+            strap = next(shape for shape in shapes["m3"] if inside(box, shape))
+            assert layer == "m3" and strap[1] == 0 and strap[3] == plan.height / 1000, text
+
+
+def test_drains_lie_on_the_side_edges_of_the_abutment_box(provisional, tmp_path):
+    plan = layout.Floorplan(provisional)
+    left, right = plan.switches(plan.width)
+    assert left.column(0) == 0 and right.column(right.fingers) == plan.width
+    assert plan.width <= layout.PITCH
+    for script in layout.scripts(provisional, tmp_path).values():
+        assert f"    boundary 0.000 0.000 {plan.width / 1000:.3f} {plan.height / 1000:.3f}\n" in script
+
+
+def test_fingers_are_one_generated_device(provisional, tmp_path):
+    record = copy.deepcopy(provisional)
+    record["devices"]["source"].update(w=2.0, l=2.0, fingers=2)
+    script = layout.scripts(record, tmp_path)["current_core"]
+    assert re.search(r"transistor XSRC \{w 2 l 2 nf 2 ", script)
+    assert len(re.findall(r"^    transistor ", script, re.M)) == 4
+
+
+# ---- refusals --------------------------------------------------------------
+
+def test_a_record_without_a_cascode_is_refused(provisional, tmp_path):
+    record = copy.deepcopy(provisional)
+    del record["devices"]["cascode"]
+    with pytest.raises(DesignError, match="devices.cascode"):
+        layout.scripts(record, tmp_path)
+
+
+def test_a_size_off_the_grid_is_refused(provisional, tmp_path):
+    record = copy.deepcopy(provisional)
+    record["devices"]["switch"]["w"] = 1.005
+    with pytest.raises(DesignError, match="devices.switch.w"):
+        layout.scripts(record, tmp_path)
+
+
+def test_a_missing_magic_is_an_error(provisional, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(DesignError, match="magic is not on PATH"):
+        layout.write(provisional, tmp_path / "layout", tmp_path / "gds")
+    assert not (tmp_path / "gds").exists()
+
+
+def test_a_complaint_on_stderr_is_an_error(provisional, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_magic(tmp_path, "echo 'Unrecognized layer: foo' >&2")))
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(DesignError, match="Unrecognized layer"):
+        layout.write(provisional, tmp_path / "layout", tmp_path / "gds")
+
+
+def test_a_run_that_writes_no_gds_is_an_error(provisional, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_magic(tmp_path, "exit 0")))
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(DesignError, match="stopped before the end"):
+        layout.write(provisional, tmp_path / "layout", tmp_path / "gds")
