@@ -9,7 +9,7 @@ The current core of each dac6 cell is a unit source, a cascode above it and a di
 | device | W (um) | L (um) | fingers | choice |
 |---|---|---|---|---|
 | unit source | 2.76 | 2.0 | 1 | gm/ID 7.5 at tt, smallest gate area that holds every corner |
-| cascode | 1.34 | 0.15 | 1 | gm/ID 14.0 at tt, shortest length that holds every corner |
+| cascode | 1.35 | 0.15 | 1 | gm/ID 14.0 at tt, shortest length that holds every corner |
 | switch | 0.74 | 0.15 | 1 | minimum length, gm/ID 12.0 at tt |
 
 The loads are res_high_po of W = 5.73 um and L = 5.72 um. The bias resistor RB is 50.0 kohm of sky130_fd_pr__res_xhigh_po.
@@ -26,7 +26,7 @@ For each swept length and each gm/ID from 4 to 16, the tables give the width tha
 
 ## 3 Cascode and output resistance
 
-The thesis models the matrix as K sources of current I and output resistance rL in parallel with the load (Vout = -(K I)(RLOAD || rL/K), thesis section 3.6). For one output this is
+The thesis models the matrix as K sources of current I and output resistance rL in parallel with the load (Vout = -(K I)(RLOAD || rL/K), 10-bit double-segmented thermometer-coded current steering DAC, section 3.6). For one output this is
 
     V(K) = K I R rL / (rL + K R)
 
@@ -50,9 +50,9 @@ The table below gives rL and the INL due to rL at each corner.
 
 | corner | load (ohm) | rL (Mohm) | rL needed (Mohm) | single-ended INL (LSB) | differential INL (LSB) |
 |---|---|---|---|---|---|
-| ff | 331.9 | 199 | 3.3 | 0.0017 | 3.4e-08 |
-| ss | 473.6 | 184 | 4.7 | 0.0025 | 7.9e-08 |
 | tt | 396.8 | 244 | 3.9 | 0.0016 | 3.2e-08 |
+| ss | 473.6 | 188 | 4.7 | 0.0025 | 7.6e-08 |
+| ff | 331.9 | 199 | 3.3 | 0.0017 | 3.3e-08 |
 
 The worst corner is ss with 0.0025 LSB.
 
@@ -64,9 +64,9 @@ RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exc
 
 | corner | RB scale | window low (V) | window high (V) | IBIAS x RB (V) |
 |---|---|---|---|---|
-| ff | 0.850 | 0.189 | 0.762 | 0.425 |
-| ss | 1.149 | 0.306 | 0.722 | 0.575 |
 | tt | 1.000 | 0.246 | 0.754 | 0.500 |
+| ss | 1.149 | 0.306 | 0.722 | 0.575 |
+| ff | 0.850 | 0.189 | 0.762 | 0.425 |
 
 ## 5 Headroom
 
@@ -74,12 +74,12 @@ The node voltages below are solved from the tables at the lowest output of each 
 
 | corner | supply (V) | lowest output (V) | common node (V) | source drain (V) | VB_SRC (V) | VB_CAS (V) | source margin (mV) | cascode margin (mV) | switch margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| ff | 1.98 | 1.771 | 1.068 | 0.400 | 0.816 | 1.241 | 119 | 559 | 589 |
-| ss | 1.62 | 1.322 | 0.689 | 0.516 | 0.818 | 1.393 | 134 | 3 | 446 |
 | tt | 1.8 | 1.550 | 0.867 | 0.455 | 0.821 | 1.321 | 128 | 278 | 539 |
+| ss | 1.62 | 1.322 | 0.688 | 0.516 | 0.818 | 1.393 | 134 | 2 | 446 |
+| ff | 1.98 | 1.771 | 1.067 | 0.400 | 0.816 | 1.242 | 119 | 558 | 590 |
 
 The cascode margin at ss is the one that binds. The crossing of the switch gates, which pulls the common node down during a transition, is sized against it in the unit cell.
 
 ## 6 Check against the extracted cell
 
-The bench of the extracted current core (current_core_bench.md in this folder) measures the unit current and rL at the bias voltages above. The test suite holds the tt figures to the prediction: the current within 20 % and rL within a factor of 1.5. The tables are swept at W = 1 um, and the kit's narrow-width terms move ID/W by several percent at the drawn widths, which is why the current tolerance is wider than the table's own error.
+The current core bench report (section 2) measures the unit current and rL at the bias voltages above. The test suite holds the tt figures to the prediction: the current within 20 % and rL within a factor of 1.5. The tables are swept at W = 1 um, and the kit's narrow-width terms move ID/W by several percent at the drawn widths, which is why the current tolerance is wider than the table's own error.
