@@ -140,6 +140,25 @@ def test_smaller_area_ranks_first_in_either_order():
     assert sizing.ranked_sources([small, large], TARGETS)[0] is small
 
 
+def test_sampled_sigma_just_past_the_target_fails():
+    assert sizing.sample_verdict(TARGETS.sigma_max + 1e-6, TARGETS).startswith("mismatch run")
+    assert sizing.sample_verdict(TARGETS.sigma_max - 1e-6, TARGETS) == "fits"
+
+
+@pytest.mark.parametrize("sample", [float("nan"), 0.0, -0.01])
+def test_garbled_sampled_sigma_fails(sample):
+    with pytest.raises(DesignError):
+        sizing.sample_verdict(sample, TARGETS)
+
+
+def test_sampled_sigma_of_the_design_source_is_near_the_fit():
+    design = record.load()
+    source, unit = design["devices"]["source"], design["unit_source"]
+    sample = sizing.measured_sigma(source, unit["gm_id"])
+    assert sample == pytest.approx(unit["sampled_sigma"], rel=1e-9)
+    assert 1 / 1.5 < sample / unit["sigma"] < 1.5
+
+
 # ---- targets ---------------------------------------------------------------
 
 def test_targets_scale_with_the_segmentation():

@@ -218,6 +218,13 @@ def measured_sigma(source, gm_id, seed=SIGMA_SEED):
     return float(np.std(pelgrom.deviations(current, index), ddof=1))
 
 
+def sample_verdict(sample, targets):
+    """'fits' when the sampled sigma holds the target."""
+    if not np.isfinite(sample) or sample <= 0:
+        raise DesignError(f"the mismatch run gave a sigma of {sample}")
+    return "fits" if sample <= targets.sigma_max else f"mismatch run gives sigma {sample:.4f}"
+
+
 # ---- operating point -------------------------------------------------------
 
 @dataclass
@@ -389,8 +396,9 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
 
         # The two-term fit misses the kit's extra geometry factor, so a run of the source decides.
         chosen["sampled_sigma"] = measured_sigma(source, chosen["gm_id"])
-        if chosen["sampled_sigma"] > targets.sigma_max:
-            tried[-1]["verdict"] = f"mismatch run gives sigma {chosen['sampled_sigma']:.4f}"
+        outcome["verdict"] = sample_verdict(chosen["sampled_sigma"], targets)
+        if outcome["verdict"] != "fits":
+            tried[-1]["verdict"] = outcome["verdict"]
             continue
         found = chosen
         break

@@ -189,7 +189,7 @@ def run(deck, folder, expect=()):
 
 def run_many(jobs, workers=None):
     """Run (deck, folder, expect) jobs side by side, each in its own folder."""
-    workers = workers or int(os.environ.get("WOOLLY_JOBS", os.cpu_count() or 1))
+    workers = workers or int(os.environ.get("WOOLLY_JOBS", len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         return list(pool.map(lambda job: run(*job), jobs))
 
