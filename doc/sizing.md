@@ -1,6 +1,6 @@
 # dac6 current core sizing
 
-This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit d666dda with local changes. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
+This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit 79d1374. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
 
 ## 1 Design
 
