@@ -124,6 +124,22 @@ def test_bias_drop_just_past_the_window_fails():
     assert fitting(points, rb=0.5 / TARGETS.unit_current) == "fits"
 
 
+def test_rb_sits_in_the_window_that_every_corner_shares():
+    windows = {"tt": (0.25, 0.68), "ss": (0.31, 0.50), "ff": (0.19, 0.76)}
+    scale = {"tt": 1.0, "ss": 1.15, "ff": 0.85}
+    lower, upper = max(0.25, 0.31 / 1.15, 0.19 / 0.85), min(0.68, 0.50 / 1.15, 0.76 / 0.85)
+    assert sizing.shared_middle(windows, scale) == pytest.approx(0.5 * (lower + upper))
+    reordered = dict(reversed(list(windows.items())))
+    assert sizing.shared_middle(reordered, scale) == pytest.approx(0.5 * (lower + upper))
+
+
+def test_corners_that_share_no_window_fail():
+    with pytest.raises(DesignError):
+        sizing.shared_middle({"tt": (0.2, 0.3), "ss": (0.3 + 1e-6, 0.5)}, {"tt": 1.0, "ss": 1.0})
+    with pytest.raises(DesignError):
+        sizing.shared_middle({}, {})
+
+
 def test_sigma_just_past_the_target_is_not_ranked():
     over = {"l": 1.0, "w": 1.0, "gm_id": 8.0, "sigma": TARGETS.sigma_max + 1e-6, "area": 1.0}
     under = {"l": 2.0, "w": 2.0, "gm_id": 8.0, "sigma": TARGETS.sigma_max - 1e-6, "area": 4.0}

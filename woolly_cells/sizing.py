@@ -20,6 +20,7 @@ class Targets:
     sigma_max:      float = 0.02
     rl_inl_max:     float = 0.1
     source_margin:  float = 0.1
+    pin_room:       float = 0.3
     cascode_margin: float = 0.05
     switch_margin:  float = 0.05
     cascode_gm_id:  float = 14.0
@@ -282,6 +283,7 @@ def operating_point(table, devices, rb, corner, load, targets):
     }
     margins = {
         "source":            middle - vdsat["source"] - targets.source_margin,
+        "ibias_pin":         corner.vdd - vb_cas - targets.pin_room,
         "cascode":           common - middle - vdsat["cascode"] - targets.cascode_margin,
         "switch":            lowest - common - vdsat["switch"] - targets.switch_margin,
         "reference_cascode": vb_src - middle - vdsat["reference_cascode"],
@@ -304,7 +306,7 @@ def operating_point(table, devices, rb, corner, load, targets):
 
 
 def bias_window(table, devices, corner, targets):
-    """The IBIAS x RB range that keeps the reference source and cascode saturated."""
+    """The IBIAS x RB range that keeps the reference source and cascode saturated and the IBIAS pin low."""
     current = targets.unit_current
     source, cascode = devices["source"], devices["cascode"]
     vgs_source = table.vgs_for("id", current / source["w"], source["l"], SOURCE_VDS, 0.0)
@@ -313,10 +315,21 @@ def bias_window(table, devices, corner, targets):
     vgs_cascode = table.vgs_for("id", current / cascode["w"], cascode["l"], 0.3, low_vsb)
     vdsat_cascode = table.lookup("vdsat", cascode["l"], vgs_cascode, 0.3, low_vsb)
     lower = vdsat_source - vgs_source + vgs_cascode
-    upper = vgs_cascode - vdsat_cascode
+    upper = min(vgs_cascode - vdsat_cascode, corner.vdd - targets.pin_room - vgs_source)
     if upper <= lower:
         raise DesignError(f"bias window at {corner.name} is empty: {lower:.3f} V to {upper:.3f} V")
     return lower, upper
+
+
+def shared_middle(windows, bias_scale):
+    """The middle of the IBIAS x RB range, referred to tt, that every corner's window holds."""
+    if not windows:
+        raise DesignError("no corner window to place RB in")
+    lower = max(low / bias_scale[name] for name, (low, high) in windows.items())
+    upper = min(high / bias_scale[name] for name, (low, high) in windows.items())
+    if upper <= lower:
+        raise DesignError(f"the corners share no RB window: {lower:.3f} V to {upper:.3f} V at tt")
+    return 0.5 * (lower + upper)
 
 
 def verdict(points, windows, rb, bias_scale, targets):
@@ -337,11 +350,9 @@ def verdict(points, windows, rb, bias_scale, targets):
 
 def evaluate(table, devices, corners, load, bias_scale, targets):
     """Bias, headroom and rL INL of one set of devices at every corner."""
-    typical = corners[0]
     try:
-        lower, upper = bias_window(table[typical.name], devices, typical, targets)
-        rb = 0.5 * (lower + upper) / targets.unit_current
         windows = {each.name: bias_window(table[each.name], devices, each, targets) for each in corners}
+        rb = shared_middle(windows, bias_scale) / targets.unit_current
         points = {each.name: operating_point(table[each.name], devices, rb * bias_scale[each.name], each,
                                              load["ohms"][each.name], targets) for each in corners}
     except (tables.OffGrid, DesignError) as error:

@@ -1,3 +1,6 @@
+{#- -------------------------------------------------------------------------
+    sizing.md.j2: sizing datasheet of the dac6 current core
+    ------------------------------------------------------------------------- -#}
 {%- set d = record.devices -%}
 {%- set t = record.targets -%}
 {%- set u = record.unit_source -%}
@@ -65,7 +68,7 @@ The worst corner is {{ worst.corner }} with {{ "%.4f" % worst.lsb }} LSB.
 
 Each load is sized for {{ "%.1f" % (t.swing / (record.units * record.unit_current)) }} ohm at tt, so that {{ "%.0f" % (record.units * record.unit_current * 1e6) }} uA gives {{ t.swing }} V. Its value at each corner comes from an operating point of the kit's res_high_po in the combined sky130.lib.spice, with that corner's resistor section and temperature, so the temperature coefficients are included.
 
-RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exceed the cascode's overdrive plus its body-effect threshold shift, so that the reference source stays saturated, and stay below the cascode's threshold, so that the reference cascode stays saturated. The tool puts RB in the middle of this window at tt and checks both edges at every corner, with RB scaled by the corner value of its resistor.
+RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exceed the cascode's overdrive plus its body-effect threshold shift, so that the reference source stays saturated, and stay below the cascode's threshold, so that the reference cascode stays saturated. The IBIAS pin sits at VB_CAS, and the user's current source needs {{ t.pin_room }} V between it and VDDA, which closes the window further at ss. RB drifts with its corner, so each corner's window is referred to tt through the corner value of its resistor, and the tool puts RB in the middle of the range that all corners share. The middle of the tt window alone would put the IBIAS pin too close to VDDA at ss. The table below gives each window and the drop across RB at that corner.
 
 | corner | RB scale | window low (V) | window high (V) | IBIAS x RB (V) |
 |---|---|---|---|---|
@@ -75,15 +78,15 @@ RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exc
 
 ## 5 Headroom
 
-The node voltages below are solved from the tables at the lowest output of each corner, with the switch gate at the supply. A margin is the node's saturation room less its target (source {{ "%.0f" % (t.source_margin * 1000) }} mV, cascode {{ "%.0f" % (t.cascode_margin * 1000) }} mV, switch {{ "%.0f" % (t.switch_margin * 1000) }} mV). Every margin must be positive.
+The node voltages below are solved from the tables at the lowest output of each corner, with the switch gate at the supply. A margin is the node's saturation room less its target (source {{ "%.0f" % (t.source_margin * 1000) }} mV, cascode {{ "%.0f" % (t.cascode_margin * 1000) }} mV, switch {{ "%.0f" % (t.switch_margin * 1000) }} mV), and for the IBIAS pin its room to VDDA less {{ "%.0f" % (t.pin_room * 1000) }} mV. Every margin must be positive.
 
-| corner | supply (V) | lowest output (V) | common node (V) | source drain (V) | VB_SRC (V) | VB_CAS (V) | source margin (mV) | cascode margin (mV) | switch margin (mV) |
-|---|---|---|---|---|---|---|---|---|---|
+| corner | supply (V) | lowest output (V) | common node (V) | source drain (V) | VB_SRC (V) | VB_CAS and IBIAS pin (V) | source margin (mV) | cascode margin (mV) | switch margin (mV) | IBIAS pin margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
 {%- for name, c in record.corners.items() %}
-| {{ name }} | {{ c.vdd }} | {{ "%.3f" % c.lowest }} | {{ "%.3f" % c.common }} | {{ "%.3f" % c.middle }} | {{ "%.3f" % c.vb_src }} | {{ "%.3f" % c.vb_cas }} | {{ "%.0f" % (c.margins.source * 1000) }} | {{ "%.0f" % (c.margins.cascode * 1000) }} | {{ "%.0f" % (c.margins.switch * 1000) }} |
+| {{ name }} | {{ c.vdd }} | {{ "%.3f" % c.lowest }} | {{ "%.3f" % c.common }} | {{ "%.3f" % c.middle }} | {{ "%.3f" % c.vb_src }} | {{ "%.3f" % c.vb_cas }} | {{ "%.0f" % (c.margins.source * 1000) }} | {{ "%.0f" % (c.margins.cascode * 1000) }} | {{ "%.0f" % (c.margins.switch * 1000) }} | {{ "%.0f" % (c.margins.ibias_pin * 1000) }} |
 {%- endfor %}
 
-The cascode margin at ss is the one that binds. The crossing of the switch gates, which pulls the common node down during a transition, is sized against it in the unit cell.
+The margins at ss are the smallest. The crossing of the switch gates, which pulls the common node down during a transition, is sized against it in the unit cell.
 
 ## 6 Check against the extracted cell
 
