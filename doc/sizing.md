@@ -1,6 +1,6 @@
 # dac6 current core sizing
 
-This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit 79d1374. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
+This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit 6887355. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
 
 ## 1 Design
 
@@ -9,10 +9,10 @@ The current core of each dac6 cell is a unit source, a cascode above it and a di
 | device | W (um) | L (um) | fingers | choice |
 |---|---|---|---|---|
 | unit source | 2.76 | 2.0 | 1 | gm/ID 7.5 at tt, smallest gate area that holds every corner |
-| cascode | 1.35 | 0.15 | 1 | gm/ID 14.0 at tt, shortest length that holds every corner |
+| cascode | 3.14 | 0.5 | 1 | gm/ID 14.0 at tt, shortest length that holds every corner |
 | switch | 0.74 | 0.15 | 1 | minimum length, gm/ID 12.0 at tt |
 
-The loads are res_high_po of W = 5.73 um and L = 5.72 um. The bias resistor RB is 50.0 kohm of sky130_fd_pr__res_xhigh_po.
+The loads are res_high_po of W = 5.73 um and L = 5.72 um. The bias resistor RB is 32.8 kohm of sky130_fd_pr__res_xhigh_po.
 
 ## 2 Unit source
 
@@ -22,7 +22,7 @@ The random part of the INL budget allows a unit-current sigma of 2.0 %. The mism
 
 The fit to 200 devices at each of four geometries (tt, fixed seeds) gives AVT = 3.94 mV um and ABETA = 0.49 % um, with an rms error of 24 % over its 28 points. The kit draws a threshold shift whose spread carries an extra length and width factor besides 1/sqrt(W L), so the two-term law reads low on small devices and high on large ones (worst -45 % at W = 0.5 um, L = 0.5 um). The tool therefore ranks candidates by the fit and then runs 200 copies of the chosen source (seed 7401) before it accepts it.
 
-For each swept length and each gm/ID from 4 to 16, the tables give the width that carries 10 uA, and the fit gives its sigma. Of the 64 candidates, the smallest gate area whose stack keeps its headroom at every corner is W = 2.76 um and L = 2.0 um at gm/ID 7.5. Its predicted sigma is 1.28 %, and the mismatch run gives 1.21 %. Smaller sources need a higher gm/ID and so a larger overdrive to fit the sigma, which leaves the cascode short of headroom at ss. 22 combinations of source and cascode were tried.
+For each swept length and each gm/ID from 4 to 16, the tables give the width that carries 10 uA, and the fit gives its sigma. Of the 64 candidates, the smallest gate area whose stack keeps its headroom at every corner is W = 2.76 um and L = 2.0 um at gm/ID 7.5. Its predicted sigma is 1.28 %, and the mismatch run gives 1.21 %. Smaller sources need a higher gm/ID and so a larger overdrive to fit the sigma, which leaves the cascode short of headroom at ss. 24 combinations of source and cascode were tried.
 
 ## 3 Cascode and output resistance
 
@@ -50,35 +50,35 @@ The table below gives rL and the INL due to rL at each corner.
 
 | corner | load (ohm) | rL (Mohm) | rL needed (Mohm) | single-ended INL (LSB) | differential INL (LSB) |
 |---|---|---|---|---|---|
-| tt | 396.8 | 244 | 3.9 | 0.0016 | 3.2e-08 |
-| ss | 473.6 | 188 | 4.7 | 0.0025 | 7.6e-08 |
-| ff | 331.9 | 199 | 3.3 | 0.0017 | 3.3e-08 |
+| tt | 396.8 | 794 | 3.9 | 0.0005 | 3.0e-09 |
+| ss | 473.6 | 405 | 4.7 | 0.0012 | 1.6e-08 |
+| ff | 331.9 | 782 | 3.3 | 0.0004 | 2.2e-09 |
 
-The worst corner is ss with 0.0025 LSB.
+The worst corner is ss with 0.0012 LSB.
 
 ## 4 Loads and bias resistor
 
 Each load is sized for 396.8 ohm at tt, so that 630 uA gives 0.25 V. Its value at each corner comes from an operating point of the kit's res_high_po in the combined sky130.lib.spice, with that corner's resistor section and temperature, so the temperature coefficients are included.
 
-RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exceed the cascode's overdrive plus its body-effect threshold shift, so that the reference source stays saturated, and stay below the cascode's threshold, so that the reference cascode stays saturated. The tool puts RB in the middle of this window at tt and checks both edges at every corner, with RB scaled by the corner value of its resistor.
+RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exceed the cascode's overdrive plus its body-effect threshold shift, so that the reference source stays saturated, and stay below the cascode's threshold, so that the reference cascode stays saturated. The IBIAS pin sits at VB_CAS, and the user's current source needs 0.3 V between it and VDDA, which closes the window further at ss. RB drifts with its corner, so each corner's window is referred to tt through the corner value of its resistor, and the tool puts RB in the middle of the range that all corners share. The middle of the tt window alone would put the IBIAS pin too close to VDDA at ss. The table below gives each window and the drop across RB at that corner.
 
 | corner | RB scale | window low (V) | window high (V) | IBIAS x RB (V) |
 |---|---|---|---|---|
-| tt | 1.000 | 0.246 | 0.754 | 0.500 |
-| ss | 1.149 | 0.306 | 0.722 | 0.575 |
-| ff | 0.850 | 0.189 | 0.762 | 0.425 |
+| tt | 1.000 | 0.194 | 0.671 | 0.328 |
+| ss | 1.149 | 0.251 | 0.502 | 0.376 |
+| ff | 0.850 | 0.152 | 0.697 | 0.279 |
 
 ## 5 Headroom
 
-The node voltages below are solved from the tables at the lowest output of each corner, with the switch gate at the supply. A margin is the node's saturation room less its target (source 100 mV, cascode 50 mV, switch 50 mV). Every margin must be positive.
+The node voltages below are solved from the tables at the lowest output of each corner, with the switch gate at the supply. A margin is the node's saturation room less its target (source 100 mV, cascode 50 mV, switch 50 mV), and for the IBIAS pin its room to VDDA less 300 mV. Every margin must be positive.
 
-| corner | supply (V) | lowest output (V) | common node (V) | source drain (V) | VB_SRC (V) | VB_CAS (V) | source margin (mV) | cascode margin (mV) | switch margin (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 1.550 | 0.867 | 0.455 | 0.821 | 1.321 | 128 | 278 | 539 |
-| ss | 1.62 | 1.322 | 0.688 | 0.516 | 0.818 | 1.393 | 134 | 2 | 446 |
-| ff | 1.98 | 1.771 | 1.067 | 0.400 | 0.816 | 1.242 | 119 | 558 | 590 |
+| corner | supply (V) | lowest output (V) | common node (V) | source drain (V) | VB_SRC (V) | VB_CAS and IBIAS pin (V) | source margin (mV) | cascode margin (mV) | switch margin (mV) | IBIAS pin margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 1.550 | 0.867 | 0.344 | 0.823 | 1.151 | 15 | 357 | 539 | 349 |
+| ss | 1.62 | 1.322 | 0.688 | 0.392 | 0.821 | 1.197 | 8 | 91 | 446 | 123 |
+| ff | 1.98 | 1.771 | 1.067 | 0.292 | 0.818 | 1.097 | 9 | 636 | 590 | 583 |
 
-The cascode margin at ss is the one that binds. The crossing of the switch gates, which pulls the common node down during a transition, is sized against it in the unit cell.
+The margins at ss are the smallest. The crossing of the switch gates, which pulls the common node down during a transition, is sized against it in the unit cell.
 
 ## 6 Check against the extracted cell
 
