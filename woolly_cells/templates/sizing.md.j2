@@ -30,7 +30,7 @@ The random part of the INL budget allows a unit-current sigma of {{ "%.1f" % (t.
 
 The fit to 200 devices at each of four geometries (tt, fixed seeds) gives AVT = {{ "%.2f" % p.avt_mv_um }} mV um and ABETA = {{ "%.2f" % p.abeta_pct_um }} % um, with an rms error of {{ "%.0f" % (p.rms_error * 100) }} % over its {{ p.points }} points. The kit draws a threshold shift whose spread carries an extra length and width factor besides 1/sqrt(W L), so the two-term law reads low on small devices and high on large ones (worst {{ "%+.0f" % (p.worst.error * 100) }} % at W = {{ p.worst.w }} um, L = {{ p.worst.l }} um). The tool therefore ranks candidates by the fit and then runs 200 copies of the chosen source (seed {{ u.sample_seed }}) before it accepts it.
 
-For each swept length and each gm/ID from 4 to 16, the tables give the width that carries {{ "%.0f" % (record.unit_current * 1e6) }} uA, and the fit gives its sigma. Of the {{ u.candidates }} candidates, the smallest gate area whose stack keeps its headroom at every corner is W = {{ d.source.w }} um and L = {{ d.source.l }} um at gm/ID {{ u.gm_id }}. Its predicted sigma is {{ "%.2f" % (u.sigma * 100) }} %, and the mismatch run gives {{ "%.2f" % (u.sampled_sigma * 100) }} %. Smaller sources need a higher gm/ID and so a larger overdrive to fit the sigma, which leaves the cascode short of headroom at ss. {{ record.trials.count }} combinations of source and cascode were tried.
+For each swept length and each gm/ID from 4 to 16, the tables give the width that carries {{ "%.0f" % (record.unit_current * 1e6) }} uA, and the fit gives its sigma. Of the {{ u.candidates }} candidates, the smallest gate area whose stack keeps its headroom at every corner is W = {{ d.source.w }} um and L = {{ d.source.l }} um at gm/ID {{ u.gm_id }}. Its predicted sigma is {{ "%.2f" % (u.sigma * 100) }} %, and the mismatch run gives {{ "%.2f" % (u.sampled_sigma * 100) }} %. Smaller sources carry the same current at a lower gm/ID, and their larger overdrive leaves the source short of its margin. {{ record.trials.count }} combinations of source and cascode were tried.
 
 ## 3 Cascode and output resistance
 
@@ -86,7 +86,7 @@ The node voltages below are solved from the tables at the lowest output of each 
 | {{ name }} | {{ c.vdd }} | {{ "%.3f" % c.lowest }} | {{ "%.3f" % c.common }} | {{ "%.3f" % c.middle }} | {{ "%.3f" % c.vb_src }} | {{ "%.3f" % c.vb_cas }} | {{ "%.0f" % (c.margins.source * 1000) }} | {{ "%.0f" % (c.margins.cascode * 1000) }} | {{ "%.0f" % (c.margins.switch * 1000) }} | {{ "%.0f" % (c.margins.ibias_pin * 1000) }} |
 {%- endfor %}
 
-The margins at ss are the smallest. The crossing of the switch gates, which pulls the common node down during a transition, is sized against it in the unit cell.
+The margins at ss are the smallest. The crossing of the switch gates pulls the common node down during a transition, so the unit cell sizes it against the cascode margin at ss.
 
 ## 6 Check against the extracted cell
 

@@ -22,7 +22,7 @@ The random part of the INL budget allows a unit-current sigma of 2.0 %. The mism
 
 The fit to 200 devices at each of four geometries (tt, fixed seeds) gives AVT = 3.94 mV um and ABETA = 0.49 % um, with an rms error of 24 % over its 28 points. The kit draws a threshold shift whose spread carries an extra length and width factor besides 1/sqrt(W L), so the two-term law reads low on small devices and high on large ones (worst -45 % at W = 0.5 um, L = 0.5 um). The tool therefore ranks candidates by the fit and then runs 200 copies of the chosen source (seed 7401) before it accepts it.
 
-For each swept length and each gm/ID from 4 to 16, the tables give the width that carries 10 uA, and the fit gives its sigma. Of the 64 candidates, the smallest gate area whose stack keeps its headroom at every corner is W = 2.76 um and L = 2.0 um at gm/ID 7.5. Its predicted sigma is 1.28 %, and the mismatch run gives 1.21 %. Smaller sources need a higher gm/ID and so a larger overdrive to fit the sigma, which leaves the cascode short of headroom at ss. 24 combinations of source and cascode were tried.
+For each swept length and each gm/ID from 4 to 16, the tables give the width that carries 10 uA, and the fit gives its sigma. Of the 64 candidates, the smallest gate area whose stack keeps its headroom at every corner is W = 2.76 um and L = 2.0 um at gm/ID 7.5. Its predicted sigma is 1.28 %, and the mismatch run gives 1.21 %. Smaller sources carry the same current at a lower gm/ID, and their larger overdrive leaves the source short of its margin. 24 combinations of source and cascode were tried.
 
 ## 3 Cascode and output resistance
 
@@ -78,7 +78,7 @@ The node voltages below are solved from the tables at the lowest output of each 
 | ss | 1.62 | 1.322 | 0.688 | 0.392 | 0.821 | 1.197 | 8 | 91 | 446 | 123 |
 | ff | 1.98 | 1.771 | 1.067 | 0.292 | 0.818 | 1.097 | 9 | 636 | 590 | 583 |
 
-The margins at ss are the smallest. The crossing of the switch gates, which pulls the common node down during a transition, is sized against it in the unit cell.
+The margins at ss are the smallest. The crossing of the switch gates pulls the common node down during a transition, so the unit cell sizes it against the cascode margin at ss.
 
 ## 6 Check against the extracted cell
 
