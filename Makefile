@@ -7,6 +7,7 @@ CONFIG  := signoff/dac6.toml
 RECORD  := build/design/dac6.json
 CELLS   := current_core dummy_cell
 STAMP   := build/.installed
+SIZING  := $(addprefix woolly_cells/,spice.py tables.py pelgrom.py sizing.py record.py)
 
 export PYTHONHASHSEED := 0
 
@@ -29,8 +30,6 @@ tables: $(STAMP)
 
 pelgrom: $(STAMP)
 	$(PYTHON) -m woolly_cells.pelgrom
-
-SIZING  := $(addprefix woolly_cells/,spice.py tables.py pelgrom.py sizing.py record.py)
 
 $(RECORD): $(STAMP) $(SIZING) signoff/dac6.limits.toml
 	$(PYTHON) -m woolly_cells.sizing
