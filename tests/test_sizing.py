@@ -16,7 +16,7 @@ TARGETS = Targets()
 
 
 def point(name, inl=0.01, margins=None):
-    margins = margins or {"source": 0.1, "cascode": 0.1, "switch": 0.1, "reference_cascode": 0.1}
+    margins = margins or {"source": 0.1, "ibias_pin": 0.1, "cascode": 0.1, "switch": 0.1, "reference_cascode": 0.1}
     return Point(name, 1.8, 400.0, 1.55, 0.8, 1.3, 0.45, 0.85, dict(margins), 1e8, inl, 0.0)
 
 
@@ -110,6 +110,12 @@ def test_headroom_just_short_fails():
     margins = {"source": 0.1, "cascode": -1e-4, "switch": 0.1, "reference_cascode": 0.1}
     outcome = fitting({"tt": point("tt"), "ss": point("ss", margins=margins)})
     assert outcome.startswith("headroom short") and "cascode at ss" in outcome
+
+
+def test_ibias_pin_just_short_fails_in_either_order():
+    short = {"source": 0.1, "ibias_pin": -1e-4, "cascode": 0.1, "switch": 0.1, "reference_cascode": 0.1}
+    assert "ibias_pin at ss" in fitting({"tt": point("tt"), "ss": point("ss", margins=short)})
+    assert "ibias_pin at ss" in fitting({"ss": point("ss", margins=short), "tt": point("tt")})
 
 
 def test_headroom_just_met_fits():
