@@ -5,6 +5,7 @@
 import copy
 import json
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,7 @@ import pytest
 from woolly_cells import DesignError, layout, netlist
 
 CASES  = Path(__file__).parent / "cases"
+ROOT   = Path(__file__).parent.parent
 METALS = {"m1", "m2", "m3"}
 
 
@@ -86,6 +88,27 @@ def test_fingers_are_one_generated_device(provisional, tmp_path):
     script = layout.scripts(record, tmp_path)["current_core"]
     assert re.search(r"transistor XSRC \{w 2 l 2 nf 2 ", script)
     assert len(re.findall(r"^    transistor ", script, re.M)) == 4
+
+
+# ---- cell lists ------------------------------------------------------------
+
+def test_every_drawn_cell_is_built_and_signed_off():
+    makefile = (ROOT / "Makefile").read_text()
+    built = re.search(r"^CELLS\s*:=\s*(.*)$", makefile, re.M).group(1).split()
+    configuration = tomllib.loads((ROOT / "signoff" / "dac6.toml").read_text())
+    assert built == list(layout.CELLS) == list(netlist.CELLS) == configuration["library"]["cells"]
+
+
+def test_one_cell_is_drawn_alone(provisional, tmp_path):
+    assert list(layout.scripts(provisional, tmp_path, cells=["dummy_cell"])) == ["dummy_cell"]
+
+
+def test_an_unknown_cell_is_refused(provisional, tmp_path):
+    with pytest.raises(DesignError, match="no layout writer for unit_cel"):
+        layout.scripts(provisional, tmp_path, cells=["current_core", "unit_cel"])
+    with pytest.raises(DesignError, match="no schematic template for unit_cel"):
+        netlist.write(provisional, tmp_path, cells=["unit_cel"])
+    assert not list(tmp_path.iterdir())
 
 
 # ---- refusals --------------------------------------------------------------

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from woolly_cells import BUILD, PACKAGE, record as design_record
+from woolly_cells import BUILD, PACKAGE, DesignError, record as design_record
 
 CELLS  = ("current_core", "dummy_cell")
 FOLDER = BUILD / "netlist"
@@ -25,11 +25,15 @@ def render(cell, record):
     return environment().get_template(f"{cell}.spice.j2").render(record=record)
 
 
-def write(record, folder=FOLDER):
+def write(record, folder=FOLDER, cells=None):
+    names = list(cells or CELLS)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise DesignError(f"no schematic template for {', '.join(unknown)}; the cells are {', '.join(CELLS)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in CELLS:
+    for cell in names:
         path = folder / f"{cell}.spice"
         path.write_text(render(cell, record))
         written.append(path)
@@ -38,5 +42,5 @@ def write(record, folder=FOLDER):
 
 if __name__ == "__main__":
     source = sys.argv[1] if len(sys.argv) > 1 else design_record.RECORD
-    for path in write(design_record.load(source)):
+    for path in write(design_record.load(source), cells=sys.argv[2:]):
         print(path)

@@ -1,15 +1,14 @@
 # ----------------------------------------------------------------------------
-# layout.py: Magic layout of the current core and the dummy cell
+# shared.py: geometry, rule offsets and Magic runner of the cells
 # ----------------------------------------------------------------------------
 
 import dataclasses
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
-from woolly_cells import BUILD, DesignError, record as design_record
+from woolly_cells import BUILD, DesignError
 
 SCRIPTS = BUILD / "layout"
 GDS     = BUILD / "gds"
@@ -35,17 +34,7 @@ CONTACT_FAR      = 360
 CONTACT_MIDDLE   = 275
 BAR_FAR          = 410
 BAR_LENGTH       = 330    # shortest bar: one contact with its poly ends
-MIDDLE_GAP       = 1030   # source top to cascode bottom, where both gate bars lie
-MIDDLE_BUS       = (400, 630)
-COMMON_GAP       = 470    # cascode top to switch bottom, one metal 1 bus between
-COMMON_BUS       = (140, 330)
-SIDE             = 200    # least room beside the source and cascode diffusion
-PAD_CLEARANCE    = 300    # middle bus end to a bias via stack centre
-PAD_EDGE         = 300    # side edge to a bias via stack centre
-STRAP_CLEARANCE  = 700    # centre to centre of the two bias straps
 GATE_METAL       = 340    # shortest gate pin, for the metal 1 area rule
-DUMMY_INSET      = 560    # dummy drains clear the drain column that a core beside them shares
-DUMMY_KEEP       = 420    # dummy metal 1 plate to the side edges, for the wide metal spacing
 
 
 # ---- geometry --------------------------------------------------------------
@@ -131,114 +120,6 @@ def size(record, name):
     if width < 420 or length < 150:
         raise DesignError(f"devices.{name} ({device['w']} / {device['l']} um) is under the nfet_01v8 least size of 0.42 / 0.15 um")
     return width, length, fingers
-
-
-# ---- floorplan -------------------------------------------------------------
-
-class Floorplan:
-    """Positions shared by the current core and the dummy cell, which have one footprint.
-
-    From the bottom edge: the p-tap strip under the VSSA rail, the unit source,
-    both gate bars with the bias via stacks, the cascode, the common-node bus
-    and the switch pair, whose gates end at the top edge. The side edges are
-    the abutment lines: each runs through the middle of a switch drain column,
-    which a mirrored neighbour shares.
-    """
-
-    def __init__(self, record, width=None):
-        design_record.check(record)
-        self.sizes = {name: size(record, name) for name in design_record.DEVICES}
-        source_w, cascode_w, switch_w = (self.sizes[name][0] for name in design_record.DEVICES)
-
-        self.source_bottom  = TAP_TOP + DIFF_SPACE
-        self.cascode_bottom = self.source_bottom + source_w + MIDDLE_GAP
-        self.switch_bottom  = self.cascode_bottom + cascode_w + COMMON_GAP
-        self.height         = self.switch_bottom + switch_w + BAR_FAR
-
-        self.width = self.narrowest() if width is None else width
-        if self.width % GRID or self.width < self.rows() or self.pad(self.width) is None:
-            raise DesignError(f"the current core does not fit in a width of {self.width} nm")
-        if self.width > PITCH:
-            raise DesignError(f"the current core needs {self.width / 1000:g} um, more than the {PITCH / 1000:g} um pitch")
-
-    def transistor(self, name, device, x, bottom):
-        width, length, fingers = self.sizes[device]
-        return Transistor(name, width, length, fingers, x, bottom + width // 2)
-
-    def source(self, width):
-        return self.transistor("XSRC", "source", width // 2, self.source_bottom)
-
-    def cascode(self, width):
-        return self.transistor("XCAS", "cascode", width // 2, self.cascode_bottom)
-
-    def switches(self, width, inset=0):
-        """XSWP with its outer drain column on x = inset, and XSWN as its mirror image."""
-        _, length, fingers = self.sizes["switch"]
-        half = fingers * (length + 2 * CONTACT_TO_GATE) // 2
-        return (self.transistor("XSWP", "switch", inset + half, self.switch_bottom),
-                self.transistor("XSWN", "switch", width - inset - half, self.switch_bottom))
-
-    def rows(self):
-        """Least width for the source and cascode rows, the bias straps and both switch pairs."""
-        needed = [2 * SIDE + device.right - device.left for device in (self.source(0), self.cascode(0))]
-        needed.append(STRAP_CLEARANCE + 2 * (STRAP + M3_SPACE))
-        for inset in (0, DUMMY_INSET):
-            left, _ = self.switches(0, inset)
-            needed += [2 * left.right + DIFF_SPACE, 2 * switch_bar(left, "P").x1 + POLY_SPACE]
-        return max(needed)
-
-    def buses(self, width):
-        """x spans of the middle and common buses, over the columns that they join."""
-        source, cascode = self.source(width), self.cascode(width)
-        left, right = self.switches(width)
-        middle = on_net(source, source_nets(source), "MIDDLE") + on_net(cascode, cascode_nets(cascode), "MIDDLE")
-        common = on_net(cascode, cascode_nets(cascode), "COMMON")
-        common += on_net(left, switch_nets(left, "P"), "COMMON") + on_net(right, switch_nets(right, "N"), "COMMON")
-        return ((min(middle) - COLUMN_METAL, max(middle) + COLUMN_METAL),
-                (min(common) - COLUMN_METAL, max(common) + COLUMN_METAL))
-
-    def pad(self, width):
-        """x of both bias via stacks, beside the middle bus and left of it where there is room."""
-        (start, end), _ = self.buses(width)
-        if start - PAD_CLEARANCE >= PAD_EDGE:
-            return start - PAD_CLEARANCE
-        if end + PAD_CLEARANCE <= width - PAD_EDGE:
-            return end + PAD_CLEARANCE
-        return None
-
-    def straps(self, width):
-        """x of the VB_SRC and VB_CAS straps, either side of the centre and so far from the outputs."""
-        return width // 2 - STRAP_CLEARANCE // 2, width // 2 + STRAP_CLEARANCE // 2
-
-    def narrowest(self):
-        width = -(-self.rows() // GRID) * GRID
-        while self.pad(width) is None:
-            width += GRID
-            if width > PITCH:
-                raise DesignError(f"the bias via stacks of the current core do not fit in the {PITCH / 1000:g} um pitch")
-        return width
-
-
-# ---- nets of the contact columns -------------------------------------------
-
-def source_nets(device):
-    return ["VSSA" if index % 2 == 0 else "MIDDLE" for index in range(device.fingers + 1)]
-
-
-def cascode_nets(device):
-    # MIDDLE takes the rightmost column, and both outer ones on an even count,
-    # so that the common node has the least diffusion.
-    return ["MIDDLE" if (device.fingers - index) % 2 == 0 else "COMMON" for index in range(device.fingers + 1)]
-
-
-def switch_nets(device, side):
-    """Drain and common columns alternate from the outer edge: the left one for P, the right one for N."""
-    nets = [f"OUT{side}" if index % 2 == 0 else "COMMON" for index in range(device.fingers + 1)]
-    return nets if side == "P" else nets[::-1]
-
-
-def on_net(device, nets, net):
-    return [x for x, name in zip(device.columns, nets) if name == net]
 
 
 # ---- drawing ---------------------------------------------------------------
@@ -399,102 +280,6 @@ def strap(drawing, x, height):
     return drawing.paint("m3", x - STRAP // 2, 0, x + STRAP // 2, height)
 
 
-# ---- cells -----------------------------------------------------------------
-
-def current_core(plan):
-    width, height = plan.width, plan.height
-    drawing = Drawing("current_core")
-    source, cascode = plan.source(width), plan.cascode(width)
-    left, right = plan.switches(width)
-    drawing.devices += [source, cascode, left, right]
-
-    # VSSA rail and source columns
-    drawing.label("VSSA", "m2", tap_strip(drawing, width))
-    for x in on_net(source, source_nets(source), "VSSA"):
-        drawing.paint("li", x - 85, 85, x + 85, source.bottom)
-
-    # bias gates
-    pad = plan.pad(width)
-    gate_bar(drawing, source, centred_bar(source), above=True, reach=pad)
-    gate_bar(drawing, cascode, centred_bar(cascode), above=False, reach=pad)
-    contacts = (source.top + CONTACT_MIDDLE, cascode.bottom - CONTACT_MIDDLE)
-    for name, x, y in zip(("VB_SRC", "VB_CAS"), plan.straps(width), contacts):
-        bias_stack(drawing, pad, y, x)
-        drawing.label(name, "m3", strap(drawing, x, height))
-
-    # middle bus
-    (middle_start, middle_end), (common_start, common_end) = plan.buses(width)
-    middle = (source.top + MIDDLE_BUS[0], source.top + MIDDLE_BUS[1])
-    drawing.paint("m1", middle_start, middle[0], middle_end, middle[1])
-    for x in on_net(source, source_nets(source), "MIDDLE"):
-        column_metal(drawing, x, source.top, middle[1])
-    for x in on_net(cascode, cascode_nets(cascode), "MIDDLE"):
-        column_metal(drawing, x, middle[0], cascode.bottom)
-
-    # common bus
-    common = (cascode.top + COMMON_BUS[0], cascode.top + COMMON_BUS[1])
-    drawing.paint("m1", common_start, common[0], common_end, common[1])
-    for x in on_net(cascode, cascode_nets(cascode), "COMMON"):
-        column_metal(drawing, x, cascode.top, common[1])
-
-    # switch pair
-    for device, side, edge in ((left, "P", 0), (right, "N", width)):
-        nets = switch_nets(device, side)
-        for x in on_net(device, nets, "COMMON"):
-            column_metal(drawing, x, common[0], device.bottom)
-        drains = on_net(device, nets, f"OUT{side}")
-        for x in drains:
-            drain_via(drawing, x, device.y)
-        if len(drains) > 1:
-            drawing.paint("m2", min(drains) - 190, device.y - 190, max(drains) + 190, device.y + 190)
-        drawing.paint("via2", edge - 140, device.y - 140, edge + 140, device.y + 140)
-        drawing.label(f"OUT{side}", "m3", strap(drawing, edge, height))
-
-        cut = gate_bar(drawing, device, switch_bar(device, side), above=True)
-        drawing.paint("mcon", cut.x0, cut.y0, cut.x1, cut.y1)
-        pin = (cut.x0 - 60, cut.x1 + 60)
-        if pin[1] - pin[0] < GATE_METAL:
-            pin = (pin[0], pin[0] + GATE_METAL) if side == "P" else (pin[1] - GATE_METAL, pin[1])
-        drawing.label(f"GATE{side}", "m1", drawing.paint("m1", pin[0], cut.y0 - 30, pin[1], height))
-    return drawing
-
-
-def dummy_cell(plan):
-    """The core's devices on its footprint, every terminal on VSSA through one metal 1 plate.
-
-    The switches sit DUMMY_INSET in from the side edges, so that a core beside
-    the dummy keeps its drain column to itself. The column's metal 3 straps run
-    through unconnected, so a dummy row carries them past the matrix edge and
-    edge cells see the same metal as inner ones.
-    """
-    width, height = plan.width, plan.height
-    drawing = Drawing("dummy_cell")
-    source, cascode = plan.source(width), plan.cascode(width)
-    left, right = plan.switches(width, DUMMY_INSET)
-    drawing.devices += [source, cascode, left, right]
-
-    drawing.label("VSSA", "m2", tap_strip(drawing, width))
-    bars = [(source, centred_bar(source), True), (cascode, centred_bar(cascode), False),
-            (left, switch_bar(left, "P"), True), (right, switch_bar(right, "N"), True)]
-    for device, bar, above in bars:
-        cut = gate_bar(drawing, device, bar, above)
-        drawing.paint("mcon", cut.x0, cut.y0, cut.x1, cut.y1)
-    drawing.paint("m1", DUMMY_KEEP, 0, width - DUMMY_KEEP, height - 20)
-
-    # The plate is wide metal: a column beside it, or the rail under it, would
-    # leave a notch under the wide spacing, so the rows are filled solid.
-    for device, low in ((source, 0), (cascode, cascode.bottom)):
-        drawing.paint("m1", device.column(0) - COLUMN_METAL, low, device.column(device.fingers) + COLUMN_METAL, device.top)
-
-    # column straps
-    for name, x in (("OUTP", 0), ("OUTN", width), *zip(("VB_SRC", "VB_CAS"), plan.straps(width))):
-        drawing.label(name, "m3", strap(drawing, x, height))
-    return drawing
-
-
-CELLS = {"current_core": current_core, "dummy_cell": dummy_cell}
-
-
 # ---- Magic -----------------------------------------------------------------
 
 def magic_command():
@@ -531,33 +316,3 @@ def run_magic(command, script, gds):
     if not gds.is_file() or gds.stat().st_size == 0:
         raise DesignError(f"Magic ran {script.name} but wrote no GDS at {gds}")
     return gds
-
-
-def scripts(record, gds=GDS, source="the design record", width=None):
-    """{cell: Magic Tcl} for both cells; width in nm, else the narrowest that fits."""
-    plan = Floorplan(record, width)
-    outline = Box(0, 0, plan.width, plan.height)
-    return {cell: draw(plan).tcl(Path(gds) / f"{cell}.gds", source, outline) for cell, draw in CELLS.items()}
-
-
-def write(record, folder=SCRIPTS, gds=GDS, source="the design record", width=None):
-    command = magic_command()
-    folder, gds = Path(folder).resolve(), Path(gds).resolve()
-    texts = scripts(record, gds, source, width)
-    folder.mkdir(parents=True, exist_ok=True)
-    gds.mkdir(parents=True, exist_ok=True)
-    written = []
-    for cell, text in texts.items():
-        script = folder / f"{cell}.tcl"
-        script.write_text(text)
-        written.append(run_magic(command, script, gds / f"{cell}.gds"))
-    return written
-
-
-if __name__ == "__main__":
-    path = sys.argv[1] if len(sys.argv) > 1 else design_record.RECORD
-    record = design_record.load(path)
-    for written in write(record, source=path):
-        print(written)
-    plan = Floorplan(record)
-    print(f"current core {plan.width / 1000:g} x {plan.height / 1000:g} um")

@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# layout: Magic layouts of the dac6 cells
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+from woolly_cells import DesignError
+from woolly_cells.layout.current_core import Floorplan, current_core
+from woolly_cells.layout.dummy_cell import dummy_cell
+from woolly_cells.layout.shared import GDS, PITCH, SCRIPTS, Box, magic_command, run_magic
+
+__all__ = ["CELLS", "GDS", "PITCH", "SCRIPTS", "Floorplan", "scripts", "write"]
+
+CELLS = {"current_core": current_core, "dummy_cell": dummy_cell}
+
+
+def chosen(cells):
+    """The cell names asked for, all of them when none is named."""
+    names = list(CELLS) if not cells else list(cells)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise DesignError(f"no layout writer for {', '.join(unknown)}; the cells are {', '.join(CELLS)}")
+    return names
+
+
+def scripts(record, gds=GDS, source="the design record", width=None, cells=None):
+    """{cell: Magic Tcl}; width in nm, else the narrowest that fits."""
+    plan = Floorplan(record, width)
+    outline = Box(0, 0, plan.width, plan.height)
+    return {cell: CELLS[cell](plan).tcl(Path(gds) / f"{cell}.gds", source, outline) for cell in chosen(cells)}
+
+
+def write(record, folder=SCRIPTS, gds=GDS, source="the design record", width=None, cells=None):
+    command = magic_command()
+    folder, gds = Path(folder).resolve(), Path(gds).resolve()
+    texts = scripts(record, gds, source, width, cells)
+    folder.mkdir(parents=True, exist_ok=True)
+    gds.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell, text in texts.items():
+        script = folder / f"{cell}.tcl"
+        script.write_text(text)
+        written.append(run_magic(command, script, gds / f"{cell}.gds"))
+    return written

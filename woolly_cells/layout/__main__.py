@@ -1,0 +1,17 @@
+# ----------------------------------------------------------------------------
+# __main__.py: draw the cells of a design record in Magic
+# ----------------------------------------------------------------------------
+
+import sys
+
+from woolly_cells import record as design_record
+from woolly_cells.layout import Floorplan, write
+
+path  = sys.argv[1] if len(sys.argv) > 1 else design_record.RECORD
+cells = sys.argv[2:]
+
+record = design_record.load(path)
+for written in write(record, source=path, cells=cells):
+    print(written)
+plan = Floorplan(record)
+print(f"current core {plan.width / 1000:g} x {plan.height / 1000:g} um")
