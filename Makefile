@@ -2,18 +2,30 @@
 # Makefile: build, test and sign off dac6
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/dac6.toml
-RECORD  := build/design/dac6.json
-CELLS   := current_core dummy_cell
-STAMP   := build/.installed
-SIZING  := $(addprefix woolly_cells/,spice.py tables.py pelgrom.py sizing.py record.py)
+PYTHON    ?= python3
+CONFIG    := signoff/dac6.toml
+LIMITS    := signoff/dac6.limits.toml
+RECORD    := build/design/dac6.json
+CELLS     := current_core dummy_cell
+STAMP     := build/.installed
+SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py sizing.py record.py) \
+             $(addprefix woolly_cells/templates/,gmid_sweep.sp.j2 pelgrom_mismatch.sp.j2 resistors.sp.j2)
+NETLISTER := woolly_cells/netlist.py woolly_cells/record.py
+LAYOUTER  := $(wildcard woolly_cells/layout/*.py) woolly_cells/record.py
+
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS   := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+BENCH     := build/bench/current_core.json
 
 export PYTHONHASHSEED := 0
 
+# A recipe that fails part-way must not leave a view that looks finished.
+.DELETE_ON_ERROR:
+
 .PHONY: all install tables pelgrom record netlist layout extract bench doc test signoff clean
 
-all: layout
+all: extract
 
 # ---- installs --------------------------------------------------------------
 
@@ -31,34 +43,44 @@ tables: $(STAMP)
 pelgrom: $(STAMP)
 	$(PYTHON) -m woolly_cells.pelgrom
 
-$(RECORD): $(STAMP) $(SIZING) signoff/dac6.limits.toml
+$(RECORD): $(STAMP) $(SIZING) $(LIMITS)
 	$(PYTHON) -m woolly_cells.sizing
 
 record: $(RECORD)
 
 # ---- views -----------------------------------------------------------------
 
-netlist: $(RECORD)
-	$(PYTHON) -m woolly_cells.netlist $(RECORD)
+# Each view is a file made from the record and its own generator, so that a
+# stage remakes it only when one of them has changed.
+build/netlist/%.spice: woolly_cells/templates/%.spice.j2 $(NETLISTER) $(RECORD)
+	$(PYTHON) -m woolly_cells.netlist $(RECORD) $*
 
-layout: netlist
-	$(PYTHON) -m woolly_cells.layout $(RECORD)
+build/gds/%.gds: $(LAYOUTER) $(RECORD)
+	$(PYTHON) -m woolly_cells.layout $(RECORD) $*
 
-extract: layout
-	signoff extract $(CONFIG) $(CELLS)
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(CONFIG) $(LIMITS)
+	signoff extract $(CONFIG) $*
 
-bench: extract
+$(BENCH): build/extracted/current_core.spice woolly_cells/bench.py woolly_cells/templates/current_core_bench.sp.j2 $(RECORD)
 	$(PYTHON) -m woolly_cells.bench
 
-doc: bench
+netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+extract: $(EXTRACTED)
+
+bench: $(BENCH)
+
+doc: $(BENCH)
 	$(PYTHON) -m woolly_cells.document $(RECORD)
 
 # ---- checks ----------------------------------------------------------------
 
-test: extract
+test: $(EXTRACTED)
 	$(PYTHON) -m pytest -q
 
-signoff: layout
+signoff: $(LAYOUTS) $(NETLISTS)
 	signoff run $(CONFIG)
 
 clean:
