@@ -1,0 +1,233 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst: review findings of dac6 with their fixes and tests
+   ----------------------------------------------------------------------------
+
+========================
+dac6 design review table
+========================
+
+1 Design
+========
+
+dac6 is a 6-bit current-steering DAC on SKY130 1.8 V devices, sized and drawn
+by woolly-cells. Its plan went through one design review. The review upheld ten
+findings, DR1 to DR10, corrected the supply current budget and did not uphold
+one finding. This document holds the result. For each finding it gives the case
+that fails, its severity, the fix or the reason for none, and the test or run
+that covers it with its state.
+
+2 Severity
+==========
+
+Each finding carries one of the severities below.
+
+* High means that without the fix a binding row of the specification fails on
+  the block, or passes in signoff while the block misses it.
+* Medium means that the block is unaffected, but a check, a fault or CI itself
+  fails or decides nothing.
+* Low means that a budget figure changes while its row still holds.
+* None means that the finding was not upheld.
+
+3 Findings
+==========
+
+The table below lists the upheld findings DR1 to DR10 in the order of the
+review, then the corrected budget as B1 and the finding not upheld as N1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by and state
+
+   * - DR1
+     - At ff the switch source rises to 1.25 V and the supply to 1.98 V, while
+       the gm/ID tables stopped at VSB 0.9 V and at VGS and VDS 1.8 V. The
+       switch and headroom look-ups ran off the grid and extrapolated without
+       a warning.
+     - high
+     - The tables reach VSB 1.5 V and VGS and VDS 2.0 V at every corner. A
+       look-up off the grid raises an error instead of extrapolating.
+     - These pass in CI:
+
+       * ``tests/test_tables.py::test_grid_reaches_the_switch_and_supply_range[ff]``
+       * ``tests/test_tables.py::test_lookup_at_both_edges_works``
+       * ``tests/test_tables.py::test_lookup_just_past_an_edge_raises``
+       * ``tests/test_tables.py::test_lookup_of_an_array_with_one_point_off_grid_raises``
+       * ``tests/test_tables.py::test_length_not_swept_raises``
+
+   * - DR2
+     - At ss, with both switch gates at 0.75 VDDD, the common node drops to
+       about 0.40 V and leaves the cascode 0.085 V of VDS against a saturation
+       voltage of 0.25 V (1/0.15 um switch). Even with the gates at VDDD the
+       node is only 0.68 V to 0.74 V, and bare saturation needs a crossing
+       near 0.81 VDDD.
+     - high
+     - The lowest crossing is derived at each corner from the cascode's
+       saturation and the VGS of one switch at half the unit current. The
+       switch, the cascode and RB are sized against it, and the cell bench
+       checks the common node through every transition.
+     - ``tests/test_record.py::test_every_margin_is_positive`` passes in CI.
+       It holds the cascode margin with the switch gate at the supply at every
+       corner.
+
+       The crossing and common-node benches are open in ``todo:cell:unit``
+       until the unit cell is drawn.
+
+   * - DR3
+     - At ss and 125 C the load is about 480 ohm rather than 453 ohm, and each
+       output carries about 0.3 pF rather than 0.15 pF. With the clock
+       insertion delay counted, the full-scale step settles in 4.1 ns to
+       4.3 ns against the 4 ns limit.
+     - high
+     - B is launched at CLK rising and the step is timed from the falling edge
+       at the pin, which brings the budget to 3.7 ns. OUTP and OUTN run
+       shielded, mirrored neighbours share their switch drains, the clock
+       buffer is sized for its extracted load, and a test holds a settle
+       prediction to the step bench.
+     - These pass in CI:
+
+       * ``tests/test_record.py::test_load_rises_at_the_slow_hot_corner``
+       * ``tests/test_layout.py::test_drains_lie_on_the_side_edges_of_the_abutment_box``
+
+       The step bench, the settle prediction and the clock buffer are open in
+       ``dac6:spec:settle``, ``todo:cell:unit``, ``todo:cell:column_decoder``
+       and ``todo:cell:top``.
+
+   * - DR4
+     - At the design point the single-ended INL due to rL is about 0.001 LSB,
+       3 uV to 12 uV, below ngspice's default tolerance, so a comparison within
+       a factor of 2 passes or fails by chance. A model of rL that leaves out
+       the saturated switch is low by a factor of about 36.
+     - medium
+     - rL is the output resistance of the whole stack, switch included. The
+       INL comparison subtracts a deck with ideal unit sources at reltol 1e-7,
+       at two points where the effect is at least 0.05 LSB.
+     - These pass in CI:
+
+       * ``tests/test_sizing.py::test_cascode_gain_multiplies_the_lower_resistance``
+       * ``tests/test_bench.py::test_rl_of_the_prediction_is_the_whole_stack``
+       * ``tests/test_bench.py::test_extracted_core_matches_the_prediction_at_tt``
+
+       The INL comparison is open in ``todo:predict:rl_inl`` until the matrix
+       schematic exists.
+
+   * - DR5
+     - The ripple benches ran at code 32 alone, so the end-point LSB was never
+       measured. At ff the LSB is 6.77 mV, and a true 0.29 LSB divided by the
+       nominal 7.94 mV reads as a passing 0.25 LSB.
+     - high
+     - Every bench that prints a figure in LSB holds codes 0 and 63 in the
+       same run and sample, and its post script fails when that LSB is
+       missing.
+     - Open in ``dac6:spec:ripple_vddd`` and ``dac6:spec:ripple_vdda`` until
+       the block and its ripple benches are built.
+
+   * - DR6
+     - At ff a new B, launched at CLK rising, reaches a latch through one
+       buffer because T4 is B2, while the latch closes only after the clock
+       insertion delay. The latch then takes the new code on the edge that
+       launched it. Subcells have no clock tree, so a hold check on them
+       cannot show this.
+     - high
+     - Each B input passes a delay buffer sized against the insertion delay
+       and the latch closing time at ff with 1.98 V and -40 C. A hold bench on
+       the extracted top measures the margin from the pins.
+     - Open in ``todo:cell:row_decoder`` and ``todo:cell:column_decoder`` for
+       the delay buffers, and in ``todo:cell:top`` for the hold bench.
+
+   * - DR7
+     - Halving the one unit size in the design record scales all 63 active
+       cells alike, so the end-point DNL stays where it was. Halving cell
+       (7,0), which is never selected, or a dummy moves nothing either, and
+       the fault is never caught.
+     - medium
+     - The patch turns one active cell at a named position into a variant
+       whose source W is halved, in schematic and layout, and leaves the
+       shared unit size as it is.
+     - Open in ``todo:fault:unit_source_halved``, with its target in
+       ``dac6:spec:dnl``.
+
+   * - DR8
+     - A fault has to turn a passing item into a failing one. Planting
+       unit_source_halved while dnl still fails makes the faults check fail.
+       The locked pending list has no row that could hold that failure, so CI
+       fails.
+     - medium
+     - Each fault entry lands in the change that makes its target pass, and
+       its todo row stays in the pending list until then.
+     - ``faults:cascode_spacing_cut`` passes in CI, caught by
+       ``drc:current_core``.
+
+       The other four faults are open in ``todo:fault:unit_source_halved``,
+       ``todo:fault:outputs_shorted``, ``todo:fault:guard_ring_deleted`` and
+       ``todo:fault:pelgrom_area_inverted``.
+
+   * - DR9
+     - On 2 cores the stage table added up to 59 of the 60 minutes. About
+       2,300 ns of transients on a 1,316-device schematic at 2.5 s per ns
+       take 48 minutes before extraction, and unit_source_halved alone reruns
+       a rebuild, an RC extraction and 43 linearity runs.
+     - medium
+     - Each stage is budgeted as its runs times a measured run time, toward
+       45 minutes. Linearity is one DC sweep a run, transients simulate only
+       what each figure needs, and layout faults are planted in the smallest
+       cell that shows them. No stage is limited in seconds.
+     - ``bash .ci/run`` prints each stage's time in CI, and section 2 of the
+       dac6 CI time record sets the times against the budget.
+
+       The benches and the extraction of the top, which carry most of the
+       time, are open in ``todo:cell:top``.
+
+   * - DR10
+     - VB_SRC sees about 10 kohm against a few pF, so after a full-scale step
+       it recovers over tens of ns. A kick of 1 mV shifts every unit current
+       by about 1 %, which is 0.6 LSB at code 63, and it has not decayed by
+       4 ns.
+     - high
+     - The decoupling of VB_SRC and VB_CAS is sized from the charge that 63
+       sources and cascodes kick into the lines, for at most 0.1 LSB of error
+       4 ns after the step at ss.
+     - Open in ``todo:cell:bias_generator``, and shown by the step bench in
+       ``dac6:spec:settle``.
+
+   * - B1
+     - At ff with 1.98 V and codes 0 and 63 alternating at 100 MS/s, VDDD
+       draws about 0.65 mA where 0.4 mA was budgeted. The total of about
+       1.3 mA stays below the 2 mA limit.
+     - low
+     - The supply current budget now carries at most 650 uA on VDDD and at
+       most 1.3 mA in all.
+     - Open in ``dac6:spec:supply_current`` until the block and its power
+       bench are built.
+
+   * - N1
+     - With the kit's legacy model files the head resistance of a narrow
+       res_high_po depends on voltage, and one 2p85 load gave 0.54 LSB of
+       single-ended INL.
+     - none
+     - No fix. The tool and signoff load the combined sky130.lib.spice, in
+       which res_high_po_2p85 and res_high_po_5p73 stay flat to 0.01 % from
+       5 mV to 255 mV at 27 C and -40 C. The loads are sized from that
+       library with its temperature coefficients.
+     - ``tests/test_spice.py::test_resistor_corner_and_temperature`` passes in
+       CI.
+
+       The INL of the loaded block is open in ``dac6:spec:inl``.
+
+4 Coverage
+==========
+
+A named pytest test runs in ``make test`` and a named signoff item in
+``make signoff``, and CI runs both. Passes in CI means that the item passes
+there now. An open item is held by its row in the pending list until the part
+that answers it lands, and the row leaves the list in the change that makes the
+item pass.
+
+The test module test_design_review.py reads this table and fails when a pytest
+test named here is no longer defined under tests/.

@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine of the project's kind, from th
     make signoff      # builds everything from source and runs the sign-off of dac6
     make test         # builds what the tests need and runs them
 
-Both install the Python package and its dependencies (numpy, scipy, pandas, jinja2 and pytest, all from PyPI) into the current python3 first. `bash .ci/run` does both in order, prints each stage's time and the open items, and fails when either fails.
+Both install the Python package and its dependencies (numpy, scipy, pandas, jinja2, docutils and pytest, all from PyPI) into the current python3 first. `bash .ci/run` does both in order, prints each stage's time and the open items, and fails when either fails.
 
 ## 2 Tools
 
@@ -34,10 +34,12 @@ The table below lists the make targets. Each writes only under build/, which is 
 | pelgrom | the Pelgrom fit from 200-device mismatch runs (build/pelgrom) |
 | record | the design record build/design/dac6.json, from the tables and the fit |
 | netlist | schematic netlists of the cells (build/netlist) |
-| layout | Magic layouts and GDS of the cells (build/gds) |
+| layout | Magic scripts and GDS of the cells (build/layout, build/gds) |
 | extract | extracted netlists from signoff (build/extracted) |
 | bench | the current core bench on the extracted cell, and its report |
 | doc | the sizing datasheet doc/sizing.md, rendered from the record |
+
+Every view is a file that make remakes only when the design record or its own generator has changed, so the stages of .ci/run build each view once. A cell alone is drawn with `python3 -m woolly_cells.layout build/design/dac6.json CELL`, and the same form of woolly_cells.netlist writes its schematic.
 
 ## 4 Repository
 
@@ -45,7 +47,8 @@ The folders below hold the project.
 
 | folder | contents |
 |---|---|
-| woolly_cells/ | the tool: runner, tables, Pelgrom fit, sizing, netlist and layout writers, benches |
+| woolly_cells/ | the tool: runner, tables, Pelgrom fit, sizing, netlist writer, benches |
+| woolly_cells/layout/ | the layout writer: shared geometry and the Magic runner, and one module for each cell |
 | woolly_cells/templates/ | Jinja2 templates of schematics, decks and the sizing datasheet |
 | signoff/ | dac6.toml, the locked limits copied from the specification, and the pending list |
 | doc/ | sizing datasheet, bench report, design review table and CI times |
