@@ -33,7 +33,11 @@ Each finding carries one of the severities below.
 ==========
 
 The table below lists the upheld findings DR1 to DR10 in the order of the
-review, then the corrected budget as B1 and the finding not upheld as N1.
+review, then the corrected budget as B1 and the finding not upheld as N1. The
+figures in the failing cases are those of the dac6 design review record
+(sections 2 to 4), from its readings and short ngspice checks. This project
+has not rerun them. Its own figures come from the tests and runs named in the
+last column.
 
 .. list-table::
    :header-rows: 1
