@@ -86,8 +86,8 @@ def test_fingers_are_one_generated_device(provisional, tmp_path):
     record = copy.deepcopy(provisional)
     record["devices"]["source"].update(w=2.0, l=2.0, fingers=2)
     script = layout.scripts(record, tmp_path)["current_core"]
-    assert re.search(r"transistor XSRC \{w 2 l 2 nf 2 ", script)
-    assert len(re.findall(r"^    transistor ", script, re.M)) == 4
+    assert re.search(r"device sky130_fd_pr__nfet_01v8 XSRC \{w 2 l 2 nf 2 ", script)
+    assert len(re.findall(r"^    device ", script, re.M)) == 4
 
 
 # ---- cell lists ------------------------------------------------------------

@@ -7,7 +7,7 @@ from pathlib import Path
 from woolly_cells import DesignError
 from woolly_cells.layout.current_core import Floorplan, current_core
 from woolly_cells.layout.dummy_cell import dummy_cell
-from woolly_cells.layout.shared import GDS, PITCH, SCRIPTS, Box, magic_command, run_magic
+from woolly_cells.layout.shared import GDS, PITCH, SCRIPTS, magic_command, run_magic
 
 __all__ = ["CELLS", "GDS", "PITCH", "SCRIPTS", "Floorplan", "scripts", "write"]
 
@@ -26,8 +26,7 @@ def chosen(cells):
 def scripts(record, gds=GDS, source="the design record", width=None, cells=None):
     """{cell: Magic Tcl}; width in nm, else the narrowest that fits."""
     plan = Floorplan(record, width)
-    outline = Box(0, 0, plan.width, plan.height)
-    return {cell: CELLS[cell](plan).tcl(Path(gds) / f"{cell}.gds", source, outline) for cell in chosen(cells)}
+    return {cell: CELLS[cell](plan).tcl(Path(gds) / f"{cell}.gds", source) for cell in chosen(cells)}
 
 
 def write(record, folder=SCRIPTS, gds=GDS, source="the design record", width=None, cells=None):

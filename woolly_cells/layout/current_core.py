@@ -5,7 +5,7 @@
 from woolly_cells import DesignError, record as design_record
 from woolly_cells.layout.shared import (
     BAR_FAR, COLUMN_METAL, CONTACT_MIDDLE, CONTACT_TO_GATE, DIFF_SPACE, GATE_METAL, GRID, M3_SPACE, PITCH,
-    POLY_SPACE, STRAP, TAP_TOP, Drawing, Transistor, bias_stack, centred_bar, column_metal, drain_via, gate_bar,
+    POLY_SPACE, STRAP, TAP_TOP, Box, Drawing, Transistor, bias_stack, centred_bar, column_metal, drain_via, gate_bar,
     size, strap, switch_bar, tap_strip)
 
 # ---- floorplan offsets, nm -------------------------------------------------
@@ -133,7 +133,7 @@ def on_net(device, nets, net):
 
 def current_core(plan):
     width, height = plan.width, plan.height
-    drawing = Drawing("current_core")
+    drawing = Drawing("current_core", Box(0, 0, width, height))
     source, cascode = plan.source(width), plan.cascode(width)
     left, right = plan.switches(width)
     drawing.devices += [source, cascode, left, right]

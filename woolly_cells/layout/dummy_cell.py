@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from woolly_cells.layout.current_core import DUMMY_INSET
-from woolly_cells.layout.shared import COLUMN_METAL, Drawing, centred_bar, gate_bar, strap, switch_bar, tap_strip
+from woolly_cells.layout.shared import COLUMN_METAL, Box, Drawing, centred_bar, gate_bar, strap, switch_bar, tap_strip
 
 DUMMY_KEEP = 420    # dummy metal 1 plate to the side edges, for the wide metal spacing
 
@@ -17,7 +17,7 @@ def dummy_cell(plan):
     edge cells see the same metal as inner ones.
     """
     width, height = plan.width, plan.height
-    drawing = Drawing("dummy_cell")
+    drawing = Drawing("dummy_cell", Box(0, 0, width, height))
     source, cascode = plan.source(width), plan.cascode(width)
     left, right = plan.switches(width, DUMMY_INSET)
     drawing.devices += [source, cascode, left, right]

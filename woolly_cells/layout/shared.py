@@ -60,6 +60,7 @@ class Transistor:
     fingers: int
     x:       int
     y:       int
+    model:   str = MODEL
 
     @property
     def pitch(self):
@@ -127,8 +128,9 @@ def size(record, name):
 class Drawing:
     """Transistors, painted shapes and labels of one cell, in nm."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, outline=None):
         self.cell    = cell
+        self.outline = outline
         self.devices = []
         self.shapes  = []
         self.labels  = []
@@ -144,14 +146,18 @@ class Drawing:
         x, y = (shape.x0 + shape.x1) // 10 * 5, (shape.y0 + shape.y1) // 10 * 5
         self.labels.append((text, layer, Box(x - 50, y - 50, x + 50, y + 50)))
 
-    def tcl(self, gds, source, outline):
+    def tcl(self, gds, source):
+        if self.outline is None:
+            raise DesignError(f"{self.cell}: no outline was set, so the cell has no abutment box")
+        outline = self.outline
         lines = [f"# {self.cell}: written by woolly_cells.layout from {source}", "",
                  PROCEDURES, "",
                  "if {[catch {",
                  f"    cellname create {self.cell}",
                  f"    load {self.cell}",
                  f"    boundary {outline.tcl()}"]
-        lines += [f"    transistor {device.name} {{{device.parameters()}}} {device.outline.tcl()}" for device in self.devices]
+        lines += [f"    device {device.model} {device.name} {{{device.parameters()}}} {device.outline.tcl()}"
+                  for device in self.devices]
         lines += [f"    shape {layer:<4} {box.tcl()}" for layer, box in self.shapes]
         lines += [f"    pin {text} {layer} {box.tcl()}" for text, layer, box in self.labels]
         lines += ["    select top cell",
@@ -169,9 +175,9 @@ PROCEDURES = f"""\
 drc off
 units microns
 
-proc transistor {{name parameters x0 y0 x1 y1}} {{
+proc device {{model name parameters x0 y0 x1 y1}} {{
     box values ${{x0}}um ${{y0}}um ${{x0}}um ${{y0}}um
-    magic::gencell sky130::{MODEL} $name {{*}}$parameters
+    magic::gencell sky130::$model $name {{*}}$parameters
     select cell $name
     set drawn [box values]
     foreach got $drawn wanted [list $x0 $y0 $x1 $y1] {{
