@@ -35,6 +35,7 @@ class Floorplan:
 
     def __init__(self, record, width=None):
         design_record.check(record)
+        self.record = record
         self.sizes = {name: size(record, name) for name in design_record.DEVICES}
         source_w, cascode_w, switch_w = (self.sizes[name][0] for name in design_record.DEVICES)
 
