@@ -6,7 +6,7 @@ PYTHON    ?= python3
 CONFIG    := signoff/dac6.toml
 LIMITS    := signoff/dac6.limits.toml
 RECORD    := build/design/dac6.json
-CELLS     := current_core dummy_cell
+CELLS     := current_core dummy_cell loads
 STAMP     := build/.installed
 SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py sizing.py record.py) \
              $(addprefix woolly_cells/templates/,gmid_sweep.sp.j2 pelgrom_mismatch.sp.j2 resistors.sp.j2)

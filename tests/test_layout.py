@@ -78,7 +78,7 @@ def test_drains_lie_on_the_side_edges_of_the_abutment_box(provisional, tmp_path)
     left, right = plan.switches(plan.width)
     assert left.column(0) == 0 and right.column(right.fingers) == plan.width
     assert plan.width <= layout.PITCH
-    for script in layout.scripts(provisional, tmp_path).values():
+    for script in layout.scripts(provisional, tmp_path, cells=["current_core", "dummy_cell"]).values():
         assert f"    boundary 0.000 0.000 {plan.width / 1000:.3f} {plan.height / 1000:.3f}\n" in script
 
 

@@ -9,8 +9,9 @@ import jinja2
 
 from woolly_cells import BUILD, PACKAGE, DesignError, record as design_record
 
-CELLS  = ("current_core", "dummy_cell")
+CELLS  = ("current_core", "dummy_cell", "loads")
 FOLDER = BUILD / "netlist"
+CHECKS = {"loads": design_record.check_load}
 
 
 def environment():
@@ -22,6 +23,8 @@ def environment():
 
 
 def render(cell, record):
+    if cell in CHECKS:
+        CHECKS[cell](record)
     return environment().get_template(f"{cell}.spice.j2").render(record=record)
 
 

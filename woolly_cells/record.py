@@ -3,14 +3,18 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
+import re
 from pathlib import Path
 
 from woolly_cells import BUILD, DesignError
 
 RECORD = BUILD / "design" / "dac6.json"
 
-REQUIRED = ("design", "segmentation", "matrix", "unit_current", "devices")
-DEVICES  = ("source", "cascode", "switch")
+REQUIRED  = ("design", "segmentation", "matrix", "unit_current", "devices", "load", "bias")
+DEVICES   = ("source", "cascode", "switch")
+RESISTORS = {"load": ("model", "w", "l", "segments"), "bias": ("model", "w", "l")}
+LOAD      = RESISTORS["load"]
 
 
 def check(record):
@@ -26,7 +30,42 @@ def check(record):
                 raise DesignError(f"design record lacks devices.{name}.{key}")
         if device["w"] <= 0 or device["l"] <= 0 or int(device["fingers"]) < 1:
             raise DesignError(f"devices.{name} has a size that can't be drawn: {device}")
+    for name, keys in RESISTORS.items():
+        resistor = record[name]
+        for key in keys:
+            if key not in resistor:
+                raise DesignError(f"design record lacks {name}.{key}")
+        for key in ("w", "l"):
+            value = resistor[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise DesignError(f"{name}.{key} = {value!r} is not a size in um")
+    check_load(record)
     return record
+
+
+def check_load(record):
+    """The output loads of a record, refused when they can't be netlisted or drawn."""
+    load = record.get("load")
+    if not isinstance(load, dict):
+        raise DesignError("design record lacks load")
+    missing = [f"load.{key}" for key in LOAD if key not in load]
+    if missing:
+        raise DesignError(f"design record lacks {', '.join(missing)}")
+    segments = load["segments"]
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
+        raise DesignError(f"load.segments = {segments!r} is not a count of segments")
+    for key in ("w", "l"):
+        value = load[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DesignError(f"load.{key} = {value!r} is not a size in um")
+    # Only the fixed-width models take l alone, which is how the schematic
+    # and the extracted netlist both give a segment.
+    model = re.fullmatch(r"sky130_fd_pr__res_high_po_(\d+)p(\d+)", str(load["model"]))
+    if model is None:
+        raise DesignError(f"load.model = {load['model']!r}; the loads are drawn only as a fixed-width res_high_po")
+    if abs(float(".".join(model.groups())) - load["w"]) > 1e-6:
+        raise DesignError(f"load.w = {load['w']} um is not the width of {load['model']}")
+    return load
 
 
 def load(path=RECORD):

@@ -45,11 +45,12 @@ class Targets:
 
 MODEL        = "sky130_fd_pr__nfet_01v8"
 DEVICE       = "nfet_01v8"
-LOAD_MODEL   = "sky130_fd_pr__res_high_po"
-LOAD_WIDTH   = 5.73
-BIAS_MODEL   = "sky130_fd_pr__res_xhigh_po"
-BIAS_WIDTH   = 0.35
-BIAS_LENGTH  = 5.0
+LOAD_MODEL    = "sky130_fd_pr__res_high_po_5p73"
+LOAD_WIDTH    = 5.73
+LOAD_SEGMENTS = 2
+BIAS_MODEL    = "sky130_fd_pr__res_xhigh_po_0p35"
+BIAS_WIDTH    = 0.35
+BIAS_LENGTH   = 5.0
 SOURCE_VDS   = 0.5
 SOURCE_WIDTH = (0.42, 6.0)
 SWITCH_WIDTH = (0.42, 4.0)
@@ -127,13 +128,14 @@ def least(values):
 
 # ---- resistors -------------------------------------------------------------
 
-def resistor_values(corners, load_lengths):
-    """Load and bias-resistor values at each corner from the kit's combined library."""
+def resistor_values(corners, load_lengths, bias_lengths=(BIAS_LENGTH,)):
+    """Load segment and bias resistor values at each corner from the kit's combined library."""
     jobs = []
     for corner in corners:
-        items = [{"name": f"load{index}", "model": LOAD_MODEL, "w": LOAD_WIDTH, "l": length, "volts": 0.25}
+        items = [{"name": f"load{index}", "model": LOAD_MODEL, "l": length, "volts": 0.25}
                  for index, length in enumerate(load_lengths)]
-        items.append({"name": "bias", "model": BIAS_MODEL, "w": BIAS_WIDTH, "l": BIAS_LENGTH, "volts": 0.3})
+        items += [{"name": f"bias{index}", "model": BIAS_MODEL, "l": length, "volts": 0.3}
+                  for index, length in enumerate(bias_lengths)]
         deck = spice.render("resistors.sp.j2", header=spice.header(corner), resistors=items)
         expect = [f"r_{item['name']}" for item in items]
         jobs.append((deck, spice.RUNS / "sizing" / f"resistors_{corner.name}", expect))
@@ -141,20 +143,44 @@ def resistor_values(corners, load_lengths):
     return {corner.name: result.figures for corner, result in zip(corners, results)}
 
 
+def length_for(target, shorter, longer, low, high):
+    """Length of a resistor of target ohm, from its values at two lengths."""
+    slope = (high - low) / (longer - shorter)
+    if slope <= 0:
+        raise DesignError("the resistance does not grow with length")
+    length = snap(shorter + (target - low) / slope)
+    if length <= 0:
+        raise DesignError(f"no resistor of this width is as small as {target:.1f} ohm")
+    return length
+
+
 def size_load(targets, corners):
-    """res_high_po length for the nominal load at tt, then its value at every corner."""
+    """res_high_po segment length for the nominal load at tt, then the load's value at every corner.
+
+    Each load is LOAD_SEGMENTS equal segments in parallel, so a segment is
+    sized for that many times the load.
+    """
     typical = corners[0]
     first = resistor_values([typical], (4.0, 8.0))[typical.name]
-    slope = (first["r_load1"] - first["r_load0"]) / 4.0
-    if slope <= 0:
-        raise DesignError("the load resistance does not grow with length")
-    length = snap(4.0 + (targets.load_nominal - first["r_load0"]) / slope)
-    if length <= 0:
-        raise DesignError(f"no res_high_po of width {LOAD_WIDTH} um is as small as {targets.load_nominal:.1f} ohm")
+    length = length_for(targets.load_nominal * LOAD_SEGMENTS, 4.0, 8.0, first["r_load0"], first["r_load1"])
     values = resistor_values(corners, (length,))
-    load = {name: figures["r_load0"] for name, figures in values.items()}
-    bias_scale = {name: figures["r_bias"] / values[typical.name]["r_bias"] for name, figures in values.items()}
-    return {"model": LOAD_MODEL, "w": LOAD_WIDTH, "l": length, "ohms": load}, bias_scale
+    load = {name: figures["r_load0"] / LOAD_SEGMENTS for name, figures in values.items()}
+    bias_scale = {name: figures["r_bias0"] / values[typical.name]["r_bias0"] for name, figures in values.items()}
+    return {"model": LOAD_MODEL, "w": LOAD_WIDTH, "l": length, "segments": LOAD_SEGMENTS, "ohms": load}, bias_scale
+
+
+def size_bias_resistor(rb, windows, targets, corners):
+    """res_xhigh_po length for RB at tt, and its drop at every corner checked against that corner's window."""
+    typical = corners[0]
+    first = resistor_values([typical], (), (4.0, 8.0))[typical.name]
+    length = length_for(rb, 4.0, 8.0, first["r_bias0"], first["r_bias1"])
+    values = {name: figures["r_bias0"] for name, figures in resistor_values(corners, (), (length,)).items()}
+    for name, ohms in values.items():
+        low, high = windows[name]
+        drop = targets.unit_current * ohms
+        if not low < drop < high:
+            raise DesignError(f"RB of {length} um drops {drop:.3f} V at {name}, outside {low:.3f} to {high:.3f} V")
+    return {"model": BIAS_MODEL, "w": BIAS_WIDTH, "l": length, "ohms": values}
 
 
 # ---- devices ---------------------------------------------------------------
@@ -419,6 +445,7 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
     chosen = found
     points, rb, windows = outcome["points"], outcome["rb"], outcome["windows"]
     corner_name, inl = worst({name: point.inl_se for name, point in points.items()})
+    resistor = size_bias_resistor(rb, windows, targets, corners)
 
     return {
         "design":       "dac6",
@@ -430,7 +457,7 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
         "targets":      {key: getattr(targets, key) for key in targets.__dataclass_fields__},
         "devices":      devices,
         "load":         load,
-        "bias":         {"rb_ohm": round(rb, 1), "model": BIAS_MODEL, "scale": bias_scale,
+        "bias":         {"rb_ohm": round(rb, 1), **resistor, "scale": bias_scale,
                          "window_v": {name: list(window) for name, window in windows.items()}},
         "unit_source":  {"gm_id": chosen["gm_id"], "sigma": chosen["sigma"], "candidates": len(candidates),
                          "sampled_sigma": chosen["sampled_sigma"], "sample_seed": SIGMA_SEED,

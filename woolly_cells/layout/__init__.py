@@ -7,11 +7,12 @@ from pathlib import Path
 from woolly_cells import DesignError
 from woolly_cells.layout.current_core import Floorplan, current_core
 from woolly_cells.layout.dummy_cell import dummy_cell
+from woolly_cells.layout.loads import loads
 from woolly_cells.layout.shared import GDS, PITCH, SCRIPTS, magic_command, run_magic
 
 __all__ = ["CELLS", "GDS", "PITCH", "SCRIPTS", "Floorplan", "scripts", "write"]
 
-CELLS = {"current_core": current_core, "dummy_cell": dummy_cell}
+CELLS = {"current_core": current_core, "dummy_cell": dummy_cell, "loads": loads}
 
 
 def chosen(cells):

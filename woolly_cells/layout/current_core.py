@@ -5,8 +5,8 @@
 from woolly_cells import DesignError, record as design_record
 from woolly_cells.layout.shared import (
     BAR_FAR, COLUMN_METAL, CONTACT_MIDDLE, CONTACT_TO_GATE, DIFF_SPACE, GATE_METAL, GRID, M3_SPACE, PITCH,
-    POLY_SPACE, STRAP, TAP_TOP, Box, Drawing, Transistor, bias_stack, centred_bar, column_metal, drain_via, gate_bar,
-    size, strap, switch_bar, tap_strip)
+    POLY_SPACE, SHIELD, STRAP, TAP_TOP, Box, Drawing, Transistor, bias_stack, centred_bar, column_metal, drain_via,
+    gate_bar, shield, size, strap, switch_bar, tap_strip)
 
 # ---- floorplan offsets, nm -------------------------------------------------
 
@@ -70,7 +70,7 @@ class Floorplan:
     def rows(self):
         """Least width for the source and cascode rows, the bias straps and both switch pairs."""
         needed = [2 * SIDE + device.right - device.left for device in (self.source(0), self.cascode(0))]
-        needed.append(STRAP_CLEARANCE + 2 * (STRAP + M3_SPACE))
+        needed.append(STRAP_CLEARANCE + 2 * (STRAP + SHIELD + 2 * M3_SPACE))
         for inset in (0, DUMMY_INSET):
             left, _ = self.switches(0, inset)
             needed += [2 * left.right + DIFF_SPACE, 2 * switch_bar(left, "P").x1 + POLY_SPACE]
@@ -98,6 +98,16 @@ class Floorplan:
     def straps(self, width):
         """x of the VB_SRC and VB_CAS straps, either side of the centre and so far from the outputs."""
         return width // 2 - STRAP_CLEARANCE // 2, width // 2 + STRAP_CLEARANCE // 2
+
+    def shields(self, width):
+        """x of the VSSA shields, each midway between an output strap and the bias strap beside it.
+
+        A full-scale step moves both outputs by the swing and keeps them there,
+        so any coupling from an output strap to a bias strap kicks the line with
+        a charge that only the bias generator can take back.
+        """
+        source, cascode = self.straps(width)
+        return source // 2 // GRID * GRID, -(-(cascode + width) // 2 // GRID) * GRID
 
     def narrowest(self):
         width = -(-self.rows() // GRID) * GRID
@@ -152,6 +162,8 @@ def current_core(plan):
     for name, x, y in zip(("VB_SRC", "VB_CAS"), plan.straps(width), contacts):
         bias_stack(drawing, pad, y, x)
         drawing.label(name, "m3", strap(drawing, x, height))
+    for x in plan.shields(width):
+        shield(drawing, x, height)
 
     # middle bus
     (middle_start, middle_end), (common_start, common_end) = plan.buses(width)

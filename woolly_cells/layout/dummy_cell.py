@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 from woolly_cells.layout.current_core import DUMMY_INSET
-from woolly_cells.layout.shared import COLUMN_METAL, Box, Drawing, centred_bar, gate_bar, strap, switch_bar, tap_strip
+from woolly_cells.layout.shared import (
+    COLUMN_METAL, Box, Drawing, centred_bar, gate_bar, shield, strap, switch_bar, tap_strip)
 
 DUMMY_KEEP = 420    # dummy metal 1 plate to the side edges, for the wide metal spacing
 
@@ -38,4 +39,6 @@ def dummy_cell(plan):
     # column straps
     for name, x in (("OUTP", 0), ("OUTN", width), *zip(("VB_SRC", "VB_CAS"), plan.straps(width))):
         drawing.label(name, "m3", strap(drawing, x, height))
+    for x in plan.shields(width):
+        shield(drawing, x, height)
     return drawing

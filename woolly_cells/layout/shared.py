@@ -26,6 +26,7 @@ DIFF_SPACE       = 270
 POLY_SPACE       = 210
 M3_SPACE         = 300
 STRAP            = 400    # metal 3 strap width
+SHIELD           = 400    # metal 3 shield width, enough to enclose its via 2
 
 TAP_TOP          = 270    # p-tap strip height from the bottom edge
 BAR_NEAR         = 75     # diffusion edge to the gate bar
@@ -284,6 +285,12 @@ def column_metal(drawing, x, y0, y1):
 
 def strap(drawing, x, height):
     return drawing.paint("m3", x - STRAP // 2, 0, x + STRAP // 2, height)
+
+
+def shield(drawing, x, height):
+    """Metal 3 shield on VSSA, tied down to the metal 2 rail of the tap strip."""
+    drawing.paint("via2", x - 140, 70, x + 140, 350)
+    return drawing.paint("m3", x - SHIELD // 2, 0, x + SHIELD // 2, height)
 
 
 # ---- Magic -----------------------------------------------------------------

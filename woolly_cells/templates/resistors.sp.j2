@@ -4,7 +4,7 @@
 {{ header }}
 {%- for item in resistors %}
 v{{ item.name }} top_{{ item.name }} 0 {{ item.volts }}
-x{{ item.name }} top_{{ item.name }} 0 0 {{ item.model }} w={{ item.w }} l={{ item.l }}
+x{{ item.name }} top_{{ item.name }} 0 0 {{ item.model }} l={{ item.l }}
 {%- endfor %}
 
 .control
