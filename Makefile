@@ -6,7 +6,8 @@ PYTHON    ?= python3
 CONFIG    := signoff/dac6.toml
 LIMITS    := signoff/dac6.limits.toml
 RECORD    := build/design/dac6.json
-CELLS     := current_core dummy_cell loads
+DERIVED   := build/design/bias_generator.json
+CELLS     := current_core dummy_cell bias_generator loads
 STAMP     := build/.installed
 SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py sizing.py record.py) \
              $(addprefix woolly_cells/templates/,gmid_sweep.sp.j2 pelgrom_mismatch.sp.j2 resistors.sp.j2)
@@ -16,7 +17,7 @@ LAYOUTER  := $(wildcard woolly_cells/layout/*.py) woolly_cells/record.py
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS   := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-BENCH     := build/bench/current_core.json
+BENCH     := $(addprefix build/bench/,current_core.json bias_generator.json loads.json)
 
 export PYTHONHASHSEED := 0
 
@@ -58,11 +59,32 @@ build/netlist/%.spice: woolly_cells/templates/%.spice.j2 $(NETLISTER) $(RECORD)
 build/gds/%.gds: $(LAYOUTER) $(RECORD)
 	$(PYTHON) -m woolly_cells.layout $(RECORD) $*
 
+# The bias generator's capacitors are sized from the extracted current core,
+# so it is drawn from the record that the decoupling step extends.
+$(DERIVED): $(RECORD) build/extracted/current_core.spice woolly_cells/decoupling.py
+	$(PYTHON) -m woolly_cells.decoupling $(RECORD)
+
+build/netlist/bias_generator.spice: woolly_cells/templates/bias_generator.spice.j2 $(NETLISTER) $(DERIVED)
+	$(PYTHON) -m woolly_cells.netlist $(DERIVED) bias_generator
+
+build/gds/bias_generator.gds: $(LAYOUTER) $(DERIVED)
+	$(PYTHON) -m woolly_cells.layout $(DERIVED) bias_generator
+
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(CONFIG) $(LIMITS)
 	signoff extract $(CONFIG) $*
 
-$(BENCH): build/extracted/current_core.spice woolly_cells/bench.py woolly_cells/templates/current_core_bench.sp.j2 $(RECORD)
+build/bench/current_core.json: build/extracted/current_core.spice woolly_cells/bench.py \
+                               woolly_cells/templates/current_core_bench.sp.j2 $(RECORD)
 	$(PYTHON) -m woolly_cells.bench
+
+build/bench/bias_generator.json: $(addprefix build/extracted/,bias_generator.spice current_core.spice loads.spice) \
+                                 woolly_cells/bias_bench.py woolly_cells/decoupling.py $(DERIVED) \
+                                 $(wildcard woolly_cells/templates/bias_*.sp.j2)
+	$(PYTHON) -m woolly_cells.bias_bench $(DERIVED)
+
+build/bench/loads.json: build/extracted/loads.spice woolly_cells/load_bench.py woolly_cells/templates/loads_bench.sp.j2 \
+                        $(RECORD) $(LIMITS)
+	$(PYTHON) -m woolly_cells.load_bench
 
 netlist: $(NETLISTS)
 
@@ -73,7 +95,7 @@ extract: $(EXTRACTED)
 bench: $(BENCH)
 
 doc: $(BENCH)
-	$(PYTHON) -m woolly_cells.document $(RECORD)
+	$(PYTHON) -m woolly_cells.document $(DERIVED)
 
 # ---- checks ----------------------------------------------------------------
 

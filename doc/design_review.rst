@@ -129,7 +129,10 @@ last column.
      - Every bench that prints a figure in LSB holds codes 0 and 63 in the
        same run and sample, and its post script fails when that LSB is
        missing.
-     - Open in ``dac6:spec:ripple_vddd`` and ``dac6:spec:ripple_vdda`` until
+     - The loads bench takes the LSB of each mismatch sample from that
+       sample's own two loads
+       (``tests/test_load_bench.py::test_gain_error_of_two_given_loads``).
+       Open in ``dac6:spec:ripple_vddd`` and ``dac6:spec:ripple_vdda`` until
        the block and its ripple benches are built.
 
    * - DR6
@@ -194,11 +197,19 @@ last column.
        by about 1 %, which is 0.6 LSB at code 63, and it has not decayed by
        4 ns.
      - high
-     - The decoupling of VB_SRC and VB_CAS is sized from the charge that 63
-       sources and cascodes kick into the lines, for at most 0.1 LSB of error
-       4 ns after the step at ss.
-     - Open in ``todo:cell:bias_generator``, and shown by the step bench in
-       ``dac6:spec:settle``.
+     - The decoupling of VB_SRC and VB_CAS is sized from the charge that a
+       full-scale step leaves on the lines, for at most 0.1 LSB of error 4 ns
+       after the step at ss. The sources and cascodes end the step at the node
+       voltages they began with, so their capacitances give their charge
+       back. The lasting charge came from the output straps, which ran beside
+       the bias straps in the current core, and VSSA shields between them now
+       remove it. The sizing datasheet (section 7) gives the model and the
+       capacitors.
+     - Answered for the bias generator with 63 extracted current cores by
+       ``tests/test_bias_bench.py::test_kick_of_the_design_holds_the_limit_at_ss``
+       and
+       ``tests/test_bias_bench.py::test_kick_derivation_agrees_with_the_bench_at_ss``.
+       Open in ``dac6:spec:settle`` for the step bench on the whole block.
 
    * - B1
      - At ff with 1.98 V and codes 0 and 63 alternating at 100 MS/s, VDDD

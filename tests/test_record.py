@@ -4,7 +4,7 @@
 
 import pytest
 
-from woolly_cells import netlist, record, sizing, spice
+from woolly_cells import decoupling, netlist, record, sizing, spice
 
 
 @pytest.fixture(scope="module")
@@ -40,8 +40,11 @@ def test_load_rises_at_the_slow_hot_corner(design):
     assert 460 < ohms["ss"] < 500
 
 
-def test_schematic_carries_the_record_sizes(design, tmp_path):
+def test_schematic_carries_the_record_sizes(tmp_path):
+    design = record.load(decoupling.RECORD)
     text = {path.stem: path.read_text() for path in netlist.write(design, tmp_path)}
     source = design["devices"]["source"]
     assert f"w={source['w']} l={source['l']}" in text["current_core"].replace("  ", " ")
     assert text["dummy_cell"].count("VSSA VSSA VSSA VSSA") == 4
+    capacitor = design["decoupling"]["VB_SRC"]
+    assert f"w={round(capacitor['w'] * capacitor['fingers'], 4)} l={capacitor['l']} nf={capacitor['fingers']}" in text["bias_generator"]

@@ -4,7 +4,7 @@
 
 import sys
 
-from woolly_cells import ROOT, record as design_record, spice
+from woolly_cells import ROOT, decoupling, record as design_record, spice
 
 SIZING = ROOT / "doc" / "sizing.md"
 
@@ -16,4 +16,4 @@ def write(record, path=SIZING):
 
 
 if __name__ == "__main__":
-    print(write(design_record.load(sys.argv[1] if len(sys.argv) > 1 else design_record.RECORD)))
+    print(write(design_record.load(sys.argv[1] if len(sys.argv) > 1 else decoupling.RECORD)))

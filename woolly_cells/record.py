@@ -11,10 +11,11 @@ from woolly_cells import BUILD, DesignError
 
 RECORD = BUILD / "design" / "dac6.json"
 
-REQUIRED  = ("design", "segmentation", "matrix", "unit_current", "devices", "load", "bias")
-DEVICES   = ("source", "cascode", "switch")
-RESISTORS = {"load": ("model", "w", "l", "segments"), "bias": ("model", "w", "l")}
-LOAD      = RESISTORS["load"]
+REQUIRED   = ("design", "segmentation", "matrix", "unit_current", "devices", "load", "bias")
+DEVICES    = ("source", "cascode", "switch")
+RESISTORS  = {"load": ("model", "w", "l", "segments"), "bias": ("model", "w", "l")}
+LOAD       = RESISTORS["load"]
+DECOUPLING = ("VB_SRC", "VB_CAS")
 
 
 def check(record):
@@ -66,6 +67,40 @@ def check_load(record):
     if abs(float(".".join(model.groups())) - load["w"]) > 1e-6:
         raise DesignError(f"load.w = {load['w']} um is not the width of {load['model']}")
     return load
+
+
+def check_bias(record):
+    """Refuse a record whose bias resistor or decoupling capacitors can't be drawn.
+
+    These entries are read by the bias generator only, so a record without
+    them still serves the cells of the matrix.
+    """
+    check_entry("bias", record.get("bias"), ("model", "w", "l"))
+    decoupling = record.get("decoupling")
+    if not isinstance(decoupling, dict):
+        raise DesignError("design record lacks decoupling, or it is not a table")
+    for name in DECOUPLING:
+        check_entry(f"decoupling.{name}", decoupling.get(name), ("model", "w", "l", "fingers"))
+    return record
+
+
+def check_entry(where, entry, keys):
+    """A device entry with a model name, lengths in um and, among keys, a finger count."""
+    if not isinstance(entry, dict):
+        raise DesignError(f"design record lacks {where}, or it is not a table")
+    for key in keys:
+        if key not in entry:
+            raise DesignError(f"design record lacks {where}.{key}")
+    if not isinstance(entry["model"], str) or not entry["model"]:
+        raise DesignError(f"{where}.model = {entry['model']!r} is not a model name")
+    for key in ("w", "l"):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DesignError(f"{where}.{key} = {value!r} is not a length in um")
+    if "fingers" in keys:
+        fingers = entry["fingers"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise DesignError(f"{where}.fingers = {fingers!r} is not a count of fingers")
 
 
 def load(path=RECORD):

@@ -5,6 +5,7 @@
 from pathlib import Path
 
 from woolly_cells import DesignError
+from woolly_cells.layout.bias_generator import bias_generator
 from woolly_cells.layout.current_core import Floorplan, current_core
 from woolly_cells.layout.dummy_cell import dummy_cell
 from woolly_cells.layout.loads import loads
@@ -12,7 +13,7 @@ from woolly_cells.layout.shared import GDS, PITCH, SCRIPTS, magic_command, run_m
 
 __all__ = ["CELLS", "GDS", "PITCH", "SCRIPTS", "Floorplan", "scripts", "write"]
 
-CELLS = {"current_core": current_core, "dummy_cell": dummy_cell, "loads": loads}
+CELLS = {"current_core": current_core, "dummy_cell": dummy_cell, "bias_generator": bias_generator, "loads": loads}
 
 
 def chosen(cells):

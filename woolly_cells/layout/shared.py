@@ -37,6 +37,9 @@ BAR_FAR          = 410
 BAR_LENGTH       = 330    # shortest bar: one contact with its poly ends
 GATE_METAL       = 340    # shortest gate pin, for the metal 1 area rule
 
+RESISTOR_HEAD    = 2160   # precision resistor contact head past the body (licon.1c + li.5)
+RESISTOR_TRIM    = 80     # body drawn short at each end, as the generator draws it
+
 
 # ---- geometry --------------------------------------------------------------
 
@@ -109,18 +112,64 @@ class Transistor:
                 f"topc 0 botc 0 viasrc 100 viadrn 100 viagate 0 min_allc 0 min_effl 0")
 
 
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    """One generated precision poly resistor: body vertical and centred on x, from bottom up.
+
+    The generator draws the body RESISTOR_TRIM short at each end and the
+    extraction adds it back, so length is the l that the schematic and the
+    extracted netlist carry.
+    """
+
+    name:   str
+    model:  str
+    width:  int
+    length: int
+    x:      int
+    bottom: int
+
+    @property
+    def top(self):
+        return self.bottom + self.length - 2 * RESISTOR_TRIM + 2 * RESISTOR_HEAD
+
+    @property
+    def left(self):
+        return self.x - self.width // 2
+
+    @property
+    def right(self):
+        return self.x + self.width // 2
+
+    @property
+    def heads(self):
+        """y of the bottom and top contact head centres, where metal 1 covers the head."""
+        return self.bottom + RESISTOR_HEAD // 2, self.top - RESISTOR_HEAD // 2
+
+    @property
+    def outline(self):
+        return Box(self.left, self.bottom, self.right, self.top)
+
+    def parameters(self):
+        # No guard ring: the cell's own tap strip ties the substrate.
+        return f"w {self.width / 1000:g} l {self.length / 1000:g} m 1 nx 1 guard 0"
+
+
 def size(record, name):
     """(w, l, fingers) of one device in nm, w of one finger."""
-    device = record["devices"][name]
+    return dimensions(record["devices"][name], f"devices.{name}")
+
+
+def dimensions(device, where):
+    """(w, l, fingers) in nm of one nfet entry of the record; where names it in errors."""
     if device["model"] != MODEL:
-        raise DesignError(f"devices.{name} is a {device['model']}; the layout draws only {MODEL}")
+        raise DesignError(f"{where} is a {device['model']}; the layout draws only {MODEL}")
     width, length, fingers = round(device["w"] * 1000), round(device["l"] * 1000), int(device["fingers"])
     for key, value in (("w", width), ("l", length)):
         if value % GRID or abs(value - device[key] * 1000) > 1e-6:
-            raise DesignError(f"devices.{name}.{key} = {device[key]} um is not on the {GRID} nm grid, "
+            raise DesignError(f"{where}.{key} = {device[key]} um is not on the {GRID} nm grid, "
                               f"so its halves would fall off Magic's 5 nm grid")
     if width < 420 or length < 150:
-        raise DesignError(f"devices.{name} ({device['w']} / {device['l']} um) is under the nfet_01v8 least size of 0.42 / 0.15 um")
+        raise DesignError(f"{where} ({device['w']} / {device['l']} um) is under the nfet_01v8 least size of 0.42 / 0.15 um")
     return width, length, fingers
 
 

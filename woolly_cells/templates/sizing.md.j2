@@ -20,7 +20,7 @@ The current core of each dac6 cell is a unit source, a cascode above it and a di
 | cascode | {{ d.cascode.w }} | {{ d.cascode.l }} | {{ d.cascode.fingers }} | gm/ID {{ t.cascode_gm_id }} at tt, shortest length that holds every corner |
 | switch | {{ d.switch.w }} | {{ d.switch.l }} | {{ d.switch.fingers }} | minimum length, gm/ID {{ t.switch_gm_id }} at tt |
 
-The loads are res_high_po of W = {{ record.load.w }} um and L = {{ record.load.l }} um. The bias resistor RB is {{ "%.1f" % (record.bias.rb_ohm / 1000) }} kohm of {{ record.bias.model }}.
+Each load is {{ record.load.segments }} segments of {{ record.load.model }} in parallel, each L = {{ record.load.l }} um long. The bias resistor RB is {{ "%.1f" % (record.bias.rb_ohm / 1000) }} kohm of {{ record.bias.model }}, L = {{ record.bias.l }} um.
 
 ## 2 Unit source
 
@@ -68,12 +68,22 @@ The worst corner is {{ worst.corner }} with {{ "%.4f" % worst.lsb }} LSB.
 
 Each load is sized for {{ "%.1f" % (t.swing / (record.units * record.unit_current)) }} ohm at tt, so that {{ "%.0f" % (record.units * record.unit_current * 1e6) }} uA gives {{ t.swing }} V. Its value at each corner comes from an operating point of the kit's res_high_po in the combined sky130.lib.spice, with that corner's resistor section and temperature, so the temperature coefficients are included.
 
+Each segment is sized for {{ record.load.segments }} times the load, and the value below is that of the segments in parallel.
+
 RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exceed the cascode's overdrive plus its body-effect threshold shift, so that the reference source stays saturated, and stay below the cascode's threshold, so that the reference cascode stays saturated. The IBIAS pin sits at VB_CAS, and the user's current source needs {{ t.pin_room }} V between it and VDDA, which closes the window further at ss. RB drifts with its corner, so each corner's window is referred to tt through the corner value of its resistor, and the tool puts RB in the middle of the range that all corners share. The middle of the tt window alone would put the IBIAS pin too close to VDDA at ss. The table below gives each window and the drop across RB at that corner.
 
 | corner | RB scale | window low (V) | window high (V) | IBIAS x RB (V) |
 |---|---|---|---|---|
 {%- for name, window in record.bias.window_v.items() %}
 | {{ name }} | {{ "%.3f" % record.bias.scale[name] }} | {{ "%.3f" % window[0] }} | {{ "%.3f" % window[1] }} | {{ "%.3f" % (record.unit_current * record.bias.rb_ohm * record.bias.scale[name]) }} |
+{%- endfor %}
+
+The tool then finds the length of RB from two operating points of the resistor at tt and checks the drop of the drawn length at every corner against its window. The table below gives the drawn resistor's value at each corner.
+
+| corner | RB (kohm) | IBIAS x RB (V) |
+|---|---|---|
+{%- for name, ohms in record.bias.ohms.items() %}
+| {{ name }} | {{ "%.2f" % (ohms / 1000) }} | {{ "%.3f" % (record.unit_current * ohms) }} |
 {%- endfor %}
 
 ## 5 Headroom
@@ -91,3 +101,38 @@ The margins at ss are the smallest. The crossing of the switch gates pulls the c
 ## 6 Check against the extracted cell
 
 The current core bench report (section 2) measures the unit current and rL at the bias voltages above. The test suite holds the tt figures to the prediction: the current within 20 % and rL within a factor of 1.5. The tables are swept at W = 1 um, and the kit's narrow-width terms move ID/W by several percent at the drawn widths, which is why the current tolerance is wider than the table's own error.
+
+{%- set k = record.decoupling %}
+{%- set sized = k.predicted[k.corner] %}
+
+## 7 Decoupling of the bias lines
+
+A full-scale step from code 0 to code {{ record.units }} moves OUTP down and OUTN up by the full swing, and they stay there. The sources and cascodes end at the node voltages they started from, because the conducting switch has its drain at the lowest output in both states. Their gate-drain and gate-source capacitances carry the dip of the common node during the transition and give that charge back within it. What stays on a line is the charge coupled from the output straps, which only the bias generator can remove, and the lines are slow: VB_SRC sees the reference source as a diode of about 1/gm, and VB_CAS reaches it only through RB.
+
+One mV held on VB_SRC moves every unit current by gm/ID x 1 mV. At the top code all of it flows in one load, while one LSB of V(OUTN) - V(OUTP) is twice the unit current times a load, so the error is N gm/ID x 1 mV / 2 LSB, about {{ "%.2f" % (record.units * record.unit_source.gm_id * 1e-3 / 2) }} LSB at the design's gm/ID.
+
+In the first layout of the current core, the output straps ran 0.74 um from the bias straps over the whole cell height. The bias generator bench report (section 4) shows what a coupling of that size does: with 0.6 fF from each output to a line in every core, the error 4 ns after the step at ss is about a third of an LSB, and by the model below a capacitor that held it to {{ k.limit_lsb }} LSB would need about 20 pF on each line. The current core therefore has a VSSA shield on metal 3 between each output strap and the bias strap beside it, and the extracted coupling between them falls to a few aF per cell.
+
+The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the {{ record.units }} cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at {{ "%.0f" % (k.settle_s * 1e9) }} ns.
+
+Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at {{ k.corner }} exceeds {{ k.limit_lsb }} LSB. The table below gives the lines at {{ k.corner }} with the capacitors drawn.
+
+| line | gate load (pF) | wiring (pF) | capacitor (pF) | fingers x W / L (um) | kick (fC) |
+|---|---|---|---|---|---|
+{%- for line in ("VB_SRC", "VB_CAS") %}
+| {{ line }} | {{ "%.3f" % (sized.gate_f[line] * 1e12) }} | {{ "%.3f" % (sized.wire_f[line] * 1e12) }} | {{ "%.3f" % (k[line].farads * 1e12) }} | {{ k[line].fingers }} x {{ k[line].w }} / {{ k[line].l }} | {{ "%+.4f" % (sized.kick_c[line] * 1e15) }} |
+{%- endfor %}
+
+The error that the model predicts {{ "%.0f" % (k.settle_s * 1e9) }} ns after the step is given below for each corner. The bias generator bench report holds the extracted bench beside it.
+
+| corner | predicted error (LSB) |
+|---|---|
+{%- for name, figures in k.predicted.items() %}
+| {{ name }} | {{ "%+.4f" % figures.error_lsb }} |
+{%- endfor %}
+
+## 8 Load layout and current density
+
+The {{ 2 * record.load.segments }} segments of the two loads lie in one row between a dummy segment at each end, in common-centroid order (P N N P for two segments a load), so that a linear gradient moves both loads alike. The dummies have every terminal on VSSA.
+
+Wires that carry the full-scale current of {{ "%.2f" % (record.units * record.unit_current * 1e3) }} mA (VDDA, OUTP and OUTN) are sized from the average DC current density in the kit's technology LEF for the sky130_fd_sc_hd library (its DCCURRENTDENSITY AVERAGE entries for met2 to met4), which gives 2.8 mA per um of width on metal 2 and 6.8 mA per um on metals 3 and 4 at a junction temperature of 90 C. The narrowest such wire, a 0.8 um metal 2 output bar, is rated 2.24 mA. The specification runs to 125 C, where the kit gives no figure, so the project holds the wires to the 90 C rating with a margin of 3.5 and has no rule to check them at 125 C.

@@ -1,0 +1,229 @@
+# ----------------------------------------------------------------------------
+# test_bias_bench.py: bias generator benches and their measurements
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from woolly_cells import DesignError, bias_bench, decoupling, record, spice, tables
+
+IBIAS = 10e-6
+
+
+@pytest.fixture(scope="module")
+def design():
+    return record.load(decoupling.RECORD)
+
+
+@pytest.fixture(scope="module")
+def table_set():
+    return tables.ensure()
+
+
+@pytest.fixture(scope="module")
+def operating(design):
+    return bias_bench.operating(design, label="test")
+
+
+def good_figures(design, corner="tt"):
+    """An operating point that holds every limit, built from the record's own figures."""
+    point = design["corners"][corner]
+    drop = IBIAS * design["bias"]["ohms"][corner]
+    return {"unit_current": IBIAS, "vb_src": point["vb_src"], "vb_cas": point["vb_src"] + drop,
+            "reference_node": point["middle"], "ibias_room": point["vdd"] - point["vb_src"] - drop}
+
+
+def judged(design, table_set, **changes):
+    figures = dict(good_figures(design), **changes)
+    return bias_bench.judge_operating(design, table_set[("nfet_01v8", "tt")], "tt", figures)
+
+
+# ---- extracted generator ---------------------------------------------------
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_extracted_generator_holds_its_operating_point(design, table_set, operating, corner):
+    row = bias_bench.judge_operating(design, table_set[("nfet_01v8", corner)], corner, operating[corner])
+    assert row["copy_holds"], row
+    assert row["drop_holds"] and row["drop_agrees"], row
+    assert row["room_holds"], row
+    assert row["margins_hold"], row
+
+
+def test_copy_error_by_hand(design, operating):
+    # The reference devices are copies of the core's, so the core carries IBIAS.
+    assert operating["tt"]["unit_current"] == pytest.approx(IBIAS, rel=bias_bench.COPY_TOLERANCE)
+
+
+def test_startup_settles_and_the_sweep_has_one_operating_point_at_ss(design, operating):
+    trace = bias_bench.startup(design, ["ss"], label="test")["ss"]
+    assert bias_bench.judge_startup(trace, operating["ss"])["settles"]
+    runs = bias_bench.sweep(design, ["ss"], label="test")["ss"]
+    assert bias_bench.judge_sweep(runs, operating["ss"], IBIAS)["single"]
+
+
+def test_kick_derivation_agrees_with_the_bench_at_ss(design, table_set):
+    corner = decoupling.SIZING_CORNER
+    bench = bias_bench.kick(design, [corner], added=bias_bench.COMPARISON, label="test")[corner]["error_lsb"]
+    derived = bias_bench.predicted(design, corner, table_set, decoupling.wiring(), bias_bench.COMPARISON)
+    ratio, holds = bias_bench.agreement(derived, bench)
+    assert holds, (bench, derived, ratio)
+
+
+def test_kick_of_the_design_holds_the_limit_at_ss(design):
+    corner = decoupling.SIZING_CORNER
+    error = bias_bench.kick(design, [corner], label="test")[corner]["error_lsb"]
+    assert abs(error) <= decoupling.ERROR_LIMIT
+
+
+# ---- operating point limits ------------------------------------------------
+
+def test_good_figures_hold(design, table_set):
+    row = judged(design, table_set)
+    assert row["copy_holds"] and row["drop_holds"] and row["drop_agrees"] and row["room_holds"]
+
+
+def test_copy_just_past_the_tolerance_fails_both_ways(design, table_set):
+    for sign in (1, -1):
+        assert not judged(design, table_set, unit_current=IBIAS * (1 + sign * (bias_bench.COPY_TOLERANCE + 1e-6)))["copy_holds"]
+        assert judged(design, table_set, unit_current=IBIAS * (1 + sign * (bias_bench.COPY_TOLERANCE - 1e-6)))["copy_holds"]
+
+
+def test_room_just_short_fails(design, table_set):
+    needed = design["targets"]["pin_room"]
+    assert not judged(design, table_set, ibias_room=needed - 1e-6)["room_holds"]
+    assert judged(design, table_set, ibias_room=needed + 1e-6)["room_holds"]
+
+
+def test_drop_just_outside_the_window_fails_at_either_edge(design, table_set):
+    low, high = design["bias"]["window_v"]["tt"]
+    base = good_figures(design)
+    for drop in (low - 1e-6, high + 1e-6):
+        assert not judged(design, table_set, vb_cas=base["vb_src"] + drop)["drop_holds"]
+
+
+def test_drop_just_past_its_second_simulation_fails(design, table_set):
+    base = good_figures(design)
+    expected = IBIAS * design["bias"]["ohms"]["tt"]
+    assert not judged(design, table_set, vb_cas=base["vb_src"] + expected * (1 + bias_bench.DROP_TOLERANCE + 1e-4))["drop_agrees"]
+    assert judged(design, table_set, vb_cas=base["vb_src"] + expected * (1 + bias_bench.DROP_TOLERANCE - 1e-4))["drop_agrees"]
+
+
+def test_reference_source_in_triode_fails(design, table_set):
+    assert not judged(design, table_set, reference_node=0.02)["margins_hold"]
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_operating_point_that_is_not_a_number_fails(design, table_set, value):
+    with pytest.raises(DesignError):
+        judged(design, table_set, unit_current=value)
+
+
+def test_operating_point_with_a_figure_missing_fails(design, table_set):
+    figures = good_figures(design)
+    del figures["reference_node"]
+    with pytest.raises(DesignError, match="reference_node"):
+        bias_bench.judge_operating(design, table_set[("nfet_01v8", "tt")], "tt", figures)
+
+
+# ---- start-up and sweep ----------------------------------------------------
+
+def test_settle_time_is_the_last_exit_from_the_band():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 0.5, 0.7995, 0.8011, 0.8])
+    assert bias_bench.settle_time(time, values, 0.8) == 4.0
+    values[3] = 0.8009
+    assert bias_bench.settle_time(time, values, 0.8) == 2.0
+
+
+def test_a_trace_that_ends_outside_the_band_never_settles():
+    time = np.linspace(0, 1, 5)
+    assert bias_bench.settle_time(time, np.full(5, 0.8), 0.8 + bias_bench.SETTLED * 1.001) == float("inf")
+
+
+def test_a_garbled_trace_fails():
+    with pytest.raises(DesignError):
+        bias_bench.settle_time([0.0, 1.0], [0.8, float("nan")], 0.8)
+    with pytest.raises(DesignError):
+        bias_bench.settle_time([0.0], [0.8], 0.8)
+
+
+def test_hysteresis_matches_points_whatever_the_sweep_order():
+    current = np.linspace(0, 20e-6, 5)
+    up = np.array([0.0, 0.5, 0.8, 0.9, 1.0])
+    down = up.copy()
+    down[2] += 2e-3
+    assert bias_bench.hysteresis((current, up), (current[::-1], down[::-1])) == pytest.approx(2e-3)
+    assert bias_bench.hysteresis((current, down), (current[::-1], up[::-1])) == pytest.approx(2e-3)
+
+
+def test_sweeps_over_different_points_fail():
+    with pytest.raises(DesignError):
+        bias_bench.hysteresis((np.linspace(0, 1, 5), np.zeros(5)), (np.linspace(0, 1, 4), np.zeros(4)))
+
+
+def sweep_runs(offset):
+    current = np.linspace(0, 20e-6, 41)
+    line = 0.08 * np.sqrt(current / 1e-6)
+    return {"up": {"ibias": current, "vb_src": line, "vb_cas": line + 0.3},
+            "down": {"ibias": current[::-1], "vb_src": line[::-1] + offset, "vb_cas": line[::-1] + 0.3}}
+
+
+def test_sweep_just_past_the_hysteresis_limit_fails():
+    point = {"vb_src": 0.08 * np.sqrt(10.0), "vb_cas": 0.08 * np.sqrt(10.0) + 0.3}
+    assert bias_bench.judge_sweep(sweep_runs(bias_bench.HYSTERESIS * 0.999), point, IBIAS)["single"]
+    assert not bias_bench.judge_sweep(sweep_runs(bias_bench.HYSTERESIS * 1.001), point, IBIAS)["single"]
+
+
+# ---- kick ------------------------------------------------------------------
+
+def step_traces(error_volts=0.0, sense=1.0):
+    time = np.linspace(0, 20e-9, 2001)
+    ideal = sense * np.where(time < 1e-9, -0.25, 0.25 - 0.5 * np.exp(-(time - 1e-9) / 0.5e-9))
+    real = ideal + np.where(time > 1e-9, error_volts, 0.0)
+    return (time, real), (time, ideal)
+
+
+def test_kick_error_by_hand():
+    lsb = 0.5 / 63
+    real, ideal = step_traces(error_volts=0.1 * lsb)
+    error, measured_lsb = bias_bench.kick_error(real, ideal, 1e-9, 4e-9, 63)
+    assert measured_lsb == pytest.approx(lsb, rel=1e-3)
+    assert error == pytest.approx(0.1, rel=1e-2)
+
+
+def test_kick_error_keeps_its_sign():
+    real, ideal = step_traces(error_volts=-0.05 / 63)
+    assert bias_bench.kick_error(real, ideal, 1e-9, 4e-9, 63)[0] < 0
+
+
+def test_output_in_the_wrong_sense_fails():
+    real, ideal = step_traces(sense=-1.0)
+    with pytest.raises(DesignError, match="wrong way"):
+        bias_bench.kick_error(real, ideal, 1e-9, 4e-9, 63)
+
+
+def test_kick_trace_too_short_fails():
+    (time, real), (_, ideal) = step_traces()
+    short = time < 4e-9
+    with pytest.raises(DesignError):
+        bias_bench.kick_error((time[short], real[short]), (time[short], ideal[short]), 1e-9, 4e-9, 63)
+
+
+def test_agreement_catches_a_factor_of_two_and_a_wrong_sense():
+    assert bias_bench.agreement(-0.26, -0.29)[1]
+    assert bias_bench.agreement(-0.29, -0.26)[1]
+    assert not bias_bench.agreement(-0.58, -0.29)[1]
+    assert not bias_bench.agreement(-0.29, -0.58)[1]
+    assert not bias_bench.agreement(0.29, -0.29)[1]
+    with pytest.raises(DesignError):
+        bias_bench.agreement(0.1, 0.0)
+
+
+def test_unknown_corner_fails(design):
+    with pytest.raises(DesignError, match="unknown corner"):
+        bias_bench.chosen_corners(design, ["nocorner"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(DesignError, match="no netlist"):
+        bias_bench.netlists(tmp_path)

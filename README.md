@@ -33,10 +33,11 @@ The table below lists the make targets. Each writes only under build/, which is 
 | tables | gm/ID tables of nfet_01v8 at tt, ss and ff (build/tables) |
 | pelgrom | the Pelgrom fit from 200-device mismatch runs (build/pelgrom) |
 | record | the design record build/design/dac6.json, from the tables and the fit |
+| build/design/bias_generator.json | the record with the bias line capacitors, sized from the extracted current core |
 | netlist | schematic netlists of the cells (build/netlist) |
 | layout | Magic scripts and GDS of the cells (build/layout, build/gds) |
 | extract | extracted netlists from signoff (build/extracted) |
-| bench | the current core bench on the extracted cell, and its report |
+| bench | the benches of the extracted current core, bias generator and loads, and their reports |
 | doc | the sizing datasheet doc/sizing.md, rendered from the record |
 
 Every view is a file that make remakes only when the design record or its own generator has changed, so the stages of .ci/run build each view once. A cell alone is drawn with `python3 -m woolly_cells.layout build/design/dac6.json CELL`, and the same form of woolly_cells.netlist writes its schematic.
@@ -51,6 +52,6 @@ The folders below hold the project.
 | woolly_cells/layout/ | the layout writer: shared geometry and the Magic runner, and one module for each cell |
 | woolly_cells/templates/ | Jinja2 templates of schematics, decks and the sizing datasheet |
 | signoff/ | dac6.toml, the locked limits copied from the specification, and the pending list |
-| doc/ | sizing datasheet, bench report, design review table and CI times |
+| doc/ | sizing datasheet, bench reports, design review table and CI times |
 | tests/ | pytest, with own inputs in tests/cases and fault patches in tests/faults |
 | .ci/run | installs, builds, runs the tests and the sign-off |

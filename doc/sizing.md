@@ -1,6 +1,6 @@
 # dac6 current core sizing
 
-This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit 6887355. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
+This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit d377b92 with local changes. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
 
 ## 1 Design
 
@@ -12,7 +12,7 @@ The current core of each dac6 cell is a unit source, a cascode above it and a di
 | cascode | 3.14 | 0.5 | 1 | gm/ID 14.0 at tt, shortest length that holds every corner |
 | switch | 0.74 | 0.15 | 1 | minimum length, gm/ID 12.0 at tt |
 
-The loads are res_high_po of W = 5.73 um and L = 5.72 um. The bias resistor RB is 32.8 kohm of sky130_fd_pr__res_xhigh_po.
+Each load is 2 segments of sky130_fd_pr__res_high_po_5p73 in parallel, each L = 12.73 um long. The bias resistor RB is 32.8 kohm of sky130_fd_pr__res_xhigh_po_0p35, L = 4.47 um.
 
 ## 2 Unit source
 
@@ -50,15 +50,17 @@ The table below gives rL and the INL due to rL at each corner.
 
 | corner | load (ohm) | rL (Mohm) | rL needed (Mohm) | single-ended INL (LSB) | differential INL (LSB) |
 |---|---|---|---|---|---|
-| tt | 396.8 | 794 | 3.9 | 0.0005 | 3.0e-09 |
-| ss | 473.6 | 405 | 4.7 | 0.0012 | 1.6e-08 |
-| ff | 331.9 | 782 | 3.3 | 0.0004 | 2.2e-09 |
+| tt | 396.9 | 794 | 3.9 | 0.0005 | 3.0e-09 |
+| ss | 476.3 | 404 | 4.7 | 0.0012 | 1.7e-08 |
+| ff | 330.7 | 783 | 3.3 | 0.0004 | 2.1e-09 |
 
 The worst corner is ss with 0.0012 LSB.
 
 ## 4 Loads and bias resistor
 
 Each load is sized for 396.8 ohm at tt, so that 630 uA gives 0.25 V. Its value at each corner comes from an operating point of the kit's res_high_po in the combined sky130.lib.spice, with that corner's resistor section and temperature, so the temperature coefficients are included.
+
+Each segment is sized for 2 times the load, and the value below is that of the segments in parallel.
 
 RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exceed the cascode's overdrive plus its body-effect threshold shift, so that the reference source stays saturated, and stay below the cascode's threshold, so that the reference cascode stays saturated. The IBIAS pin sits at VB_CAS, and the user's current source needs 0.3 V between it and VDDA, which closes the window further at ss. RB drifts with its corner, so each corner's window is referred to tt through the corner value of its resistor, and the tool puts RB in the middle of the range that all corners share. The middle of the tt window alone would put the IBIAS pin too close to VDDA at ss. The table below gives each window and the drop across RB at that corner.
 
@@ -68,6 +70,14 @@ RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exc
 | ss | 1.149 | 0.251 | 0.502 | 0.376 |
 | ff | 0.850 | 0.152 | 0.697 | 0.279 |
 
+The tool then finds the length of RB from two operating points of the resistor at tt and checks the drop of the drawn length at every corner against its window. The table below gives the drawn resistor's value at each corner.
+
+| corner | RB (kohm) | IBIAS x RB (V) |
+|---|---|---|
+| tt | 32.75 | 0.328 |
+| ss | 37.62 | 0.376 |
+| ff | 27.84 | 0.278 |
+
 ## 5 Headroom
 
 The node voltages below are solved from the tables at the lowest output of each corner, with the switch gate at the supply. A margin is the node's saturation room less its target (source 100 mV, cascode 50 mV, switch 50 mV), and for the IBIAS pin its room to VDDA less 300 mV. Every margin must be positive.
@@ -75,11 +85,42 @@ The node voltages below are solved from the tables at the lowest output of each 
 | corner | supply (V) | lowest output (V) | common node (V) | source drain (V) | VB_SRC (V) | VB_CAS and IBIAS pin (V) | source margin (mV) | cascode margin (mV) | switch margin (mV) | IBIAS pin margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.8 | 1.550 | 0.867 | 0.344 | 0.823 | 1.151 | 15 | 357 | 539 | 349 |
-| ss | 1.62 | 1.322 | 0.688 | 0.392 | 0.821 | 1.197 | 8 | 91 | 446 | 123 |
-| ff | 1.98 | 1.771 | 1.067 | 0.292 | 0.818 | 1.097 | 9 | 636 | 590 | 583 |
+| ss | 1.62 | 1.320 | 0.688 | 0.392 | 0.821 | 1.197 | 8 | 91 | 445 | 123 |
+| ff | 1.98 | 1.772 | 1.067 | 0.292 | 0.818 | 1.097 | 9 | 636 | 591 | 583 |
 
 The margins at ss are the smallest. The crossing of the switch gates pulls the common node down during a transition, so the unit cell sizes it against the cascode margin at ss.
 
 ## 6 Check against the extracted cell
 
 The current core bench report (section 2) measures the unit current and rL at the bias voltages above. The test suite holds the tt figures to the prediction: the current within 20 % and rL within a factor of 1.5. The tables are swept at W = 1 um, and the kit's narrow-width terms move ID/W by several percent at the drawn widths, which is why the current tolerance is wider than the table's own error.
+
+## 7 Decoupling of the bias lines
+
+A full-scale step from code 0 to code 63 moves OUTP down and OUTN up by the full swing, and they stay there. The sources and cascodes end at the node voltages they started from, because the conducting switch has its drain at the lowest output in both states. Their gate-drain and gate-source capacitances carry the dip of the common node during the transition and give that charge back within it. What stays on a line is the charge coupled from the output straps, which only the bias generator can remove, and the lines are slow: VB_SRC sees the reference source as a diode of about 1/gm, and VB_CAS reaches it only through RB.
+
+One mV held on VB_SRC moves every unit current by gm/ID x 1 mV. At the top code all of it flows in one load, while one LSB of V(OUTN) - V(OUTP) is twice the unit current times a load, so the error is N gm/ID x 1 mV / 2 LSB, about 0.24 LSB at the design's gm/ID.
+
+In the first layout of the current core, the output straps ran 0.74 um from the bias straps over the whole cell height. The bias generator bench report (section 4) shows what a coupling of that size does: with 0.6 fF from each output to a line in every core, the error 4 ns after the step at ss is about a third of an LSB, and by the model below a capacitor that held it to 0.1 LSB would need about 20 pF on each line. The current core therefore has a VSSA shield on metal 3 between each output strap and the bias strap beside it, and the extracted coupling between them falls to a few aF per cell.
+
+The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the 63 cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at 4 ns.
+
+Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The table below gives the lines at ss with the capacitors drawn.
+
+| line | gate load (pF) | wiring (pF) | capacitor (pF) | fingers x W / L (um) | kick (fC) |
+|---|---|---|---|---|---|
+| VB_SRC | 1.961 | 0.155 | 1.963 | 12 x 11.69 / 2.0 | -0.0331 |
+| VB_CAS | 0.500 | 0.108 | 0.500 | 4 x 8.36 / 2.0 | +0.0112 |
+
+The error that the model predicts 4 ns after the step is given below for each corner. The bias generator bench report holds the extracted bench beside it.
+
+| corner | predicted error (LSB) |
+|---|---|
+| tt | -0.0012 |
+| ss | -0.0011 |
+| ff | -0.0011 |
+
+## 8 Load layout and current density
+
+The 4 segments of the two loads lie in one row between a dummy segment at each end, in common-centroid order (P N N P for two segments a load), so that a linear gradient moves both loads alike. The dummies have every terminal on VSSA.
+
+Wires that carry the full-scale current of 0.63 mA (VDDA, OUTP and OUTN) are sized from the average DC current density in the kit's technology LEF for the sky130_fd_sc_hd library (its DCCURRENTDENSITY AVERAGE entries for met2 to met4), which gives 2.8 mA per um of width on metal 2 and 6.8 mA per um on metals 3 and 4 at a junction temperature of 90 C. The narrowest such wire, a 0.8 um metal 2 output bar, is rated 2.24 mA. The specification runs to 125 C, where the kit gives no figure, so the project holds the wires to the 90 C rating with a margin of 3.5 and has no rule to check them at 125 C.
