@@ -13,5 +13,6 @@ cells = sys.argv[2:]
 record = design_record.load(path)
 for written in write(record, source=path, cells=cells):
     print(written)
-plan = Floorplan(record)
-print(f"current core {plan.width / 1000:g} x {plan.height / 1000:g} um")
+if not cells or "current_core" in cells:
+    plan = Floorplan(record)
+    print(f"current core {plan.width / 1000:g} x {plan.height / 1000:g} um")
