@@ -19,6 +19,7 @@ def run_stamp(command):
     """The command, day and tree that made a figure."""
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     tree = done.stdout.strip() if done.returncode == 0 else "an uncommitted tree"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # The reports under doc/ are what the runs write, so they don't make a tree dirty.
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return f"`{command}` on {date.today().isoformat()} at commit {tree}" + (" with local changes" if dirty else "")
