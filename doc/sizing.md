@@ -1,6 +1,6 @@
 # dac6 current core sizing
 
-This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit d377b92 with local changes. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
+This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit 72a59b4. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
 
 ## 1 Design
 
