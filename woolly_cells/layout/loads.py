@@ -2,10 +2,8 @@
 # loads.py: matched res_high_po output loads
 # ----------------------------------------------------------------------------
 
-import dataclasses
-
 from woolly_cells import DesignError, record as design_record
-from woolly_cells.layout.shared import GRID, STRAP, Box, Drawing
+from woolly_cells.layout.shared import GRID, STRAP, Box, Drawing, Resistor
 
 # ---- current density -------------------------------------------------------
 
@@ -19,7 +17,6 @@ DENSITY = {          # mA/um
 
 # ---- floorplan offsets, nm -------------------------------------------------
 
-END_LENGTH       = 4160          # both end caps, less the 160 nm that the body is drawn short of l
 SEGMENT_SPACE    = 480           # the generator's own spacing in a row of segments
 EDGE             = 130           # outline to the ring, so that its p+ implant stays inside
 RING             = 410           # p-tap ring width
@@ -35,34 +32,11 @@ NARROWEST        = 2850          # narrowest segment that holds the via arrays
 
 # ---- segments --------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Resistor:
-    """One generated res_high_po segment, body vertical, lower left corner on (x, y)."""
-
-    name:   str
-    model:  str
-    width:  int
-    length: int
-    x:      int
-    y:      int
-
-    @property
-    def height(self):
-        return self.length + END_LENGTH
-
-    @property
-    def outline(self):
-        return Box(self.x, self.y, self.x + self.width, self.y + self.height)
-
-    def pad(self, end):
-        """m1 of the bottom or top end contact."""
-        low, high = (PAD[0], PAD[1]) if end == "bottom" else (self.height - PAD[1], self.height - PAD[0])
-        return Box(self.x + PAD_INSET, self.y + low, self.x + self.width - PAD_INSET, self.y + high)
-
-    def parameters(self):
-        # The substrate ring is painted around the whole row, so each
-        # segment is drawn without the generator's own guard ring.
-        return f"w {self.width / 1000:g} l {self.length / 1000:g} m 1 nx 1 guard 0"
+def pad(segment, end):
+    """m1 of a segment's bottom or top end contact."""
+    low, high = ((segment.bottom + PAD[0], segment.bottom + PAD[1]) if end == "bottom"
+                 else (segment.top - PAD[1], segment.top - PAD[0]))
+    return Box(segment.left + PAD_INSET, low, segment.right - PAD_INSET, high)
 
 
 def segment_size(load):
@@ -149,8 +123,9 @@ def loads(plan):
     for index, net in enumerate(order):
         name = f"X{net}{counts.get(net, 0)}"
         counts[net] = counts.get(net, 0) + 1
-        segments.append(Resistor(name, model, width, length, margin + index * (width + SEGMENT_SPACE), margin))
-    outline = Box(0, 0, 2 * margin + row, 2 * margin + segments[0].height)
+        left = margin + index * (width + SEGMENT_SPACE)
+        segments.append(Resistor(name, model, width, length, left + width // 2, margin))
+    outline = Box(0, 0, 2 * margin + row, margin + segments[0].top)
     drawing = Drawing("loads", outline)
     drawing.devices += segments
 
@@ -158,20 +133,20 @@ def loads(plan):
     drawing.label("VSSA", "m2", ring(drawing, outline))
     for segment, edge in ((segments[0], EDGE + RING // 2), (segments[-1], outline.x1 - EDGE - RING // 2)):
         for end in ("bottom", "top"):
-            pad = segment.pad(end)
-            drawing.paint("m1", min(edge, pad.x0), pad.y0, max(edge, pad.x1), pad.y1)
+            contact = pad(segment, end)
+            drawing.paint("m1", min(edge, contact.x0), contact.y0, max(edge, contact.x1), contact.y1)
 
     # VDDA strap over the top contacts
     active = [(segment, net) for segment, net in zip(segments, order) if net != "DUMMY"]
     for segment, _ in active:
-        supply_stack(drawing, segment.pad("top"))
-    top = segments[0].pad("top")
+        supply_stack(drawing, pad(segment, "top"))
+    top = pad(segments[0], "top")
     supply = drawing.paint("m4", 0, top.y0, outline.x1, top.y1)
     rated("VDDA strap", "m4", supply.y1 - supply.y0, current)
     drawing.label("VDDA", "m4", supply)
 
     # output bars and straps
-    bottom = segments[0].y
+    bottom = segments[0].bottom
     centre = outline.x1 // 2
     outputs = (("OUTP", OUTP_BAR, centre - OUTPUT_PITCH // 2),
                ("OUTN", OUTN_BAR, centre + OUTPUT_PITCH // 2))
@@ -179,8 +154,8 @@ def loads(plan):
         members = [segment for segment, name in active if name == net]
         low, high = bottom + bar[0], bottom + bar[1]
         for segment in members:
-            via_array(drawing, "via1", segment.pad("bottom"), low + 60, high - 60)
-        drawing.paint("m2", members[0].pad("bottom").x0, low, members[-1].pad("bottom").x1, high)
+            via_array(drawing, "via1", pad(segment, "bottom"), low + 60, high - 60)
+        drawing.paint("m2", pad(members[0], "bottom").x0, low, pad(members[-1], "bottom").x1, high)
         rated(f"{net} bar", "m2", high - low, current)
         drawing.paint("via2", x - 140, low + 100, x + 140, high - 100)
         strap = drawing.paint("m3", x - STRAP // 2, 0, x + STRAP // 2, high)
