@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from magic_script import inside, painted, ports
 from woolly_cells import DesignError, layout, netlist
 
 CASES  = Path(__file__).parent / "cases"
@@ -20,27 +21,6 @@ METALS = {"m1", "m2", "m3"}
 @pytest.fixture(scope="module")
 def provisional():
     return json.loads((CASES / "record_provisional.json").read_text())
-
-
-def ports(cell, record):
-    line = next(line for line in netlist.render(cell, record).splitlines() if line.startswith(".subckt"))
-    return line.split()[2:]
-
-
-def painted(script):
-    """{layer: [box]} painted in the top cell, and [(text, layer, box)] of its labels."""
-    shapes, labels = {}, []
-    for line in script.splitlines():
-        words = line.split()
-        if words[:1] == ["shape"]:
-            shapes.setdefault(words[1], []).append([float(value) for value in words[2:]])
-        elif words[:1] == ["pin"]:
-            labels.append((words[1], words[2], [float(value) for value in words[3:]]))
-    return shapes, labels
-
-
-def inside(box, shape):
-    return shape[0] <= box[0] and shape[1] <= box[1] and box[2] <= shape[2] and box[3] <= shape[3]
 
 
 def fake_magic(folder, body):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from magic_script import inside, painted, ports
 from woolly_cells import BUILD, DesignError, layout, netlist
 
 CASES     = Path(__file__).parent / "cases"
@@ -25,23 +26,6 @@ def provisional():
 
 def script(record, folder, cell=CELL):
     return layout.scripts(record, folder, cells=[cell])[cell]
-
-
-def ports(record):
-    line = next(line for line in netlist.render(CELL, record).splitlines() if line.startswith(".subckt"))
-    return line.split()[2:]
-
-
-def painted(text):
-    """{layer: [box]} painted in the top cell, and [(text, layer, box)] of its labels."""
-    shapes, labels = {}, []
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["shape"]:
-            shapes.setdefault(words[1], []).append(tuple(float(value) for value in words[2:]))
-        elif words[:1] == ["pin"]:
-            labels.append((words[1], words[2], tuple(float(value) for value in words[3:])))
-    return shapes, labels
 
 
 def devices(text):
@@ -64,10 +48,6 @@ def tap_strip(shapes):
     return strips[0][:2]
 
 
-def inside(box, shape):
-    return shape[0] <= box[0] and shape[1] <= box[1] and box[2] <= shape[2] and box[3] <= shape[3]
-
-
 def holder(shapes, layer, box):
     return [shape for shape in shapes.get(layer, []) if inside(box, shape)]
 
@@ -84,7 +64,7 @@ def with_fingers(record):
 def test_every_port_has_one_label_on_metal_of_the_top_cell(provisional, tmp_path):
     shapes, labels = painted(script(provisional, tmp_path))
     names = [text for text, _, _ in labels]
-    for port in ports(provisional):
+    for port in ports(CELL, provisional):
         assert names.count(port) == 1, port
     for text, layer, box in labels:
         assert layer in METALS, text

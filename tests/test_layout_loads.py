@@ -14,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+from magic_script import inside, ports
 from woolly_cells import DesignError, layout, netlist
 
 # The package exports the cell function under the module's name.
@@ -35,11 +36,6 @@ def provisional():
 
 def script(record, folder):
     return layout.scripts(record, folder, cells=["loads"])["loads"]
-
-
-def ports(record):
-    line = next(line for line in netlist.render("loads", record).splitlines() if line.startswith(".subckt"))
-    return line.split()[2:]
 
 
 # ---- reading a script ------------------------------------------------------
@@ -72,10 +68,6 @@ def touch(a, b):
 
 def overlap(a, b):
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
-
-
-def inside(box, shape):
-    return shape[0] <= box[0] and shape[1] <= box[1] and box[2] <= shape[2] and box[3] <= shape[3]
 
 
 class Nets:
@@ -168,7 +160,7 @@ def narrow_wires(text, current, density):
 
 def test_every_port_is_labelled_once_on_metal_of_the_top_cell(provisional, tmp_path):
     shapes, labels, _ = parse(script(provisional, tmp_path))
-    assert sorted(text for text, _, _ in labels) == sorted(ports(provisional)) == ["OUTN", "OUTP", "VDDA", "VSSA"]
+    assert sorted(text for text, _, _ in labels) == sorted(ports("loads", provisional)) == ["OUTN", "OUTP", "VDDA", "VSSA"]
     for text, layer, box in labels:
         assert layer in METALS, text
         assert any(kind == layer and inside(box, shape) for kind, shape in shapes), f"{text} lies on no {layer} shape"

@@ -13,8 +13,8 @@ RECORD = BUILD / "design" / "dac6.json"
 
 REQUIRED   = ("design", "segmentation", "matrix", "unit_current", "devices", "load", "bias")
 DEVICES    = ("source", "cascode", "switch")
-RESISTORS  = {"load": ("model", "w", "l", "segments"), "bias": ("model", "w", "l")}
-LOAD       = RESISTORS["load"]
+LOAD       = ("model", "w", "l", "segments")
+BIAS       = ("model", "w", "l")
 DECOUPLING = ("VB_SRC", "VB_CAS")
 
 
@@ -31,15 +31,7 @@ def check(record):
                 raise DesignError(f"design record lacks devices.{name}.{key}")
         if device["w"] <= 0 or device["l"] <= 0 or int(device["fingers"]) < 1:
             raise DesignError(f"devices.{name} has a size that can't be drawn: {device}")
-    for name, keys in RESISTORS.items():
-        resistor = record[name]
-        for key in keys:
-            if key not in resistor:
-                raise DesignError(f"design record lacks {name}.{key}")
-        for key in ("w", "l"):
-            value = resistor[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-                raise DesignError(f"{name}.{key} = {value!r} is not a size in um")
+    check_entry("bias", record["bias"], BIAS)
     check_load(record)
     return record
 
@@ -75,7 +67,7 @@ def check_bias(record):
     These entries are read by the bias generator only, so a record without
     them still serves the cells of the matrix.
     """
-    check_entry("bias", record.get("bias"), ("model", "w", "l"))
+    check_entry("bias", record.get("bias"), BIAS)
     decoupling = record.get("decoupling")
     if not isinstance(decoupling, dict):
         raise DesignError("design record lacks decoupling, or it is not a table")

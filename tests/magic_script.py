@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# magic_script.py: readers of the layout writer's Magic scripts for the tests
+# ----------------------------------------------------------------------------
+
+from woolly_cells import netlist
+
+
+def ports(cell, record):
+    """Ports of a cell's schematic, in order."""
+    line = next(line for line in netlist.render(cell, record).splitlines() if line.startswith(".subckt"))
+    return line.split()[2:]
+
+
+def painted(script):
+    """{layer: [box]} painted in the top cell, and [(text, layer, box)] of its labels, in um."""
+    shapes, labels = {}, []
+    for line in script.splitlines():
+        words = line.split()
+        if words[:1] == ["shape"]:
+            shapes.setdefault(words[1], []).append(tuple(float(value) for value in words[2:]))
+        elif words[:1] == ["pin"]:
+            labels.append((words[1], words[2], tuple(float(value) for value in words[3:])))
+    return shapes, labels
+
+
+def inside(box, shape):
+    return shape[0] <= box[0] and shape[1] <= box[1] and box[2] <= shape[2] and box[3] <= shape[3]
