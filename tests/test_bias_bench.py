@@ -112,6 +112,32 @@ def test_reference_source_in_triode_fails(design, table_set):
     assert not judged(design, table_set, reference_node=0.02)["margins_hold"]
 
 
+def edge(low, high, margin):
+    """Bisect for the value at which a rising margin crosses zero."""
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if margin(middle) < 0 else (low, middle)
+    return 0.5 * (low + high)
+
+
+def test_source_margin_just_past_zero_fails(design, table_set):
+    at = edge(0.0, good_figures(design)["vb_src"], lambda node: judged(design, table_set, reference_node=node)["source_margin"])
+    assert not judged(design, table_set, reference_node=at - 1e-6)["margins_hold"]
+    assert judged(design, table_set, reference_node=at + 1e-6)["margins_hold"]
+
+
+def test_cascode_margin_just_past_zero_fails(design, table_set):
+    # VB_SRC is the reference cascode's drain; lowering it with VB_CAS held squeezes the cascode alone.
+    base = good_figures(design)
+
+    def margin(vb_src):
+        return judged(design, table_set, vb_src=vb_src)["cascode_margin"]
+
+    at = edge(base["reference_node"], base["vb_src"], margin)
+    assert not judged(design, table_set, vb_src=at - 1e-6)["margins_hold"]
+    assert judged(design, table_set, vb_src=at + 1e-6)["margins_hold"]
+
+
 @pytest.mark.parametrize("value", [float("nan"), float("inf")])
 def test_operating_point_that_is_not_a_number_fails(design, table_set, value):
     with pytest.raises(DesignError):
@@ -147,6 +173,16 @@ def test_a_garbled_trace_fails():
         bias_bench.settle_time([0.0], [0.8], 0.8)
 
 
+def test_start_up_fails_when_either_line_stays_out(design):
+    time = np.linspace(0, 3e-6, 31)
+    point = {"vb_cas": 1.15, "vb_src": 0.82}
+    settled = {"time": time, "vb_cas": np.full(31, 1.15), "vb_src": np.full(31, 0.82)}
+    assert bias_bench.judge_startup(settled, point)["settles"]
+    for line in ("vb_cas", "vb_src"):
+        stuck = dict(settled, **{line: np.full(31, point[line] - 2 * bias_bench.SETTLED)})
+        assert not bias_bench.judge_startup(stuck, point)["settles"], line
+
+
 def test_hysteresis_matches_points_whatever_the_sweep_order():
     current = np.linspace(0, 20e-6, 5)
     up = np.array([0.0, 0.5, 0.8, 0.9, 1.0])
@@ -166,6 +202,15 @@ def sweep_runs(offset):
     line = 0.08 * np.sqrt(current / 1e-6)
     return {"up": {"ibias": current, "vb_src": line, "vb_cas": line + 0.3},
             "down": {"ibias": current[::-1], "vb_src": line[::-1] + offset, "vb_cas": line[::-1] + 0.3}}
+
+
+def test_sweep_takes_the_worse_line_in_either_order():
+    point = {"vb_src": 0.08 * np.sqrt(10.0), "vb_cas": 0.08 * np.sqrt(10.0) + 0.3}
+    for line in ("vb_cas", "vb_src"):
+        runs = sweep_runs(0.0)
+        runs["down"][line] = runs["down"][line] + bias_bench.HYSTERESIS * 1.001
+        result = bias_bench.judge_sweep(runs, point, IBIAS)
+        assert result["hysteresis_v"] == pytest.approx(bias_bench.HYSTERESIS * 1.001) and not result["single"], line
 
 
 def test_sweep_just_past_the_hysteresis_limit_fails():
@@ -217,6 +262,15 @@ def test_agreement_catches_a_factor_of_two_and_a_wrong_sense():
     assert not bias_bench.agreement(0.29, -0.29)[1]
     with pytest.raises(DesignError):
         bias_bench.agreement(0.1, 0.0)
+
+
+def test_every_miss_is_listed():
+    row = {"copy_holds": True, "drop_holds": True, "drop_agrees": True, "room_holds": False, "margins_hold": True}
+    result = {"operating": {"ss": row}, "startup": {"ss": {"settles": False}}, "sweep": {"ss": {"single": True}},
+              "kick": {"ss": {"error_lsb": -decoupling.ERROR_LIMIT * 1.001}}, "comparison": {"holds": True}}
+    assert bias_bench.misses(result) == ["room_holds at ss", "start-up at ss", "kick at ss"]
+    result["kick"]["ss"]["error_lsb"] = decoupling.ERROR_LIMIT * 0.999
+    assert "kick at ss" not in bias_bench.misses(result)
 
 
 def test_unknown_corner_fails(design):

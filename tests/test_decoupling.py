@@ -39,7 +39,8 @@ def test_wiring_reads_the_pairs_of_the_cell():
     assert decoupling.line_wiring(pairs, "VB_SRC") == pytest.approx(3e-16 + 2e-15)
 
 
-@pytest.mark.parametrize("case", ["extracted_core_garbled.spice", "extracted_core_no_subckt.spice"])
+@pytest.mark.parametrize("case", ["extracted_core_garbled.spice", "extracted_core_no_subckt.spice",
+                                  "extracted_core_no_cascode_line.spice"])
 def test_a_garbled_extraction_fails(case):
     with pytest.raises(DesignError):
         decoupling.wiring(CASES / case)
@@ -125,3 +126,10 @@ def test_capacitor_rounds_up_and_stays_about_square(table_set):
     assert chosen["farads"] <= wanted * 1.05
     span = chosen["fingers"] * decoupling.CAP_PITCH
     assert 0.5 < span / chosen["w"] < 2.0
+
+
+def test_capacitance_for_the_unshielded_core_holds_its_kick(design, table_set, pairs):
+    needed = decoupling.holding(design, table_set[("nfet_01v8", "ss")], pairs, decoupling.UNSHIELDED)
+    assert abs(lines(design, table_set, pairs, decoupling.UNSHIELDED, needed).error()) <= decoupling.ERROR_LIMIT
+    short = {line: value / decoupling.GROWTH for line, value in needed.items()}
+    assert abs(lines(design, table_set, pairs, decoupling.UNSHIELDED, short).error()) > decoupling.ERROR_LIMIT

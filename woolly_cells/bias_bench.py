@@ -31,7 +31,7 @@ RISE       = (1.00e-9, 1.10e-9)
 FALL       = (1.05e-9, 1.15e-9)
 KICK_STOP  = 20e-9
 KICK_STEP  = 5e-12
-COMPARISON = 0.6e-15      # F from each output strap to a line, as the core had before its shields
+COMPARISON = decoupling.UNSHIELDED
 AGREEMENT  = 1.5
 
 

@@ -28,6 +28,7 @@ CAP_PITCH     = 2.29     # um of cell width a finger takes, gate and contact col
 CAP_FINGER    = 12.0     # um, widest finger, so that a tap strip is in latch-up reach
 GROWTH        = 1.25
 AREA_LIMIT    = 2000.0   # um2 of gate for both lines
+UNSHIELDED    = 0.6e-15  # F from an output strap to a bias strap in a core without shields
 
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
@@ -180,6 +181,18 @@ def capacitor(table, farads, line_volts):
     return {"model": MODEL, "w": width, "l": CAP_LENGTH, "fingers": fingers, "farads": width * fingers * per_um}
 
 
+def holding(record, table, pairs, added):
+    """Capacitance on each line, in steps of the gate load, that holds the kick with extra output coupling."""
+    bare = Lines(record, table, SIZING_CORNER, pairs, {}, added)
+    scale = 1.0
+    for _ in range(100):
+        farads = {line: scale * bare.gate[line] for line in LINES}
+        if abs(Lines(record, table, SIZING_CORNER, pairs, farads, added).error()) <= ERROR_LIMIT:
+            return farads
+        scale *= GROWTH
+    raise DesignError(f"no capacitance up to {scale:.0f} times the gate load holds the kick")
+
+
 def size(record, table_set, pairs):
     """MOS capacitors on both lines: at least each line's own gate load, more while the kick misses at SIZING_CORNER.
 
@@ -208,7 +221,8 @@ def size(record, table_set, pairs):
         predicted[name] = {"error_lsb": each.error(), "kick_c": each.kick, "gate_f": each.gate, "wire_f": each.wire,
                            "total_f": each.total, "deviation_v": each.deviation(SETTLE)}
     return {**chosen, "scale": scale, "corner": SIZING_CORNER, "settle_s": SETTLE, "limit_lsb": ERROR_LIMIT,
-            "predicted": predicted, "run": run_stamp("make decoupling")}
+            "predicted": predicted, "unshielded": {"coupling_f": UNSHIELDED, "needed_f": holding(record, table, pairs, UNSHIELDED)},
+            "run": run_stamp("make build/design/bias_generator.json")}
 
 
 def write(record, decoupling, path=RECORD):

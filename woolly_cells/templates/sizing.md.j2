@@ -111,11 +111,11 @@ A full-scale step from code 0 to code {{ record.units }} moves OUTP down and OUT
 
 One mV held on VB_SRC moves every unit current by gm/ID x 1 mV. At the top code all of it flows in one load, while one LSB of V(OUTN) - V(OUTP) is twice the unit current times a load, so the error is N gm/ID x 1 mV / 2 LSB, about {{ "%.2f" % (record.units * record.unit_source.gm_id * 1e-3 / 2) }} LSB at the design's gm/ID.
 
-In the first layout of the current core, the output straps ran 0.74 um from the bias straps over the whole cell height. The bias generator bench report (section 4) shows what a coupling of that size does: with 0.6 fF from each output to a line in every core, the error 4 ns after the step at ss is about a third of an LSB, and by the model below a capacitor that held it to {{ k.limit_lsb }} LSB would need about 20 pF on each line. The current core therefore has a VSSA shield on metal 3 between each output strap and the bias strap beside it, and the extracted coupling between them falls to a few aF per cell.
+In the first layout of the current core, the output straps ran 0.74 um from the bias straps over the whole cell height. The bias generator bench report (section 4) shows what a coupling of that size does: with 0.6 fF from each output to a line in every core, the error 4 ns after the step at ss is about a third of an LSB, and by the model below the lines would need {{ "%.0f" % (k.unshielded.needed_f.VB_SRC * 1e12) }} pF on VB_SRC and {{ "%.0f" % (k.unshielded.needed_f.VB_CAS * 1e12) }} pF on VB_CAS to hold it to {{ k.limit_lsb }} LSB. The current core therefore has a VSSA shield on metal 3 between each output strap and the bias strap beside it, and the extracted coupling between them falls to a few aF per cell.
 
 The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the {{ record.units }} cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at {{ "%.0f" % (k.settle_s * 1e9) }} ns.
 
-Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at {{ k.corner }} exceeds {{ k.limit_lsb }} LSB. The table below gives the lines at {{ k.corner }} with the capacitors drawn.
+Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at {{ k.corner }} exceeds {{ k.limit_lsb }} LSB. The figures of this section come from the decoupling step, {{ k.run }}. The table below gives the lines at {{ k.corner }} with the capacitors drawn.
 
 | line | gate load (pF) | wiring (pF) | capacitor (pF) | fingers x W / L (um) | kick (fC) |
 |---|---|---|---|---|---|
