@@ -135,4 +135,4 @@ The error that the model predicts {{ "%.0f" % (k.settle_s * 1e9) }} ns after the
 
 The {{ 2 * record.load.segments }} segments of the two loads lie in one row between a dummy segment at each end, in common-centroid order (P N N P for two segments a load), so that a linear gradient moves both loads alike. The dummies have every terminal on VSSA.
 
-Wires that carry the full-scale current of {{ "%.2f" % (record.units * record.unit_current * 1e3) }} mA (VDDA, OUTP and OUTN) are sized from the average DC current density in the kit's technology LEF for the sky130_fd_sc_hd library (its DCCURRENTDENSITY AVERAGE entries for met2 to met4), which gives 2.8 mA per um of width on metal 2 and 6.8 mA per um on metals 3 and 4 at a junction temperature of 90 C. The narrowest such wire, a 0.8 um metal 2 output bar, is rated 2.24 mA. The specification runs to 125 C, where the kit gives no figure, so the project holds the wires to the 90 C rating with a margin of 3.5 and has no rule to check them at 125 C.
+Wires that carry the full-scale current of {{ "%.2f" % (record.units * record.unit_current * 1e3) }} mA (VDDA, OUTP and OUTN) are sized from the average DC current density in the kit's technology LEF for the sky130_fd_sc_hd library (its DCCURRENTDENSITY AVERAGE entries for met2 to met4), which gives 2.8 mA per um of width on metal 2 and 6.8 mA per um on metals 3 and 4 at a junction temperature of 90 C. The layout writer refuses any such wire narrower than that rule needs for the full-scale current. The specification runs to 125 C, where the kit gives no figure, so the project holds the wires to the 90 C rating and has no rule to check them at 125 C.
