@@ -1,6 +1,6 @@
 # dac6 current core sizing
 
-This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit 72a59b4. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
+This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit 506f785. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
 
 ## 1 Design
 
@@ -104,7 +104,7 @@ In the first layout of the current core, the output straps ran 0.74 um from the 
 
 The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the 63 cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at 4 ns.
 
-Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The table below gives the lines at ss with the capacitors drawn.
+Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The figures of this section come from the decoupling step, `make build/design/bias_generator.json` on 2026-12-22 at commit 506f785. The table below gives the lines at ss with the capacitors drawn.
 
 | line | gate load (pF) | wiring (pF) | capacitor (pF) | fingers x W / L (um) | kick (fC) |
 |---|---|---|---|---|---|
@@ -123,4 +123,4 @@ The error that the model predicts 4 ns after the step is given below for each co
 
 The 4 segments of the two loads lie in one row between a dummy segment at each end, in common-centroid order (P N N P for two segments a load), so that a linear gradient moves both loads alike. The dummies have every terminal on VSSA.
 
-Wires that carry the full-scale current of 0.63 mA (VDDA, OUTP and OUTN) are sized from the average DC current density in the kit's technology LEF for the sky130_fd_sc_hd library (its DCCURRENTDENSITY AVERAGE entries for met2 to met4), which gives 2.8 mA per um of width on metal 2 and 6.8 mA per um on metals 3 and 4 at a junction temperature of 90 C. The narrowest such wire, a 0.8 um metal 2 output bar, is rated 2.24 mA. The specification runs to 125 C, where the kit gives no figure, so the project holds the wires to the 90 C rating with a margin of 3.5 and has no rule to check them at 125 C.
+Wires that carry the full-scale current of 0.63 mA (VDDA, OUTP and OUTN) are sized from the average DC current density in the kit's technology LEF for the sky130_fd_sc_hd library (its DCCURRENTDENSITY AVERAGE entries for met2 to met4), which gives 2.8 mA per um of width on metal 2 and 6.8 mA per um on metals 3 and 4 at a junction temperature of 90 C. The layout writer refuses any such wire narrower than that rule needs for the full-scale current. The specification runs to 125 C, where the kit gives no figure, so the project holds the wires to the 90 C rating and has no rule to check them at 125 C.
