@@ -7,17 +7,20 @@ CONFIG    := signoff/dac6.toml
 LIMITS    := signoff/dac6.limits.toml
 RECORD    := build/design/dac6.json
 DERIVED   := build/design/bias_generator.json
-CELLS     := current_core dummy_cell bias_generator loads
+CELLS     := current_core unit_cell dummy_cell bias_generator loads
 STAMP     := build/.installed
-SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py sizing.py record.py) \
-             $(addprefix woolly_cells/templates/,gmid_sweep.sp.j2 pelgrom_mismatch.sp.j2 resistors.sp.j2)
+SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py sizing.py record.py logic.py \
+                                    cell_bench.py netlist.py) \
+             $(addprefix woolly_cells/templates/,gmid_sweep.sp.j2 pelgrom_mismatch.sp.j2 resistors.sp.j2 \
+                                                 inverter_bench.sp.j2 current_core.spice.j2 unit_cell.spice.j2 \
+                                                 unit_cell_bench.sp.j2 unit_cell_sources.sp.j2)
 NETLISTER := woolly_cells/netlist.py woolly_cells/record.py
 LAYOUTER  := $(wildcard woolly_cells/layout/*.py) woolly_cells/record.py
 
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS   := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-BENCH     := $(addprefix build/bench/,current_core.json bias_generator.json loads.json)
+BENCH     := $(addprefix build/bench/,current_core.json bias_generator.json loads.json unit_cell.json)
 
 export PYTHONHASHSEED := 0
 
@@ -85,6 +88,10 @@ build/bench/bias_generator.json: $(addprefix build/extracted/,bias_generator.spi
 build/bench/loads.json: build/extracted/loads.spice woolly_cells/load_bench.py woolly_cells/templates/loads_bench.sp.j2 \
                         $(RECORD) $(LIMITS)
 	$(PYTHON) -m woolly_cells.load_bench
+
+build/bench/unit_cell.json: build/extracted/unit_cell.spice woolly_cells/cell_bench.py $(NETLISTER) $(RECORD) \
+                            $(wildcard woolly_cells/templates/unit_cell*.j2) woolly_cells/templates/current_core.spice.j2
+	$(PYTHON) -m woolly_cells.cell_bench
 
 netlist: $(NETLISTS)
 

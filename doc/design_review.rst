@@ -76,12 +76,23 @@ last column.
        saturation and the VGS of one switch at half the unit current. The
        switch, the cascode and RB are sized against it, and the cell bench
        checks the common node through every transition.
-     - ``tests/test_record.py::test_every_margin_is_positive`` passes in CI.
-       It holds the cascode margin with the switch gate at the supply at every
-       corner.
+     - These pass in CI:
 
-       The crossing and common-node benches are open in ``todo:cell:unit``
-       until the unit cell is drawn.
+       * ``tests/test_record.py::test_every_margin_is_positive`` holds the
+         cascode margin with the switch gate at the supply at every corner.
+       * ``tests/test_logic.py::test_bound_agrees_with_an_operating_point``
+         holds the derived bound to an operating point of the current core
+         with both switch gates at it.
+       * ``tests/test_cell_bench.py::test_transition_holds_the_bounds`` and
+         ``tests/test_cell_bench.py::test_extracted_cell_holds_the_bounds``
+         hold the crossing and the lowest common node of every transition to
+         the bound at tt, ss and ff, on the schematic and on the extracted
+         unit cell.
+       * ``tests/test_cell_bench.py::test_crossing_agrees_with_a_second_simulation``
+         checks the measured crossing against ngspice's own measurement.
+
+       The unit cell bench report and the sizing datasheet (section 11) give
+       the figures.
 
    * - DR3
      - At ss and 125 C the load is about 480 ohm rather than 453 ohm, and each
@@ -98,10 +109,13 @@ last column.
 
        * ``tests/test_record.py::test_load_rises_at_the_slow_hot_corner``
        * ``tests/test_layout.py::test_drains_lie_on_the_side_edges_of_the_abutment_box``
+       * ``tests/test_cell_bench.py::test_extracted_cell_holds_the_bounds``
+         holds the latch delay from the CLK falling edge to the crossing to
+         its 0.4 ns share at ss on the extracted unit cell.
 
        The step bench, the settle prediction and the clock buffer are open in
-       ``dac6:spec:settle``, ``todo:cell:unit``, ``todo:cell:column_decoder``
-       and ``todo:cell:top``.
+       ``dac6:spec:settle``, ``todo:cell:column_decoder`` and
+       ``todo:cell:top``.
 
    * - DR4
      - At the design point the single-ended INL due to rL is about 0.001 LSB,
@@ -145,7 +159,12 @@ last column.
      - Each B input passes a delay buffer sized against the insertion delay
        and the latch closing time at ff with 1.98 V and -40 C. A hold bench on
        the extracted top measures the margin from the pins.
-     - Open in ``todo:cell:row_decoder`` and ``todo:cell:column_decoder`` for
+     - The latch closing time, which the delay buffers are sized against,
+       is measured on the unit cell at every corner
+       (``tests/test_cell_bench.py::test_closing_time_at_ff_is_bracketed_to_the_bisection_step``
+       passes in CI, and the unit cell bench report gives the figures).
+
+       Open in ``todo:cell:row_decoder`` and ``todo:cell:column_decoder`` for
        the delay buffers, and in ``todo:cell:top`` for the hold bench.
 
    * - DR7
@@ -168,11 +187,11 @@ last column.
      - medium
      - Each fault entry lands in the change that makes its target pass, and
        its todo row stays in the pending list until then.
-     - ``faults:cascode_spacing_cut`` passes in CI, caught by
-       ``drc:current_core``.
+     - ``faults:cascode_spacing_cut`` and ``faults:outputs_shorted`` pass in
+       CI, caught by ``drc:current_core`` and ``lvs:loads``.
 
-       The other four faults are open in ``todo:fault:unit_source_halved``,
-       ``todo:fault:outputs_shorted``, ``todo:fault:guard_ring_deleted`` and
+       The other three faults are open in ``todo:fault:unit_source_halved``,
+       ``todo:fault:guard_ring_deleted`` and
        ``todo:fault:pelgrom_area_inverted``.
 
    * - DR9

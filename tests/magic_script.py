@@ -2,6 +2,8 @@
 # magic_script.py: readers of the layout writer's Magic scripts for the tests
 # ----------------------------------------------------------------------------
 
+import re
+
 from woolly_cells import netlist
 
 
@@ -25,3 +27,16 @@ def painted(script):
 
 def inside(box, shape):
     return shape[0] <= box[0] and shape[1] <= box[1] and box[2] <= shape[2] and box[3] <= shape[3]
+
+
+def devices(text):
+    """{name: (model, parameters, outline)} of the generated devices."""
+    found = {}
+    for match in re.finditer(r"^    device (\S+) (\S+) \{([^}]*)\} (.*)$", text, re.M):
+        model, name, parameters, outline = match.groups()
+        found[name] = (model, parameters, tuple(float(value) for value in outline.split()))
+    return found
+
+
+def boundary(text):
+    return tuple(float(value) for value in re.search(r"^    boundary (.*)$", text, re.M).group(1).split())

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from magic_script import inside, painted, ports
+from magic_script import boundary, devices, inside, painted, ports
 from woolly_cells import BUILD, DesignError, layout, netlist
 
 CASES     = Path(__file__).parent / "cases"
@@ -26,19 +26,6 @@ def provisional():
 
 def script(record, folder, cell=CELL):
     return layout.scripts(record, folder, cells=[cell])[cell]
-
-
-def devices(text):
-    """{name: (model, parameters, outline)} of the generated devices."""
-    found = {}
-    for match in re.finditer(r"^    device (\S+) (\S+) \{([^}]*)\} (.*)$", text, re.M):
-        model, name, parameters, outline = match.groups()
-        found[name] = (model, parameters, tuple(float(value) for value in outline.split()))
-    return found
-
-
-def boundary(text):
-    return tuple(float(value) for value in re.search(r"^    boundary (.*)$", text, re.M).group(1).split())
 
 
 def tap_strip(shapes):

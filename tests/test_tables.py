@@ -60,6 +60,17 @@ def test_grid_reaches_the_switch_and_supply_range(built, name):
     assert np.allclose(np.diff(table.vsb), 0.1)
 
 
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_pfet_grid_matches_the_nfet_grid(built, name):
+    nfet, pfet = built[(DEVICE, name)], built[("pfet_01v8", name)]
+    assert (pfet.device, pfet.corner, pfet.temp) == ("pfet_01v8", name, nfet.temp)
+    for axis in ("lengths", "vsb", "vds", "vgs"):
+        assert np.array_equal(getattr(pfet, axis), getattr(nfet, axis)), axis
+    # magnitudes: the current grows with the gate drive and the threshold is positive
+    assert 0 < pfet.lookup("id", 0.15, 0.9, 0.9) < pfet.lookup("id", 0.15, 1.8, 0.9)
+    assert pfet.lookup("vth", 0.15, 0.9, 0.9) > 0
+
+
 @pytest.mark.parametrize("axis", list(TOP))
 def test_lookup_at_both_edges_works(typical, axis):
     for edge in (0.0, TOP[axis]):
@@ -94,24 +105,31 @@ def test_length_not_swept_raises(typical, length):
 
 # ---- agreement with a separate simulation ----------------------------------
 
-def operating_point(corner, point, folder):
-    """ID and gm of one W = 1 um device, source lifted to VSB and body at ground."""
-    vsb, vgs, vds = point["vsb"], point["vgs"], point["vds"]
-    gate = vgs + vsb
-    deck = f"""* one nfet_01v8 at one bias
+def operating_point(corner, point, folder, device=DEVICE):
+    """ID and gm of one W = 1 um device at a bias of the tables.
+
+    The nfet has its body at ground and its source lifted to VSB; the pfet
+    has its source at 1.5 V and its body VSB above it.
+    """
+    sense = 1 if device == DEVICE else -1
+    source = point["vsb"] if sense > 0 else 1.5
+    body = 0.0 if sense > 0 else source + point["vsb"]
+    gate = source + sense * point["vgs"]
+    deck = f"""* one {device} at one bias
 {spice.header(corner)}
-vs source 0 {vsb}
+vs source 0 {source:.4f}
+vb body   0 {body:.4f}
 vg gate   0 {gate:.4f}
-vd drain  0 {vds + vsb:.4f}
-x1 drain gate source 0 sky130_fd_pr__nfet_01v8 w=1 l={point["length"]}
+vd drain  0 {source + sense * point["vds"]:.4f}
+x1 drain gate source body sky130_fd_pr__{device} w=1 l={point["length"]}
 .op
 .control
 run
-let current = -i(vd)
+let current = {-sense} * i(vd)
 print current
 dc vg {gate - 0.001:.4f} {gate + 0.0015:.4f} 0.001
-let drain = -i(vd)
-let transconductance = (drain[2] - drain[0]) / 0.002
+let drain = {-sense} * i(vd)
+let transconductance = {sense} * (drain[2] - drain[0]) / 0.002
 print transconductance
 .endc
 .end
@@ -133,6 +151,25 @@ def test_lookup_agrees_with_an_operating_point(typical, tmp_path, name):
     current, transconductance = operating_point(spice.corner("tt"), point, tmp_path / name)
     assert typical.lookup("id", **point) == pytest.approx(current, rel=0.02)
     assert typical.lookup("gm", **point) == pytest.approx(transconductance, rel=0.02)
+
+
+# The tables hold the model's own gm. At strong inversion the terminal gm of a
+# short pfet is about 5 % lower, through the series resistance of its model.
+PFET_POINTS = {
+    "short": bias(length=0.15, vgs=0.73, vds=0.87, vsb=0.0),
+    "long":  bias(length=0.5, vgs=1.37, vds=0.63, vsb=0.23),
+    "short_strong": pytest.param(bias(length=0.15, vgs=1.13, vds=0.87, vsb=0.0), marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: intrinsic gm against terminal gm of a short pfet in strong inversion")),
+}
+
+
+@pytest.mark.parametrize("point", list(PFET_POINTS.values()), ids=list(PFET_POINTS))
+def test_pfet_lookup_agrees_with_an_operating_point(built, tmp_path, point):
+    current, transconductance = operating_point(spice.corner("tt"), point, tmp_path / "pfet", "pfet_01v8")
+    table = built[("pfet_01v8", "tt")]
+    assert current > 0 and transconductance > 0
+    assert table.lookup("id", **point) == pytest.approx(current, rel=0.02)
+    assert table.lookup("gm", **point) == pytest.approx(transconductance, rel=0.02)
 
 
 # ---- gm/ID and its inverse -------------------------------------------------

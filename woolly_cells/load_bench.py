@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from woolly_cells import BUILD, ROOT, DesignError, record as design_record, run_stamp, spice
+from woolly_cells import BUILD, ROOT, DesignError, opening, paragraph, record as design_record, run_stamp, spice
 
 EXTRACTED = BUILD / "extracted" / "loads.spice"
 RESULT    = BUILD / "bench" / "loads.json"
@@ -139,11 +139,6 @@ def kit_terms(corner):
 
 # ---- report ----------------------------------------------------------------
 
-def paragraph(*parts):
-    """One paragraph on one line, so that no wrapped line can start a Markdown list."""
-    return [" ".join(parts), ""]
-
-
 def percent(error):
     # Adding zero turns a rounded -0.0 into 0.0, which prints without a sign flip.
     return f"{round(error * 100, 3) + 0.0:+.3f} %"
@@ -153,7 +148,7 @@ def report(record, rows, mismatch, terms, path=REPORT):
     run = run_stamp("make bench")
     load = record["load"]
     units = record["units"]
-    lines = ["# Loads bench", "", "This file is written by woolly_cells.load_bench (`make bench`). Do not edit it.", ""]
+    lines = opening("Loads bench", "load_bench")
 
     lines += ["## 1 Bench", ""]
     lines += paragraph(

@@ -9,9 +9,10 @@ import jinja2
 
 from woolly_cells import BUILD, PACKAGE, DesignError, record as design_record
 
-CELLS  = ("current_core", "dummy_cell", "bias_generator", "loads")
+CELLS  = ("current_core", "unit_cell", "dummy_cell", "bias_generator", "loads")
 FOLDER = BUILD / "netlist"
-CHECKS = {"bias_generator": design_record.check_bias, "loads": design_record.check_load}
+CHECKS = {"unit_cell": design_record.check_control, "bias_generator": design_record.check_bias,
+          "loads": design_record.check_load}
 
 
 def environment():

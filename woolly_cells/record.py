@@ -16,6 +16,7 @@ DEVICES    = ("source", "cascode", "switch")
 LOAD       = ("model", "w", "l", "segments")
 BIAS       = ("model", "w", "l")
 DECOUPLING = ("VB_SRC", "VB_CAS")
+CONTROL    = ("logic_nfet", "logic_pfet", "inverter_nfet", "inverter_pfet", "write", "hold_up", "hold_down")
 
 
 def check(record):
@@ -68,11 +69,25 @@ def check_bias(record):
     them still serves the cells of the matrix.
     """
     check_entry("bias", record.get("bias"), BIAS)
-    decoupling = record.get("decoupling")
-    if not isinstance(decoupling, dict):
-        raise DesignError("design record lacks decoupling, or it is not a table")
-    for name in DECOUPLING:
-        check_entry(f"decoupling.{name}", decoupling.get(name), ("model", "w", "l", "fingers"))
+    return check_devices(record, "decoupling", DECOUPLING)
+
+
+def check_control(record):
+    """Refuse a record whose switching logic or latch devices can't be netlisted or drawn.
+
+    Only the unit cell reads these entries, so the other cells are drawn
+    from a record without them.
+    """
+    return check_devices(record, "control", CONTROL)
+
+
+def check_devices(record, key, names):
+    """A table of device entries with a model, sizes and a finger count each."""
+    table = record.get(key)
+    if not isinstance(table, dict):
+        raise DesignError(f"design record lacks {key}, or it is not a table")
+    for name in names:
+        check_entry(f"{key}.{name}", table.get(name), ("model", "w", "l", "fingers"))
     return record
 
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from woolly_cells import DesignError, pelgrom, record as design_record, run_stamp, spice, tables
+from woolly_cells import DesignError, logic, pelgrom, record as design_record, run_stamp, spice, tables
 
 # ---- targets ---------------------------------------------------------------
 
@@ -56,6 +56,7 @@ SOURCE_WIDTH = (0.42, 6.0)
 SWITCH_WIDTH = (0.42, 4.0)
 GRID         = 0.01
 SIGMA_SEED   = 7401
+SWITCH_SCALES = (1.0, 1.5, 2.0)
 
 
 def snap(value):
@@ -389,6 +390,40 @@ def evaluate(table, devices, corners, load, bias_scale, targets):
     return {"verdict": "fits", "points": points, "rb": rb, "windows": windows}
 
 
+# ---- latch -----------------------------------------------------------------
+
+def measure_latches(partial, candidates, corners):
+    """Transition figures of each candidate latch on the schematic at every corner.
+
+    Each candidate gets its own folder of netlists and one run a corner, with
+    the wiring estimate on both switch gates. A candidate that fails to write
+    at a corner gets the reason instead of its figures.
+    """
+    from woolly_cells import cell_bench
+
+    jobs, plan = [], []
+    for index, latch in enumerate(candidates):
+        record = dict(partial, control={**partial["control"], **latch})
+        folder = spice.RUNS / "sizing" / f"latch_{index}"
+        netlists = cell_bench.schematic(record, folder / "netlist")
+        for corner in corners:
+            text, _, expect = cell_bench.transition_job(record, netlists, corner, added=logic.GATE_WIRING)
+            jobs.append((text, folder / corner.name, expect))
+            plan.append((index, corner))
+    results = spice.run_many(jobs)
+    found = [{} for _ in candidates]
+    for (index, corner), result in zip(plan, results):
+        if isinstance(found[index], str):
+            continue
+        try:
+            figures = cell_bench.transition_figures(result, corner)
+        except DesignError as error:
+            found[index] = f"no clean transition at {corner.name}: {error}"
+            continue
+        found[index][corner.name] = logic.worst_direction(figures)
+    return found
+
+
 # ---- design ----------------------------------------------------------------
 
 def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
@@ -444,6 +479,34 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
                           f"the last: {tried[-1] if tried else 'none'}")
     chosen = found
     points, rb, windows = outcome["points"], outcome["rb"], outcome["windows"]
+
+    # cell logic and latch, widening the switch while no latch holds its bound
+    factors = logic.process_factors(corners, table_set)
+    control, ratio = logic.size_logic(factors, typical.name)
+    cell, widened = None, []
+    for scale in SWITCH_SCALES:
+        if scale != 1.0:
+            wider = dict(switch, w=snap(switch["w"] * scale))
+            trial = dict(devices, switch=wider)
+            retried = evaluate(table, trial, corners, load, bias_scale, targets)
+            if retried["verdict"] != "fits":
+                widened.append({"switch": wider["w"], "verdict": retried["verdict"]})
+                continue
+            devices, points, rb, windows = trial, retried["points"], retried["rb"], retried["windows"]
+        bounds = {name: logic.crossing_bound(table[name], devices, point.__dict__, targets.unit_current)
+                  for name, point in points.items()}
+        partial = {"run": "latch sizing", "devices": devices, "control": control,
+                   "corners": {name: point.__dict__ for name, point in points.items()}}
+        try:
+            cell = logic.size_latch(lambda candidates: measure_latches(partial, candidates, corners), bounds)
+            break
+        except DesignError as error:
+            widened.append({"switch": devices["switch"]["w"], "verdict": str(error)})
+    if cell is None:
+        raise DesignError(f"no latch holds the crossing bound with any switch tried: {widened}")
+    latch, latch_figures, latch_tried = cell
+    control.update(latch)
+
     corner_name, inl = worst({name: point.inl_se for name, point in points.items()})
     resistor = size_bias_resistor(rb, windows, targets, corners)
 
@@ -465,6 +528,14 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
         "trials":       {"count": len(tried), "rejected": tried[:-1][-8:]},
         "corners":      {name: point.__dict__ for name, point in points.items()},
         "worst":        {"inl_se": {"corner": corner_name, "lsb": inl}},
+        "control":      control,
+        "process":      {"factors": factors, "ratio": ratio, "skew": logic.skew(factors, control),
+                         "fit_widths": logic.FIT_WIDTHS, "fit_load": logic.FIT_LOAD},
+        "crossing":     {name: {**bound, "schematic": latch_figures[name]} for name, bound in bounds.items()},
+        "latch":        {"count": len(latch_tried), "rejected": latch_tried[:-1][-8:], "widened": widened,
+                         "write_widths": logic.WRITE_WIDTHS, "hold_lengths": logic.HOLD_LENGTHS,
+                         "gate_wiring": logic.GATE_WIRING, "delay_max": logic.LATCH_DELAY_MAX,
+                         "crossing_margin": logic.CROSSING_MARGIN, "common_margin": logic.COMMON_MARGIN},
     }
 
 

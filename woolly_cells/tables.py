@@ -33,7 +33,7 @@ DERIVED    = ("ft",)
 # asinh(value / FLOOR): logarithmic above the floor, linear through the zero at VDS = 0.
 EXPONENTIAL = ("id", "gm", "gds", "gmbs")
 FLOOR       = 1e-15
-DEVICES    = {"nfet_01v8": ("sky130_fd_pr__nfet_01v8", 1)}
+DEVICES    = {"nfet_01v8": ("sky130_fd_pr__nfet_01v8", 1), "pfet_01v8": ("sky130_fd_pr__pfet_01v8", -1)}
 
 
 class OffGrid(DesignError):

@@ -10,10 +10,12 @@ from woolly_cells.layout.current_core import Floorplan, current_core
 from woolly_cells.layout.dummy_cell import dummy_cell
 from woolly_cells.layout.loads import loads
 from woolly_cells.layout.shared import GDS, PITCH, SCRIPTS, magic_command, run_magic
+from woolly_cells.layout.unit_cell import UnitFloorplan, unit_cell
 
-__all__ = ["CELLS", "GDS", "PITCH", "SCRIPTS", "Floorplan", "scripts", "write"]
+__all__ = ["CELLS", "GDS", "PITCH", "SCRIPTS", "Floorplan", "UnitFloorplan", "scripts", "write"]
 
-CELLS = {"current_core": current_core, "dummy_cell": dummy_cell, "bias_generator": bias_generator, "loads": loads}
+CELLS = {"current_core": current_core, "unit_cell": unit_cell, "dummy_cell": dummy_cell,
+         "bias_generator": bias_generator, "loads": loads}
 
 
 def chosen(cells):

@@ -5,7 +5,7 @@
 import sys
 
 from woolly_cells import record as design_record
-from woolly_cells.layout import Floorplan, write
+from woolly_cells.layout import Floorplan, UnitFloorplan, write
 
 path  = sys.argv[1] if len(sys.argv) > 1 else design_record.RECORD
 cells = sys.argv[2:]
@@ -16,3 +16,6 @@ for written in write(record, source=path, cells=cells):
 if not cells or "current_core" in cells:
     plan = Floorplan(record)
     print(f"current core {plan.width / 1000:g} x {plan.height / 1000:g} um")
+if not cells or "unit_cell" in cells:
+    unit = UnitFloorplan(record)
+    print(f"unit cell {unit.width / 1000:g} x {unit.top / 1000:g} um")

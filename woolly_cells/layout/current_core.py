@@ -142,9 +142,15 @@ def on_net(device, nets, net):
 
 # ---- cell ------------------------------------------------------------------
 
-def current_core(plan):
+def current_core(plan, cell="current_core", top=None):
+    """The core on its own, or as the lower part of a taller cell.
+
+    top is the height of that cell: the column straps and shields run up to
+    it, while the switch gate pins still end at the core's top edge.
+    """
     width, height = plan.width, plan.height
-    drawing = Drawing("current_core", Box(0, 0, width, height))
+    top = height if top is None else top
+    drawing = Drawing(cell, Box(0, 0, width, top))
     source, cascode = plan.source(width), plan.cascode(width)
     left, right = plan.switches(width)
     drawing.devices += [source, cascode, left, right]
@@ -161,9 +167,9 @@ def current_core(plan):
     contacts = (source.top + CONTACT_MIDDLE, cascode.bottom - CONTACT_MIDDLE)
     for name, x, y in zip(("VB_SRC", "VB_CAS"), plan.straps(width), contacts):
         bias_stack(drawing, pad, y, x)
-        drawing.label(name, "m3", strap(drawing, x, height))
+        drawing.label(name, "m3", strap(drawing, x, top))
     for x in plan.shields(width):
-        shield(drawing, x, height)
+        shield(drawing, x, top)
 
     # middle bus
     (middle_start, middle_end), (common_start, common_end) = plan.buses(width)
@@ -191,7 +197,7 @@ def current_core(plan):
         if len(drains) > 1:
             drawing.paint("m2", min(drains) - 190, device.y - 190, max(drains) + 190, device.y + 190)
         drawing.paint("via2", edge - 140, device.y - 140, edge + 140, device.y + 140)
-        drawing.label(f"OUT{side}", "m3", strap(drawing, edge, height))
+        drawing.label(f"OUT{side}", "m3", strap(drawing, edge, top))
 
         cut = gate_bar(drawing, device, switch_bar(device, side), above=True)
         drawing.paint("mcon", cut.x0, cut.y0, cut.x1, cut.y1)

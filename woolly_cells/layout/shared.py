@@ -13,6 +13,8 @@ from woolly_cells import BUILD, DesignError
 SCRIPTS = BUILD / "layout"
 GDS     = BUILD / "gds"
 MODEL   = "sky130_fd_pr__nfet_01v8"
+PFET    = "sky130_fd_pr__pfet_01v8"
+LEAST   = {MODEL: (420, 150), PFET: (420, 150)}    # least w and l in nm
 PITCH   = 15_000     # nm, the widest unit cell that the matrix takes
 GRID    = 10         # nm; sizes on it keep every half size on Magic's 5 nm grid
 DONE    = "layout written:"
@@ -21,6 +23,7 @@ DONE    = "layout written:"
 
 CONTACT_TO_GATE  = 145    # diffusion contact centre to gate edge, as the generator draws it
 GATE_OVERHANG    = 130    # poly past the diffusion
+WELL_ENCLOSURE   = 180    # n-well past a pfet's diffusion and gate ends, as the generator draws it
 COLUMN_METAL     = 115    # half width of the generator's metal 1 on a contact column
 DIFF_SPACE       = 270
 POLY_SPACE       = 210
@@ -56,7 +59,7 @@ class Box:
 
 @dataclasses.dataclass(frozen=True)
 class Transistor:
-    """One generated nfet: fingers side by side, gates vertical, diffusion centred on (x, y)."""
+    """One generated nfet or pfet: fingers side by side, gates vertical, diffusion centred on (x, y)."""
 
     name:    str
     width:   int
@@ -101,8 +104,13 @@ class Transistor:
 
     @property
     def outline(self):
-        """The generated cell's bounding box, which the script holds Magic to."""
-        return Box(self.left, self.bottom - GATE_OVERHANG, self.right, self.top + GATE_OVERHANG)
+        """The generated cell's bounding box, which the script holds Magic to.
+
+        The generator draws an n-well around a pfet, and the well sets the box.
+        """
+        well = WELL_ENCLOSURE if self.model == PFET else 0
+        return Box(self.left - well, self.bottom - GATE_OVERHANG - well,
+                   self.right + well, self.top + GATE_OVERHANG + well)
 
     def parameters(self):
         # The gates are joined by a poly bar drawn beside the device, so the
@@ -159,17 +167,19 @@ def size(record, name):
     return dimensions(record["devices"][name], f"devices.{name}")
 
 
-def dimensions(device, where):
-    """(w, l, fingers) in nm of one nfet entry of the record; where names it in errors."""
-    if device["model"] != MODEL:
-        raise DesignError(f"{where} is a {device['model']}; the layout draws only {MODEL}")
+def dimensions(device, where, model=MODEL):
+    """(w, l, fingers) in nm of one transistor entry of the record, drawn as model; where names it in errors."""
+    if device["model"] != model:
+        raise DesignError(f"{where} is a {device['model']}; the layout draws it only as {model}")
     width, length, fingers = round(device["w"] * 1000), round(device["l"] * 1000), int(device["fingers"])
     for key, value in (("w", width), ("l", length)):
         if value % GRID or abs(value - device[key] * 1000) > 1e-6:
             raise DesignError(f"{where}.{key} = {device[key]} um is not on the {GRID} nm grid, "
                               f"so its halves would fall off Magic's 5 nm grid")
-    if width < 420 or length < 150:
-        raise DesignError(f"{where} ({device['w']} / {device['l']} um) is under the nfet_01v8 least size of 0.42 / 0.15 um")
+    least_width, least_length = LEAST[model]
+    if width < least_width or length < least_length:
+        raise DesignError(f"{where} ({device['w']} / {device['l']} um) is under the {model.split('__')[-1]} least size "
+                          f"of {least_width / 1000:g} / {least_length / 1000:g} um")
     return width, length, fingers
 
 

@@ -24,15 +24,16 @@ alter vbs dc = {{ -vsb if polarity > 0 else vsb }}
 dc vgs {{ 0 }} {{ polarity * vgs_stop }} {{ polarity * vgs_step }} vds 0 {{ polarity * vds_stop }} {{ polarity * vds_step }}
 {%- for length in lengths %}
 {%- set device = "@m.x" ~ loop.index ~ ".m" ~ model %}
-let id_{{ loop.index }}   = {{ polarity }} * {{ device }}[id]
+* ngspice gives id, vth and vdsat of a pfet as magnitudes already
+let id_{{ loop.index }}   = {{ device }}[id]
 let gm_{{ loop.index }}   = {{ device }}[gm]
 let gds_{{ loop.index }}  = {{ device }}[gds]
 let gmbs_{{ loop.index }} = {{ device }}[gmbs]
 let cgg_{{ loop.index }}  = {{ device }}[cgg]
 let cgs_{{ loop.index }}  = -{{ device }}[cgs]
 let cgd_{{ loop.index }}  = -{{ device }}[cgd]
-let vth_{{ loop.index }}  = {{ polarity }} * {{ device }}[vth]
-let vdsat_{{ loop.index }} = {{ polarity }} * {{ device }}[vdsat]
+let vth_{{ loop.index }}  = {{ device }}[vth]
+let vdsat_{{ loop.index }} = {{ device }}[vdsat]
 {%- endfor %}
 wrdata sweep_{{ loop.index0 }}.txt {% for length in lengths %}id_{{ loop.index }} gm_{{ loop.index }} gds_{{ loop.index }} gmbs_{{ loop.index }} cgg_{{ loop.index }} cgs_{{ loop.index }} cgd_{{ loop.index }} vth_{{ loop.index }} vdsat_{{ loop.index }} {% endfor %}
 destroy all

@@ -1,12 +1,12 @@
 {#- -------------------------------------------------------------------------
-    sizing.md.j2: sizing datasheet of the dac6 current core
+    sizing.md.j2: sizing datasheet of the dac6 cells
     ------------------------------------------------------------------------- -#}
 {%- set d = record.devices -%}
 {%- set t = record.targets -%}
 {%- set u = record.unit_source -%}
 {%- set p = u.pelgrom -%}
 {%- set worst = record.worst.inl_se -%}
-# dac6 current core sizing
+# dac6 cell sizing
 
 This file is written by woolly_cells.document (`make doc`) from the design record made by {{ record.run }}. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
 
@@ -136,3 +136,97 @@ The error that the model predicts {{ "%.0f" % (k.settle_s * 1e9) }} ns after the
 The {{ 2 * record.load.segments }} segments of the two loads lie in one row between a dummy segment at each end, in common-centroid order (P N N P for two segments a load), so that a linear gradient moves both loads alike. The dummies have every terminal on VSSA.
 
 Wires that carry the full-scale current of {{ "%.2f" % (record.units * record.unit_current * 1e3) }} mA (VDDA, OUTP and OUTN) are sized from the average DC current density in the kit's technology LEF for the sky130_fd_sc_hd library (its DCCURRENTDENSITY AVERAGE entries for met2 to met4), which gives 2.8 mA per um of width on metal 2 and 6.8 mA per um on metals 3 and 4 at a junction temperature of 90 C. The layout writer refuses any such wire narrower than that rule needs for the full-scale current. The specification runs to 125 C, where the kit gives no figure, so the project holds the wires to the 90 C rating and has no rule to check them at 125 C.
+
+{%- set f = record.process.factors %}
+{%- set c = record.control %}
+{%- set lat = record.latch %}
+
+## 9 pfet tables and process factors
+
+The logic and the latch use pfet_01v8 as well, so the tool sweeps it on the same grid as the nfet, at every corner. ngspice reports the drain current, threshold and saturation voltage of a pfet as magnitudes, and the tables keep them so. The tables hold the model's own gm. For a short pfet in strong inversion the terminal gm is about 5 % lower, because the model has series resistance. The sizing uses only the drain current of the pfet tables.
+
+The delay model of the thesis gives the edge of a gate as
+
+    t = A C / (K W / L)
+
+with C the load, W / L the driving device and A and K factors of the process (10-bit double-segmented thermometer-coded current steering DAC, section 3.4). The tool reads K from the tables as the saturation current of one square at VGS = VDS = VDD, and fits A to one inverter bench at each corner. The bench inverter has an nfet of {{ record.process.fit_widths.nfet }} um and a pfet of {{ record.process.fit_widths.pfet }} um, both L = 0.15 um, and drives {{ "%.0f" % (record.process.fit_load * 1e15) }} fF from a same-sized inverter. A is then the 10 to 90 % edge times K W / L over the load. The table below gives both factors at each corner.
+
+| corner | K nfet (uA) | K pfet (uA) | fall (ps) | rise (ps) | A nfet (V) | A pfet (V) |
+|---|---|---|---|---|---|---|
+{%- for name, each in f.items() %}
+| {{ name }} | {{ "%.1f" % (each.k_n * 1e6) }} | {{ "%.1f" % (each.k_p * 1e6) }} | {{ "%.0f" % (each.fall * 1e12) }} | {{ "%.0f" % (each.rise * 1e12) }} | {{ "%.3f" % each.a_n }} | {{ "%.3f" % each.a_p }} |
+{%- endfor %}
+
+A counts the swing, the drain capacitance of the inverter itself and the slope of its input, so it is near the supply. The test suite holds the model to a second inverter of twice the widths into half the load, within 30 % at tt.
+
+## 10 Matrix switching logic
+
+Each cell computes SELB = not (Rj (R(j+1) + Ci)) in an OAI21 and SEL in an inverter. The pull-down of the OAI21 is the nfet on Rj in series with the two nfets on R(j+1) and Ci in parallel. The pull-up is the pfet on Rj in parallel with the pfets on R(j+1) and Ci in series.
+
+The thesis sizes the gate from two conditions. The first is equal gate capacitance on the three inputs, Cox (W1 L1 + W4 L4) = Cox (W2 L2 + W5 L5) = Cox (W3 L3 + W6 L6), with one pfet and one nfet on each input. The second is equal rise and fall times. It takes the three pfets equal and the nfets equal, which meets the first condition at once.
+
+In the matrix a cell switches in two ways. Within a row Ci changes with Rj high and R(j+1) low, and SELB then falls through the nfets on Rj and Ci in series and rises through the pfets on R(j+1) and Ci in series. Across rows Rj changes, and SELB rises through the single pfet on Rj, which is faster. The slowest fall and the slowest rise therefore both run through two equal devices in series, and equal rise and fall need
+
+    A_p / (K_p Wp / L) = A_n / (K_n Wn / L),  so  Wp / Wn = (A_p K_n) / (A_n K_p)
+
+which is the ratio that balances an inverter. At tt it is {{ "%.2f" % record.process.ratio }}. The nfets take the least width, and the pfet width is rounded up to the 10 nm grid. The inverter uses the same pair. The table below gives the devices.
+
+| device | model | W (um) | L (um) |
+|---|---|---|---|
+| OAI21 nfets, three | {{ c.logic_nfet.model }} | {{ c.logic_nfet.w }} | {{ c.logic_nfet.l }} |
+| OAI21 pfets, three | {{ c.logic_pfet.model }} | {{ c.logic_pfet.w }} | {{ c.logic_pfet.l }} |
+| inverter nfet | {{ c.inverter_nfet.model }} | {{ c.inverter_nfet.w }} | {{ c.inverter_nfet.l }} |
+| inverter pfet | {{ c.inverter_pfet.model }} | {{ c.inverter_pfet.w }} | {{ c.inverter_pfet.l }} |
+
+The ratio is fitted at tt, so the edges are equal only there. The table below gives the rise over the fall that the factors predict at each corner.
+
+| corner | rise / fall |
+|---|---|
+{%- for name, value in record.process.skew.items() %}
+| {{ name }} | {{ "%.2f" % value }} |
+{%- endfor %}
+
+## 11 Latch and crossing bound
+
+The latch is the eight-transistor ratioed latch of the thesis (section 3.5). A weak cross-coupled inverter pair holds GATEP and GATEN, and two write stacks of two series pfets pull one of them up while CLK is low: one gated by SELB, which writes GATEP, and one by SEL, which writes GATEN. In each stack the clock pfet sits next to the output, so the data pfet has charged the node between them before CLK falls. The write pulls one output up, and the other falls only once the inverter pair turns over, so the rising output leads and the switch gates cross high.
+
+At the crossing each switch carries half the unit current, and the common node sits one switch VGS below the crossing. The cascode stays saturated while the common node is at least the source drain voltage plus the cascode's saturation voltage. The least crossing at each corner is therefore
+
+    Vcross >= V(middle) + VDSAT(cascode) + VGS(switch, I / 2, VSB = common node)
+
+with the middle node and the cascode's bias from section 5 and VDSAT and VGS from the tables. The test suite holds the bound to an operating point of the current core with both switch gates at it at ss: the common node lands on the lowest node that keeps the cascode saturated, within 10 mV, and the current splits evenly. The table below gives the bound at each corner.
+
+| corner | middle node (V) | cascode VDSAT (V) | lowest common node (V) | switch VGS at I/2 (V) | least crossing (V) | fraction of VDDD |
+|---|---|---|---|---|---|---|
+{%- for name, b in record.crossing.items() %}
+| {{ name }} | {{ "%.3f" % record.corners[name].middle }} | {{ "%.3f" % b.vdsat_cascode }} | {{ "%.3f" % b.common_min }} | {{ "%.3f" % b.vgs_switch }} | {{ "%.3f" % b.bound }} | {{ "%.3f" % b.fraction }} |
+{%- endfor %}
+
+At ss the bound is {{ "%.0f" % (record.crossing.ss.fraction * 100) }} % of VDDD, so a crossing at three quarters of the supply would leave the cascode in triode there.
+
+The tool sizes the latch by simulation. The hold pfets take the least size, and the hold nfets the least width and a long channel, so that the write stack overcomes them and the falling output lags. For each write width from {{ "%.2f" % lat.write_widths[0] }} um to {{ "%.2f" % lat.write_widths[-1] }} um and each hold nfet length from {{ lat.hold_lengths[0] }} um to {{ lat.hold_lengths[-1] }} um, the transition bench of the unit cell bench report runs on the schematic at every corner, in both directions, with {{ "%.0f" % (lat.gate_wiring * 1e15) }} fF added on each switch gate for its wiring. The smallest latch is taken whose crossing clears the bound by {{ "%.0f" % (lat.crossing_margin * 1000) }} mV, whose common node clears the lowest common node by {{ "%.0f" % (lat.common_margin * 1000) }} mV, and whose latch delay from the CLK falling edge to the crossing is at most {{ "%.0f" % (lat.delay_max * 1e12) }} ps at every corner. The margins leave room for the extracted wiring. {{ lat.count }} latches were tried. The chosen devices are below.
+
+| device | model | W (um) | L (um) |
+|---|---|---|---|
+| write pfets, four | {{ c.write.model }} | {{ c.write.w }} | {{ c.write.l }} |
+| hold pfets, two | {{ c.hold_up.model }} | {{ c.hold_up.w }} | {{ c.hold_up.l }} |
+| hold nfets, two | {{ c.hold_down.model }} | {{ c.hold_down.w }} | {{ c.hold_down.l }} |
+
+The table below gives the chosen latch's figures on the schematic, the worse direction of each.
+
+| corner | least crossing (V) | bound (V) | lowest common node (V) | its floor (V) | latch delay (ps) |
+|---|---|---|---|---|---|
+{%- for name, b in record.crossing.items() %}
+| {{ name }} | {{ "%.3f" % b.schematic.crossing }} | {{ "%.3f" % b.bound }} | {{ "%.3f" % b.schematic.common }} | {{ "%.3f" % b.common_min }} | {{ "%.0f" % (b.schematic.delay * 1e12) }} |
+{%- endfor %}
+
+{%- if lat.widened %}
+
+No latch held the bound with the switch of section 1 alone, so the tool widened the switch. The switches tried before are listed in the record.
+{%- else %}
+
+The switch, the cascode and RB of sections 1 to 5 hold the bound with this latch, so none of them was changed. The margin is smallest at ss, where a wider switch would lower its VGS at half the current and a wider cascode its VDSAT. The tool widens the switch by half and then doubles it when no latch holds.
+{%- endif %}
+
+The unit cell bench report measures the same figures on the extracted cell.
+

@@ -30,7 +30,7 @@ The table below lists the make targets. Each writes only under build/, which is 
 
 | target | what it makes |
 |---|---|
-| tables | gm/ID tables of nfet_01v8 at tt, ss and ff (build/tables) |
+| tables | gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff (build/tables) |
 | pelgrom | the Pelgrom fit from 200-device mismatch runs (build/pelgrom) |
 | record | the design record build/design/dac6.json, from the tables and the fit |
 | build/design/bias_generator.json | the record with the bias line capacitors, sized from the extracted current core |
@@ -55,3 +55,12 @@ The folders below hold the project.
 | doc/ | sizing datasheet, bench reports, design review table and CI times |
 | tests/ | pytest, with own inputs in tests/cases and fault patches in tests/faults |
 | .ci/run | installs, builds, runs the tests and the sign-off |
+
+## 5 Known misses
+
+A test case that fails stays in the suite, marked as an expected failure with strict=True, so that CI reports it as a miss and fails once it starts to pass. The cases below are listed misses.
+
+| test | what misses |
+|---|---|
+| tests/test_tables.py::test_pfet_lookup_agrees_with_an_operating_point[short_strong] | the tables hold the model's own gm, and a short pfet in strong inversion has a terminal gm about 5 % lower through its series resistance |
+| tests/test_cell_bench.py::test_extracted_truth_table_holds[ss-1e-09] | with CLK low, the latch outputs of the extracted unit cell take about 1.4 ns after an input edge to settle within 10 % of the rails at ss, so slots of 1 ns are too short there. The bench uses slots of half a clock period. |
