@@ -658,8 +658,9 @@ def report(record, result, path=REPORT):
     if "extracted" in sets:
         benched += " and the extracted cell (build/extracted/unit_cell.spice)"
     else:
-        benched += "; no extracted unit cell exists yet, so it is not benched"
-    lines += paragraph(f"The benches ran on {benched}.")
+        benched += ". No extracted unit cell exists yet, so it is not benched"
+    lines += paragraph(f"The benches ran on {benched}. The CLK edge at the cell's pin is that of the bench, and in",
+                       "the matrix the clock buffer of the column strip sets it.")
 
     lines += ["## 2 Transition", ""]
     lines += paragraph(
@@ -716,12 +717,14 @@ def report(record, result, path=REPORT):
     lines += paragraph(
         "CLK rises with the latch holding one state, and COLUMN then changes to write the other. The skew is",
         "the time from the CLK edge (50 %) to the first of SEL and SELB to pass 50 %. The latch keeps its old",
-        "state when its two outputs never cross and end on their old rails; a flip that recovers counts as",
+        "state when its two outputs never cross and end on their old rails. A flip that recovers counts as",
         f"taking the new data. Both ends of a span of COLUMN offsets, {CLOSING_SPAN[0] * 1e9:+.1f} ns to",
         f"{CLOSING_SPAN[1] * 1e9:+.1f} ns, are run first, then {CLOSING_RUNS} bisections. The closing time is the",
         "least skew found to keep the state, and the last skew found to take the new data is beside it.")
-    lines += paragraph("The table gives the closing time of each held state and the later of the two; the ff",
-                       "figure is the one that the hold budget takes.")
+    lines += paragraph("The table gives the closing time of each held state and the later of the two. The hold",
+                       "budget takes the ff figure. A negative closing time means that a change of the data must",
+                       "reach the write gates that long before the CLK edge to be taken, so the latch itself asks",
+                       "for no hold time after the edge.")
     lines += ["| netlist | corner | GATEP held: keeps (ps) | takes (ps) | GATEN held: keeps (ps) | takes (ps) | "
               "closing time (ps) |",
               "|---|---|---|---|---|---|---|"]
@@ -738,8 +741,8 @@ def report(record, result, path=REPORT):
         f"One transient steps through {len(truth_sequence())} slots of {TRUTH_SLOT * 1e9:g} ns: all eight",
         "combinations of ROW, ROW_NEXT and COLUMN with CLK low, then all eight with CLK high after writing a",
         "one, and again after writing a zero. At the end of each slot SEL must equal ROW and (ROW_NEXT or",
-        "COLUMN) and SELB its complement; GATEP must equal SEL with CLK low and the value written before with",
-        f"CLK high, and GATEN its complement. A logic one is above {HIGH * 100:.0f} % of VDDD, a zero below",
+        "COLUMN) and SELB its complement. GATEP must equal SEL with CLK low and the value written before with",
+        f"CLK high, and GATEN its complement. A slot lasts half a clock period at 100 MS/s. A logic one is above {HIGH * 100:.0f} % of VDDD, a zero below",
         f"{LOW * 100:.0f} %.")
     lines += paragraph("The table counts the slots that hold.")
     lines += ["| netlist | corner | slots | holding | failing slots |", "|---|---|---|---|---|"]

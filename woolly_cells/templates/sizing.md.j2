@@ -20,6 +20,8 @@ The current core of each dac6 cell is a unit source, a cascode above it and a di
 | cascode | {{ d.cascode.w }} | {{ d.cascode.l }} | {{ d.cascode.fingers }} | gm/ID {{ t.cascode_gm_id }} at tt, shortest length that holds every corner |
 | switch | {{ d.switch.w }} | {{ d.switch.l }} | {{ d.switch.fingers }} | minimum length, gm/ID {{ t.switch_gm_id }} at tt |
 
+The unit cell adds the matrix switching logic and the latch above the current core, sized in sections 9 to 11 with pfet_01v8 beside nfet_01v8.
+
 Each load is {{ record.load.segments }} segments of {{ record.load.model }} in parallel, each L = {{ record.load.l }} um long. The bias resistor RB is {{ "%.1f" % (record.bias.rb_ohm / 1000) }} kohm of {{ record.bias.model }}, L = {{ record.bias.l }} um.
 
 ## 2 Unit source
@@ -96,7 +98,7 @@ The node voltages below are solved from the tables at the lowest output of each 
 | {{ name }} | {{ c.vdd }} | {{ "%.3f" % c.lowest }} | {{ "%.3f" % c.common }} | {{ "%.3f" % c.middle }} | {{ "%.3f" % c.vb_src }} | {{ "%.3f" % c.vb_cas }} | {{ "%.0f" % (c.margins.source * 1000) }} | {{ "%.0f" % (c.margins.cascode * 1000) }} | {{ "%.0f" % (c.margins.switch * 1000) }} | {{ "%.0f" % (c.margins.ibias_pin * 1000) }} |
 {%- endfor %}
 
-The margins at ss are the smallest. The crossing of the switch gates pulls the common node down during a transition, so the unit cell sizes it against the cascode margin at ss.
+The margins at ss are the smallest. The crossing of the switch gates pulls the common node down during a transition, and section 11 sizes the latch against the cascode's saturation there.
 
 ## 6 Check against the extracted cell
 
