@@ -159,7 +159,7 @@ with C the load, W / L the driving device and A and K factors of the process (10
 | {{ name }} | {{ "%.1f" % (each.k_n * 1e6) }} | {{ "%.1f" % (each.k_p * 1e6) }} | {{ "%.0f" % (each.fall * 1e12) }} | {{ "%.0f" % (each.rise * 1e12) }} | {{ "%.3f" % each.a_n }} | {{ "%.3f" % each.a_p }} |
 {%- endfor %}
 
-A counts the swing, the drain capacitance of the inverter itself and the slope of its input, so it is near the supply. The test suite holds the model to a second inverter of twice the widths into half the load, within 30 % at tt.
+A counts the swing, the drain capacitance of the inverter itself and the slope of its input, so it is near the supply. The test suite holds the model to a second inverter, with an nfet of 0.84 um and a pfet of 2.46 um, into 10 fF, within 30 % at tt.
 
 ## 10 Matrix switching logic
 
