@@ -4,7 +4,7 @@ This file is written by woolly_cells.bias_bench (`make bench`). Do not edit it.
 
 ## 1 Benches
 
-Every bench below runs the extracted bias generator with extracted current cores at tt, ss and ff. IBIAS is an ideal 10 uA source from VDDA into VB_CAS. The figures come from the run `make bench` on 2026-12-22 at commit 506f785.
+Every bench below runs the extracted bias generator with extracted current cores at tt, ss and ff. IBIAS is an ideal 10 uA source from VDDA into VB_CAS. The figures come from the run `make bench` on 2026-12-22 at commit 8728bf3.
 
 ## 2 Operating point
 

@@ -7,7 +7,7 @@ This file is written by woolly_cells.bench (`make bench`). Do not edit it.
 The extracted current core sits with OUTP at the lowest output voltage of its corner, GATEP at the
 supply, GATEN at ground and its bias lines at the voltages that the sizing step predicts. An operating
 point gives the unit current and a small-signal analysis at 1 Hz gives the output resistance rL of
-the whole stack. The figures below come from the run `make bench` on 2026-12-22 at commit 506f785.
+the whole stack. The figures below come from the run `make bench` on 2026-12-22 at commit 8728bf3.
 
 ## 2 Results
 

@@ -1,6 +1,6 @@
-# dac6 current core sizing
+# dac6 cell sizing
 
-This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit 506f785. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
+This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit 8728bf3. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
 
 ## 1 Design
 
@@ -11,6 +11,8 @@ The current core of each dac6 cell is a unit source, a cascode above it and a di
 | unit source | 2.76 | 2.0 | 1 | gm/ID 7.5 at tt, smallest gate area that holds every corner |
 | cascode | 3.14 | 0.5 | 1 | gm/ID 14.0 at tt, shortest length that holds every corner |
 | switch | 0.74 | 0.15 | 1 | minimum length, gm/ID 12.0 at tt |
+
+The unit cell adds the matrix switching logic and the latch above the current core, sized in sections 9 to 11 with pfet_01v8 beside nfet_01v8.
 
 Each load is 2 segments of sky130_fd_pr__res_high_po_5p73 in parallel, each L = 12.73 um long. The bias resistor RB is 32.8 kohm of sky130_fd_pr__res_xhigh_po_0p35, L = 4.47 um.
 
@@ -88,7 +90,7 @@ The node voltages below are solved from the tables at the lowest output of each 
 | ss | 1.62 | 1.320 | 0.688 | 0.392 | 0.821 | 1.197 | 8 | 91 | 445 | 123 |
 | ff | 1.98 | 1.772 | 1.067 | 0.292 | 0.818 | 1.097 | 9 | 636 | 591 | 583 |
 
-The margins at ss are the smallest. The crossing of the switch gates pulls the common node down during a transition, so the unit cell sizes it against the cascode margin at ss.
+The margins at ss are the smallest. The crossing of the switch gates pulls the common node down during a transition, and section 11 sizes the latch against the cascode's saturation there.
 
 ## 6 Check against the extracted cell
 
@@ -104,7 +106,7 @@ In the first layout of the current core, the output straps ran 0.74 um from the 
 
 The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the 63 cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at 4 ns.
 
-Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The figures of this section come from the decoupling step, `make build/design/bias_generator.json` on 2026-12-22 at commit 506f785. The table below gives the lines at ss with the capacitors drawn.
+Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The figures of this section come from the decoupling step, `make build/design/bias_generator.json` on 2026-12-22 at commit 8728bf3. The table below gives the lines at ss with the capacitors drawn.
 
 | line | gate load (pF) | wiring (pF) | capacitor (pF) | fingers x W / L (um) | kick (fC) |
 |---|---|---|---|---|---|
@@ -124,3 +126,87 @@ The error that the model predicts 4 ns after the step is given below for each co
 The 4 segments of the two loads lie in one row between a dummy segment at each end, in common-centroid order (P N N P for two segments a load), so that a linear gradient moves both loads alike. The dummies have every terminal on VSSA.
 
 Wires that carry the full-scale current of 0.63 mA (VDDA, OUTP and OUTN) are sized from the average DC current density in the kit's technology LEF for the sky130_fd_sc_hd library (its DCCURRENTDENSITY AVERAGE entries for met2 to met4), which gives 2.8 mA per um of width on metal 2 and 6.8 mA per um on metals 3 and 4 at a junction temperature of 90 C. The layout writer refuses any such wire narrower than that rule needs for the full-scale current. The specification runs to 125 C, where the kit gives no figure, so the project holds the wires to the 90 C rating and has no rule to check them at 125 C.
+
+## 9 pfet tables and process factors
+
+The logic and the latch use pfet_01v8 as well, so the tool sweeps it on the same grid as the nfet, at every corner. ngspice reports the drain current, threshold and saturation voltage of a pfet as magnitudes, and the tables keep them so. The tables hold the model's own gm. For a short pfet in strong inversion the terminal gm is about 5 % lower, because the model has series resistance. The sizing uses only the drain current of the pfet tables.
+
+The delay model of the thesis gives the edge of a gate as
+
+    t = A C / (K W / L)
+
+with C the load, W / L the driving device and A and K factors of the process (10-bit double-segmented thermometer-coded current steering DAC, section 3.4). The tool reads K from the tables as the saturation current of one square at VGS = VDS = VDD, and fits A to one inverter bench at each corner. The bench inverter has an nfet of 0.42 um and a pfet of 0.84 um, both L = 0.15 um, and drives 20 fF from a same-sized inverter. A is then the 10 to 90 % edge times K W / L over the load. The table below gives both factors at each corner.
+
+| corner | K nfet (uA) | K pfet (uA) | fall (ps) | rise (ps) | A nfet (V) | A pfet (V) |
+|---|---|---|---|---|---|---|
+| tt | 71.3 | 27.5 | 200 | 292 | 1.996 | 2.251 |
+| ss | 42.0 | 20.1 | 341 | 364 | 2.008 | 2.055 |
+| ff | 108.1 | 34.0 | 135 | 245 | 2.035 | 2.331 |
+
+A counts the swing, the drain capacitance of the inverter itself and the slope of its input, so it is near the supply. The test suite holds the model to a second inverter, with an nfet of 0.84 um and a pfet of 2.46 um, into 10 fF, within 30 % at tt.
+
+## 10 Matrix switching logic
+
+Each cell computes SELB = not (Rj (R(j+1) + Ci)) in an OAI21 and SEL in an inverter. The pull-down of the OAI21 is the nfet on Rj in series with the two nfets on R(j+1) and Ci in parallel. The pull-up is the pfet on Rj in parallel with the pfets on R(j+1) and Ci in series.
+
+The thesis sizes the gate from two conditions. The first is equal gate capacitance on the three inputs, Cox (W1 L1 + W4 L4) = Cox (W2 L2 + W5 L5) = Cox (W3 L3 + W6 L6), with one pfet and one nfet on each input. The second is equal rise and fall times. It takes the three pfets equal and the nfets equal, which meets the first condition at once.
+
+In the matrix a cell switches in two ways. Within a row Ci changes with Rj high and R(j+1) low, and SELB then falls through the nfets on Rj and Ci in series and rises through the pfets on R(j+1) and Ci in series. Across rows Rj changes, and SELB rises through the single pfet on Rj, which is faster. The slowest fall and the slowest rise therefore both run through two equal devices in series, and equal rise and fall need
+
+    A_p / (K_p Wp / L) = A_n / (K_n Wn / L),  so  Wp / Wn = (A_p K_n) / (A_n K_p)
+
+which is the ratio that balances an inverter. At tt it is 2.93. The nfets take the least width, and the pfet width is rounded up to the 10 nm grid. The inverter uses the same pair. The table below gives the devices.
+
+| device | model | W (um) | L (um) |
+|---|---|---|---|
+| OAI21 nfets, three | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| OAI21 pfets, three | sky130_fd_pr__pfet_01v8 | 1.23 | 0.15 |
+| inverter nfet | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| inverter pfet | sky130_fd_pr__pfet_01v8 | 1.23 | 0.15 |
+
+The ratio is fitted at tt, so the edges are equal only there. The table below gives the rise over the fall that the factors predict at each corner.
+
+| corner | rise / fall |
+|---|---|
+| tt | 1.00 |
+| ss | 0.73 |
+| ff | 1.24 |
+
+## 11 Latch and crossing bound
+
+The latch is the eight-transistor ratioed latch of the thesis (section 3.5). A weak cross-coupled inverter pair holds GATEP and GATEN, and two write stacks of two series pfets pull one of them up while CLK is low: one gated by SELB, which writes GATEP, and one by SEL, which writes GATEN. In each stack the clock pfet sits next to the output, so the data pfet has charged the node between them before CLK falls. The write pulls one output up, and the other falls only once the inverter pair turns over, so the rising output leads and the switch gates cross high.
+
+At the crossing each switch carries half the unit current, and the common node sits one switch VGS below the crossing. The cascode stays saturated while the common node is at least the source drain voltage plus the cascode's saturation voltage. The least crossing at each corner is therefore
+
+    Vcross >= V(middle) + VDSAT(cascode) + VGS(switch, I / 2, VSB = common node)
+
+with the middle node and the cascode's bias from section 5 and VDSAT and VGS from the tables. The test suite holds the bound to an operating point of the current core with both switch gates at it at ss: the common node lands on the lowest node that keeps the cascode saturated, within 10 mV, and the current splits evenly. The table below gives the bound at each corner.
+
+| corner | middle node (V) | cascode VDSAT (V) | lowest common node (V) | switch VGS at I/2 (V) | least crossing (V) | fraction of VDDD |
+|---|---|---|---|---|---|---|
+| tt | 0.344 | 0.116 | 0.460 | 0.815 | 1.274 | 0.708 |
+| ss | 0.392 | 0.155 | 0.547 | 0.843 | 1.390 | 0.858 |
+| ff | 0.292 | 0.090 | 0.381 | 0.776 | 1.157 | 0.584 |
+
+At ss the bound is 86 % of VDDD, so a crossing at three quarters of the supply would leave the cascode in triode there.
+
+The tool sizes the latch by simulation. The hold pfets take the least size, and the hold nfets the least width and a long channel, so that the write stack overcomes them and the falling output lags. For each write width from 0.84 um to 2.52 um and each hold nfet length from 0.5 um to 1.5 um, the transition bench of the unit cell bench report runs on the schematic at every corner, in both directions, with 2 fF added on each switch gate for its wiring. The smallest latch is taken whose crossing clears the bound by 30 mV, whose common node clears the lowest common node by 10 mV, and whose latch delay from the CLK falling edge to the crossing is at most 400 ps at every corner. The margins leave room for the extracted wiring. 11 latches were tried. The chosen devices are below.
+
+| device | model | W (um) | L (um) |
+|---|---|---|---|
+| write pfets, four | sky130_fd_pr__pfet_01v8 | 1.68 | 0.15 |
+| hold pfets, two | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| hold nfets, two | sky130_fd_pr__nfet_01v8 | 0.42 | 1.0 |
+
+The table below gives the chosen latch's figures on the schematic, the worse direction of each.
+
+| corner | least crossing (V) | bound (V) | lowest common node (V) | its floor (V) | latch delay (ps) |
+|---|---|---|---|---|---|
+| tt | 1.528 | 1.274 | 0.670 | 0.460 | 217 |
+| ss | 1.434 | 1.390 | 0.574 | 0.547 | 254 |
+| ff | 1.595 | 1.157 | 0.769 | 0.381 | 193 |
+
+The switch, the cascode and RB of sections 1 to 5 hold the bound with this latch, so none of them was changed. The margin is smallest at ss, where a wider switch would lower its VGS at half the current and a wider cascode its VDSAT. The tool widens the switch by half and then doubles it when no latch holds.
+
+The unit cell bench report measures the same figures on the extracted cell.
+
