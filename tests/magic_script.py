@@ -2,9 +2,12 @@
 # magic_script.py: readers of the layout writer's Magic scripts for the tests
 # ----------------------------------------------------------------------------
 
+import copy
 import re
 
 from woolly_cells import netlist
+
+REMOVE = object()
 
 
 def ports(cell, record):
@@ -40,3 +43,16 @@ def devices(text):
 
 def boundary(text):
     return tuple(float(value) for value in re.search(r"^    boundary (.*)$", text, re.M).group(1).split())
+
+
+def edited(record, path, value=REMOVE):
+    """A copy of a record with the entry at path set to value, or removed."""
+    record = copy.deepcopy(record)
+    entry = record
+    for key in path[:-1]:
+        entry = entry[key]
+    if value is REMOVE:
+        del entry[path[-1]]
+    else:
+        entry[path[-1]] = value
+    return record

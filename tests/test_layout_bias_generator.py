@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from magic_script import boundary, devices, inside, painted, ports
+from magic_script import boundary, devices, edited, inside, painted, ports
 from woolly_cells import BUILD, DesignError, layout, netlist
 
 CASES     = Path(__file__).parent / "cases"
@@ -163,12 +163,7 @@ def refused(record, tmp_path, match):
 @pytest.mark.parametrize("path", [("bias", "l"), ("bias", "model"), ("decoupling",), ("decoupling", "VB_CAS"),
                                   ("decoupling", "VB_SRC", "fingers")])
 def test_a_record_without_a_bias_entry_is_refused(provisional, tmp_path, path):
-    record = copy.deepcopy(provisional)
-    entry = record
-    for key in path[:-1]:
-        entry = entry[key]
-    del entry[path[-1]]
-    refused(record, tmp_path, re.escape(".".join(path)))
+    refused(edited(provisional, path), tmp_path, re.escape(".".join(path)))
 
 
 @pytest.mark.parametrize("path, value", [
@@ -178,12 +173,7 @@ def test_a_record_without_a_bias_entry_is_refused(provisional, tmp_path, path):
     (("decoupling", "VB_CAS", "fingers"), "2"), (("decoupling", "VB_CAS", "w"), True),
 ])
 def test_a_garbled_bias_entry_is_refused(provisional, tmp_path, path, value):
-    record = copy.deepcopy(provisional)
-    entry = record
-    for key in path[:-1]:
-        entry = entry[key]
-    entry[path[-1]] = value
-    refused(record, tmp_path, re.escape(".".join(path)))
+    refused(edited(provisional, path, value), tmp_path, re.escape(".".join(path)))
 
 
 def test_matrix_cells_do_not_need_the_decoupling(provisional, tmp_path):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from magic_script import boundary, devices, inside, painted, ports
+from magic_script import boundary, devices, edited, inside, painted, ports
 from woolly_cells import BUILD, DesignError, layout, netlist
 
 CASES     = Path(__file__).parent / "cases"
@@ -252,12 +252,7 @@ def refused(record, tmp_path, match):
 @pytest.mark.parametrize("path", [("control",), ("control", "write"), ("control", "hold_down", "l"),
                                   ("control", "logic_pfet", "model"), ("control", "inverter_nfet", "fingers")])
 def test_a_record_without_a_control_entry_is_refused(provisional, tmp_path, path):
-    record = copy.deepcopy(provisional)
-    entry = record
-    for key in path[:-1]:
-        entry = entry[key]
-    del entry[path[-1]]
-    refused(record, tmp_path, re.escape(".".join(path)))
+    refused(edited(provisional, path), tmp_path, re.escape(".".join(path)))
 
 
 @pytest.mark.parametrize("path, value", [
@@ -268,12 +263,7 @@ def test_a_record_without_a_control_entry_is_refused(provisional, tmp_path, path
     (("control", "inverter_pfet", "fingers"), "1"),
 ])
 def test_a_garbled_control_entry_is_refused(provisional, tmp_path, path, value):
-    record = copy.deepcopy(provisional)
-    entry = record
-    for key in path[:-1]:
-        entry = entry[key]
-    entry[path[-1]] = value
-    refused(record, tmp_path, re.escape(".".join(path)))
+    refused(edited(provisional, path, value), tmp_path, re.escape(".".join(path)))
 
 
 @pytest.mark.parametrize("name", ["logic_pfet", "inverter_pfet", "write", "hold_up"])
