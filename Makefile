@@ -10,12 +10,13 @@ DERIVED   := build/design/bias_generator.json
 CELLS     := current_core unit_cell dummy_cell bias_generator loads
 STAMP     := build/.installed
 SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py sizing.py record.py logic.py \
-                                    cell_bench.py netlist.py) \
+                                    netlist.py benches/__init__.py benches/shared.py benches/unit_cell_transition.py) \
              $(addprefix woolly_cells/templates/,gmid_sweep.sp.j2 pelgrom_mismatch.sp.j2 resistors.sp.j2 \
                                                  inverter_bench.sp.j2 current_core.spice.j2 unit_cell.spice.j2 \
                                                  unit_cell_bench.sp.j2 unit_cell_sources.sp.j2)
 NETLISTER := woolly_cells/netlist.py woolly_cells/record.py
 LAYOUTER  := $(wildcard woolly_cells/layout/*.py) woolly_cells/record.py
+BENCHER   := woolly_cells/benches/__init__.py woolly_cells/benches/shared.py
 
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS   := $(CELLS:%=build/gds/%.gds)
@@ -76,22 +77,23 @@ build/gds/bias_generator.gds: $(LAYOUTER) $(DERIVED)
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(CONFIG) $(LIMITS)
 	signoff extract $(CONFIG) $*
 
-build/bench/current_core.json: build/extracted/current_core.spice woolly_cells/bench.py \
+build/bench/current_core.json: build/extracted/current_core.spice woolly_cells/benches/current_core.py $(BENCHER) \
                                woolly_cells/templates/current_core_bench.sp.j2 $(RECORD)
-	$(PYTHON) -m woolly_cells.bench
+	$(PYTHON) -m woolly_cells.benches.current_core
 
 build/bench/bias_generator.json: $(addprefix build/extracted/,bias_generator.spice current_core.spice loads.spice) \
-                                 woolly_cells/bias_bench.py woolly_cells/decoupling.py $(DERIVED) \
-                                 $(wildcard woolly_cells/templates/bias_*.sp.j2)
-	$(PYTHON) -m woolly_cells.bias_bench $(DERIVED)
+                                 woolly_cells/benches/bias_generator.py $(BENCHER) woolly_cells/decoupling.py \
+                                 $(DERIVED) $(wildcard woolly_cells/templates/bias_*.sp.j2)
+	$(PYTHON) -m woolly_cells.benches.bias_generator $(DERIVED)
 
-build/bench/loads.json: build/extracted/loads.spice woolly_cells/load_bench.py woolly_cells/templates/loads_bench.sp.j2 \
-                        $(RECORD) $(LIMITS)
-	$(PYTHON) -m woolly_cells.load_bench
+build/bench/loads.json: build/extracted/loads.spice woolly_cells/benches/loads.py $(BENCHER) \
+                        woolly_cells/templates/loads_bench.sp.j2 $(RECORD) $(LIMITS)
+	$(PYTHON) -m woolly_cells.benches.loads
 
-build/bench/unit_cell.json: build/extracted/unit_cell.spice woolly_cells/cell_bench.py $(NETLISTER) $(RECORD) \
-                            $(wildcard woolly_cells/templates/unit_cell*.j2) woolly_cells/templates/current_core.spice.j2
-	$(PYTHON) -m woolly_cells.cell_bench
+build/bench/unit_cell.json: build/extracted/unit_cell.spice $(wildcard woolly_cells/benches/unit_cell*.py) $(BENCHER) \
+                            $(NETLISTER) $(RECORD) $(wildcard woolly_cells/templates/unit_cell*.j2) \
+                            woolly_cells/templates/current_core.spice.j2
+	$(PYTHON) -m woolly_cells.benches.unit_cell
 
 netlist: $(NETLISTS)
 

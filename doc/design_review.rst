@@ -83,12 +83,12 @@ last column.
        * ``tests/test_logic.py::test_bound_agrees_with_an_operating_point``
          holds the derived bound to an operating point of the current core
          with both switch gates at it.
-       * ``tests/test_cell_bench.py::test_transition_holds_the_bounds`` and
-         ``tests/test_cell_bench.py::test_extracted_cell_holds_the_bounds``
+       * ``tests/test_bench_unit_cell.py::test_transition_holds_the_bounds`` and
+         ``tests/test_bench_unit_cell.py::test_extracted_cell_holds_the_bounds``
          hold the crossing and the lowest common node of every transition to
          the bound at tt, ss and ff, on the schematic and on the extracted
          unit cell.
-       * ``tests/test_cell_bench.py::test_crossing_agrees_with_a_second_simulation``
+       * ``tests/test_bench_unit_cell.py::test_crossing_agrees_with_a_second_simulation``
          checks the measured crossing against ngspice's own measurement.
 
        The unit cell bench report and the sizing datasheet (section 11) give
@@ -109,7 +109,7 @@ last column.
 
        * ``tests/test_record.py::test_load_rises_at_the_slow_hot_corner``
        * ``tests/test_layout.py::test_drains_lie_on_the_side_edges_of_the_abutment_box``
-       * ``tests/test_cell_bench.py::test_extracted_cell_holds_the_bounds``
+       * ``tests/test_bench_unit_cell.py::test_extracted_cell_holds_the_bounds``
          holds the latch delay from the CLK falling edge to the crossing to
          its 0.4 ns share at ss on the extracted unit cell.
 
@@ -129,8 +129,8 @@ last column.
      - These pass in CI:
 
        * ``tests/test_sizing.py::test_cascode_gain_multiplies_the_lower_resistance``
-       * ``tests/test_bench.py::test_rl_of_the_prediction_is_the_whole_stack``
-       * ``tests/test_bench.py::test_extracted_core_matches_the_prediction_at_tt``
+       * ``tests/test_bench_current_core.py::test_rl_of_the_prediction_is_the_whole_stack``
+       * ``tests/test_bench_current_core.py::test_extracted_core_matches_the_prediction_at_tt``
 
        The INL comparison is open in ``todo:predict:rl_inl`` until the matrix
        schematic exists.
@@ -145,7 +145,7 @@ last column.
        missing.
      - The loads bench takes the LSB of each mismatch sample from that
        sample's own two loads
-       (``tests/test_load_bench.py::test_gain_error_of_two_given_loads``).
+       (``tests/test_bench_loads.py::test_gain_error_of_two_given_loads``).
        Open in ``dac6:spec:ripple_vddd`` and ``dac6:spec:ripple_vdda`` until
        the block and its ripple benches are built.
 
@@ -161,7 +161,7 @@ last column.
        the extracted top measures the margin from the pins.
      - The latch closing time, which the delay buffers are sized against,
        is measured on the unit cell at every corner
-       (``tests/test_cell_bench.py::test_closing_time_at_ff_is_bracketed_to_the_bisection_step``
+       (``tests/test_bench_unit_cell_closing.py::test_closing_time_at_ff_is_bracketed_to_the_bisection_step``
        passes in CI, and the unit cell bench report gives the figures).
 
        Open in ``todo:cell:row_decoder`` and ``todo:cell:column_decoder`` for
@@ -225,9 +225,9 @@ last column.
        remove it. The sizing datasheet (section 7) gives the model and the
        capacitors.
      - Answered for the bias generator with 63 extracted current cores by
-       ``tests/test_bias_bench.py::test_kick_of_the_design_holds_the_limit_at_ss``
+       ``tests/test_bench_bias_generator.py::test_kick_of_the_design_holds_the_limit_at_ss``
        and
-       ``tests/test_bias_bench.py::test_kick_derivation_agrees_with_the_bench_at_ss``.
+       ``tests/test_bench_bias_generator.py::test_kick_derivation_agrees_with_the_bench_at_ss``.
        Open in ``dac6:spec:settle`` for the step bench on the whole block.
 
    * - B1

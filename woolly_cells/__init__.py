@@ -24,14 +24,3 @@ def run_stamp(command):
                            capture_output=True, text=True).stdout.strip()
     return f"`{command}` on {date.today().isoformat()} at commit {tree}" + (" with local changes" if dirty else "")
 
-
-# ---- reports ---------------------------------------------------------------
-
-def opening(title, module):
-    """First lines of a bench report that a module writes."""
-    return [f"# {title}", "", f"This file is written by woolly_cells.{module} (`make bench`). Do not edit it.", ""]
-
-
-def paragraph(*parts):
-    """One paragraph on one line, so that no wrapped line can start a Markdown list."""
-    return [" ".join(parts), ""]

@@ -399,15 +399,15 @@ def measure_latches(partial, candidates, corners):
     the wiring estimate on both switch gates. A candidate that fails to write
     at a corner gets the reason instead of its figures.
     """
-    from woolly_cells import cell_bench
+    from woolly_cells.benches import unit_cell_transition
 
     jobs, plan = [], []
     for index, latch in enumerate(candidates):
         record = dict(partial, control={**partial["control"], **latch})
         folder = spice.RUNS / "sizing" / f"latch_{index}"
-        netlists = cell_bench.schematic(record, folder / "netlist")
+        netlists = unit_cell_transition.schematic(record, folder / "netlist")
         for corner in corners:
-            text, _, expect = cell_bench.transition_job(record, netlists, corner, added=logic.GATE_WIRING)
+            text, _, expect = unit_cell_transition.transition_job(record, netlists, corner, added=logic.GATE_WIRING)
             jobs.append((text, folder / corner.name, expect))
             plan.append((index, corner))
     results = spice.run_many(jobs)
@@ -416,7 +416,7 @@ def measure_latches(partial, candidates, corners):
         if isinstance(found[index], str):
             continue
         try:
-            figures = cell_bench.transition_figures(result, corner)
+            figures = unit_cell_transition.transition_figures(result, corner)
         except DesignError as error:
             found[index] = f"no clean transition at {corner.name}: {error}"
             continue

@@ -1,8 +1,7 @@
 # ----------------------------------------------------------------------------
-# load_bench.py: extracted output loads at every corner, and their mismatch
+# loads.py: extracted output loads at every corner, and their mismatch
 # ----------------------------------------------------------------------------
 
-import json
 import math
 import re
 import sys
@@ -10,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from woolly_cells import BUILD, ROOT, DesignError, opening, paragraph, record as design_record, run_stamp, spice
+from woolly_cells import BUILD, ROOT, DesignError, record as design_record, run_stamp, spice
+from woolly_cells.benches.shared import corners, largest, opening, paragraph, require_netlists, write_result, yes
 
 EXTRACTED = BUILD / "extracted" / "loads.spice"
 RESULT    = BUILD / "bench" / "loads.json"
@@ -55,9 +55,8 @@ def resistances(figures, where):
 def measure(record, netlist=EXTRACTED, corner_names=None, seeds=SEEDS, label="extracted"):
     """Both loads at each corner's full-scale drop, and at tt for each mismatch seed."""
     netlist = Path(netlist)
-    if not netlist.is_file():
-        raise DesignError(f"no netlist at {netlist}; run make extract")
-    chosen = [each for each in spice.corners() if corner_names is None or each.name in corner_names]
+    require_netlists(netlist)
+    chosen = corners(corner_names)
     folder = spice.RUNS / "bench"
     expect = [f"r_{net}" for net in NETS]
     jobs = [(deck(record, corner, netlist), folder / f"loads_{label}_{corner.name}", expect) for corner in chosen]
@@ -100,14 +99,6 @@ def pair_effect(rp, rn, units):
     return {"gain_error_lsb": gain, "offset_lsb": gain / 2}
 
 
-def largest(values):
-    """The value of largest magnitude, with its sign."""
-    values = list(values)
-    if not values:
-        raise DesignError("no values to pick the largest from")
-    return max(values, key=abs)
-
-
 def statistics(samples, units):
     """Each sample's effect on the output, and the largest, mean and sigma over all samples."""
     if len(samples) < 2:
@@ -148,7 +139,7 @@ def report(record, rows, mismatch, terms, path=REPORT):
     run = run_stamp("make bench")
     load = record["load"]
     units = record["units"]
-    lines = opening("Loads bench", "load_bench")
+    lines = opening("Loads bench", "benches.loads")
 
     lines += ["## 1 Bench", ""]
     lines += paragraph(
@@ -174,7 +165,7 @@ def report(record, rows, mismatch, terms, path=REPORT):
         lines.append(f"| {name} | {supplies[name]:.2f} | {row['full_scale_current'] * 1e6:.0f} | {row['swing']:.4f} | "
                      f"{row['record_ohms']:.2f} | {row['outp']['ohms']:.2f} | {percent(row['outp']['error'])} | "
                      f"{row['outn']['ohms']:.2f} | {percent(row['outn']['error'])} | "
-                     f"{'yes' if row['holds'] else 'no'} |")
+                     f"{yes(row['holds'])} |")
     lines.append("")
     lines += paragraph(f"A load holds when it is within {TOLERANCE * 100:.0f} % of the record.",
                        "The test suite makes the same comparison at tt.")
@@ -246,8 +237,7 @@ if __name__ == "__main__":
     rows = compare(record, measured["corners"])
     mismatch = statistics(measured["samples"], record["units"])
     terms = kit_terms(spice.corner(MISMATCH_CORNER))
-    RESULT.parent.mkdir(parents=True, exist_ok=True)
-    RESULT.write_text(json.dumps({"corners": rows, "mismatch": mismatch, "kit": terms}, indent=2) + "\n")
+    write_result(RESULT, {"corners": rows, "mismatch": mismatch, "kit": terms})
     print(report(record, rows, mismatch, terms))
 
     for name, row in rows.items():

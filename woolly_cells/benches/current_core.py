@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# bench.py: extracted current core against the tool's prediction
+# current_core.py: extracted current core against the tool's prediction
 # ----------------------------------------------------------------------------
 
-import json
 import sys
 from pathlib import Path
 
 from woolly_cells import BUILD, ROOT, DesignError, record as design_record, run_stamp, spice
+from woolly_cells.benches.shared import corners, opening, require_netlists, write_result
 
 EXTRACTED = BUILD / "extracted" / "current_core.spice"
 SCHEMATIC = BUILD / "netlist" / "current_core.spice"
@@ -20,9 +20,8 @@ RL_FACTOR         = 1.5
 def measure(record, netlist=EXTRACTED, corner_names=None, label="extracted"):
     """Unit current and output resistance of the current core at each corner's lowest output."""
     netlist = Path(netlist)
-    if not netlist.is_file():
-        raise DesignError(f"no netlist at {netlist}; run make extract")
-    chosen = [each for each in spice.corners() if corner_names is None or each.name in corner_names]
+    require_netlists(netlist)
+    chosen = corners(corner_names)
     jobs = []
     for corner in chosen:
         if corner.name not in record.get("corners", {}):
@@ -60,11 +59,8 @@ def compare(record, measured):
 
 def report(record, rows, path=REPORT):
     run = run_stamp("make bench")
-    lines = [
-        "# Current core bench",
-        "",
-        "This file is written by woolly_cells.bench (`make bench`). Do not edit it.",
-        "",
+    lines = opening("Current core bench", "benches.current_core")
+    lines += [
         "## 1 Bench",
         "",
         "The extracted current core sits with OUTP at the lowest output voltage of its corner, GATEP at the",
@@ -99,8 +95,7 @@ if __name__ == "__main__":
     record = design_record.load()
     measured = measure(record)
     rows = compare(record, measured)
-    RESULT.parent.mkdir(parents=True, exist_ok=True)
-    RESULT.write_text(json.dumps(rows, indent=2) + "\n")
+    write_result(RESULT, rows)
     print(report(record, rows))
     missed = [name for name, row in rows.items() if not (row["current_holds"] and row["rl_holds"])]
     for name, row in rows.items():

@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
-# test_bench.py: extracted current core against the sizing prediction
+# test_bench_current_core.py: extracted current core against the sizing prediction
 # ----------------------------------------------------------------------------
 
 import pytest
 
-from woolly_cells import DesignError, bench, record
+from woolly_cells import DesignError, record
+from woolly_cells.benches import current_core
 
 CURRENT = 10e-6
 RL      = 2e8
@@ -20,14 +21,14 @@ def fake_record():
 
 
 def row(current, resistance, corner="tt"):
-    return bench.compare(fake_record(), {corner: {"unit_current": current, "output_resistance": resistance}})[corner]
+    return current_core.compare(fake_record(), {corner: {"unit_current": current, "output_resistance": resistance}})[corner]
 
 
 # ---- prediction at one point -----------------------------------------------
 
 def test_extracted_core_matches_the_prediction_at_tt(design):
-    measured = bench.measure(design, corner_names=["tt"], label="test")
-    result = bench.compare(design, measured)["tt"]
+    measured = current_core.measure(design, corner_names=["tt"], label="test")
+    result = current_core.compare(design, measured)["tt"]
     assert result["current_holds"], result
     assert result["rl_holds"], result
 
@@ -40,13 +41,13 @@ def test_rl_of_the_prediction_is_the_whole_stack(design):
 # ---- limits ----------------------------------------------------------------
 
 def test_current_just_inside_the_tolerance_holds():
-    assert row(CURRENT * (1 + bench.CURRENT_TOLERANCE - 1e-6), RL)["current_holds"]
-    assert row(CURRENT * (1 - bench.CURRENT_TOLERANCE + 1e-6), RL)["current_holds"]
+    assert row(CURRENT * (1 + current_core.CURRENT_TOLERANCE - 1e-6), RL)["current_holds"]
+    assert row(CURRENT * (1 - current_core.CURRENT_TOLERANCE + 1e-6), RL)["current_holds"]
 
 
 def test_current_just_past_the_tolerance_fails():
-    assert not row(CURRENT * (1 + bench.CURRENT_TOLERANCE + 1e-6), RL)["current_holds"]
-    assert not row(CURRENT * (1 - bench.CURRENT_TOLERANCE - 1e-6), RL)["current_holds"]
+    assert not row(CURRENT * (1 + current_core.CURRENT_TOLERANCE + 1e-6), RL)["current_holds"]
+    assert not row(CURRENT * (1 - current_core.CURRENT_TOLERANCE - 1e-6), RL)["current_holds"]
 
 
 def test_current_off_by_two_fails():
@@ -55,10 +56,10 @@ def test_current_off_by_two_fails():
 
 
 def test_rl_just_past_the_factor_fails_both_ways():
-    assert not row(CURRENT, RL * bench.RL_FACTOR * (1 + 1e-6))["rl_holds"]
-    assert not row(CURRENT, RL / bench.RL_FACTOR * (1 - 1e-6))["rl_holds"]
-    assert row(CURRENT, RL * bench.RL_FACTOR * (1 - 1e-6))["rl_holds"]
-    assert row(CURRENT, RL / bench.RL_FACTOR * (1 + 1e-6))["rl_holds"]
+    assert not row(CURRENT, RL * current_core.RL_FACTOR * (1 + 1e-6))["rl_holds"]
+    assert not row(CURRENT, RL / current_core.RL_FACTOR * (1 - 1e-6))["rl_holds"]
+    assert row(CURRENT, RL * current_core.RL_FACTOR * (1 - 1e-6))["rl_holds"]
+    assert row(CURRENT, RL / current_core.RL_FACTOR * (1 + 1e-6))["rl_holds"]
 
 
 def test_rl_off_by_two_fails():
@@ -77,18 +78,18 @@ def test_non_positive_figure_fails():
 
 def test_missing_netlist_fails(design, tmp_path):
     with pytest.raises(DesignError):
-        bench.measure(design, netlist=tmp_path / "none.spice", corner_names=["tt"])
+        current_core.measure(design, netlist=tmp_path / "none.spice", corner_names=["tt"])
 
 
 def test_record_without_the_corner_fails(tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text("* empty\n")
     with pytest.raises(DesignError):
-        bench.measure({"corners": {}}, netlist=netlist, corner_names=["tt"])
+        current_core.measure({"corners": {}}, netlist=netlist, corner_names=["tt"])
 
 
 def test_garbled_netlist_fails(design, tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text(".subckt current_core OUTP OUTN\nXbroken OUTP nowhere unknown_model_name\n.ends\n")
     with pytest.raises(DesignError):
-        bench.measure(design, netlist=netlist, corner_names=["tt"], label="garbled")
+        current_core.measure(design, netlist=netlist, corner_names=["tt"], label="garbled")

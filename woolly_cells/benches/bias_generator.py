@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------------
-# bias_bench.py: extracted bias generator with the current cores it feeds
+# bias_generator.py: extracted bias generator with the current cores it feeds
 # ----------------------------------------------------------------------------
 
-import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from woolly_cells import BUILD, ROOT, DesignError, decoupling, record as design_record, run_stamp, spice, tables
+from woolly_cells.benches.shared import corners, opening, require_netlists, settle_time, write_result, yes
 
 EXTRACTED = BUILD / "extracted"
 RESULT    = BUILD / "bench" / "bias_generator.json"
@@ -37,14 +37,12 @@ AGREEMENT  = 1.5
 
 def netlists(folder=EXTRACTED):
     paths = {name: (Path(folder) / f"{name}.spice").resolve() for name in ("bias_generator", "current_core", "loads")}
-    missing = [str(path) for path in paths.values() if not path.is_file()]
-    if missing:
-        raise DesignError(f"no netlist at {', '.join(missing)}; run make extract")
+    require_netlists(*paths.values())
     return paths
 
 
 def chosen_corners(record, names):
-    found = [each for each in spice.corners() if names is None or each.name in names]
+    found = corners(names)
     if names is not None and len(found) != len(set(names)):
         raise DesignError(f"unknown corner among {', '.join(names)}")
     for corner in found:
@@ -108,19 +106,6 @@ def judge_operating(record, table, corner, figures):
 
 # ---- start-up and sweep ----------------------------------------------------
 
-def settle_time(time, values, final, band=SETTLED):
-    """The last time at which a trace lies outside final +- band; infinite when it ends outside."""
-    time, values = np.asarray(time, float), np.asarray(values, float)
-    if time.size < 2 or time.shape != values.shape or not np.all(np.isfinite(values)):
-        raise DesignError("a start-up trace needs two or more finite points")
-    outside = np.abs(values - final) > band
-    if outside[-1]:
-        return float("inf")
-    if not outside.any():
-        return float(time[0])
-    return float(time[np.flatnonzero(outside)[-1] + 1])
-
-
 def hysteresis(up, down):
     """Largest difference between a sweep up and the same sweep down, matched point by point."""
     (up_x, up_y), (down_x, down_y) = up, down
@@ -168,7 +153,7 @@ def sweep(record, corner_names=None, paths=None, label="extracted"):
 
 
 def judge_startup(trace, point):
-    times = {line: settle_time(trace["time"], trace[line], point[line]) for line in ("vb_cas", "vb_src")}
+    times = {line: settle_time(trace["time"], trace[line], point[line], SETTLED) for line in ("vb_cas", "vb_src")}
     return {"settle_s": times, "settles": all(np.isfinite(value) for value in times.values())}
 
 
@@ -256,11 +241,8 @@ def agreement(predicted_lsb, measured_lsb):
 def report(record, result, path=REPORT):
     run = run_stamp("make bench")
     limit = decoupling.ERROR_LIMIT
-    lines = [
-        "# Bias generator bench",
-        "",
-        "This file is written by woolly_cells.bias_bench (`make bench`). Do not edit it.",
-        "",
+    lines = opening("Bias generator bench", "benches.bias_generator")
+    lines += [
         "## 1 Benches",
         "",
         f"Every bench below runs the extracted bias generator with extracted current cores at tt, ss and ff. IBIAS is "
@@ -300,7 +282,7 @@ def report(record, result, path=REPORT):
         zero = swept["at_zero"]
         lines.append(f"| {name} | {start['settle_s']['vb_cas'] * 1e6:.2f} | {start['settle_s']['vb_src'] * 1e6:.2f} | "
                      f"{swept['hysteresis_v'] * 1e3:.3f} | {zero['vb_cas'] * 1e3:.1f}, {zero['vb_src'] * 1e3:.1f} | "
-                     f"{'yes' if swept['single'] else 'no'} |")
+                     f"{yes(swept['single'])} |")
     comparison = result["comparison"]
     lines += [
         "",
@@ -329,7 +311,7 @@ def report(record, result, path=REPORT):
         "| corner | added (fF) | bench (LSB) | derivation (LSB) | ratio | holds |",
         "|---|---|---|---|---|---|",
         f"| {comparison['corner']} | {COMPARISON * 1e15:g} | {comparison['bench_lsb']:+.3f} | "
-        f"{comparison['derivation_lsb']:+.3f} | {comparison['ratio']:.2f} | {'yes' if comparison['holds'] else 'no'} |",
+        f"{comparison['derivation_lsb']:+.3f} | {comparison['ratio']:.2f} | {yes(comparison['holds'])} |",
         "",
     ]
     Path(path).write_text("\n".join(lines))
@@ -374,8 +356,7 @@ def misses(result):
 if __name__ == "__main__":
     record = design_record.load(sys.argv[1] if len(sys.argv) > 1 else decoupling.RECORD)
     result = measure_all(record)
-    RESULT.parent.mkdir(parents=True, exist_ok=True)
-    RESULT.write_text(json.dumps(result, indent=2, default=float) + "\n")
+    write_result(RESULT, result, default=float)
     print(report(record, result))
     missed = misses(result)
     for item in missed:

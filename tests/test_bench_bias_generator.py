@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
-# test_bias_bench.py: bias generator benches and their measurements
+# test_bench_bias_generator.py: bias generator benches and their measurements
 # ----------------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
-from woolly_cells import DesignError, bias_bench, decoupling, record, spice, tables
+from woolly_cells import DesignError, decoupling, record, spice, tables
+from woolly_cells.benches import bias_generator
 
 IBIAS = 10e-6
 
@@ -22,7 +23,7 @@ def table_set():
 
 @pytest.fixture(scope="module")
 def operating(design):
-    return bias_bench.operating(design, label="test")
+    return bias_generator.operating(design, label="test")
 
 
 def good_figures(design, corner="tt"):
@@ -35,14 +36,14 @@ def good_figures(design, corner="tt"):
 
 def judged(design, table_set, **changes):
     figures = dict(good_figures(design), **changes)
-    return bias_bench.judge_operating(design, table_set[("nfet_01v8", "tt")], "tt", figures)
+    return bias_generator.judge_operating(design, table_set[("nfet_01v8", "tt")], "tt", figures)
 
 
 # ---- extracted generator ---------------------------------------------------
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_extracted_generator_holds_its_operating_point(design, table_set, operating, corner):
-    row = bias_bench.judge_operating(design, table_set[("nfet_01v8", corner)], corner, operating[corner])
+    row = bias_generator.judge_operating(design, table_set[("nfet_01v8", corner)], corner, operating[corner])
     assert row["copy_holds"], row
     assert row["drop_holds"] and row["drop_agrees"], row
     assert row["room_holds"], row
@@ -51,27 +52,27 @@ def test_extracted_generator_holds_its_operating_point(design, table_set, operat
 
 def test_copy_error_by_hand(design, operating):
     # The reference devices are copies of the core's, so the core carries IBIAS.
-    assert operating["tt"]["unit_current"] == pytest.approx(IBIAS, rel=bias_bench.COPY_TOLERANCE)
+    assert operating["tt"]["unit_current"] == pytest.approx(IBIAS, rel=bias_generator.COPY_TOLERANCE)
 
 
 def test_startup_settles_and_the_sweep_has_one_operating_point_at_ss(design, operating):
-    trace = bias_bench.startup(design, ["ss"], label="test")["ss"]
-    assert bias_bench.judge_startup(trace, operating["ss"])["settles"]
-    runs = bias_bench.sweep(design, ["ss"], label="test")["ss"]
-    assert bias_bench.judge_sweep(runs, operating["ss"], IBIAS)["single"]
+    trace = bias_generator.startup(design, ["ss"], label="test")["ss"]
+    assert bias_generator.judge_startup(trace, operating["ss"])["settles"]
+    runs = bias_generator.sweep(design, ["ss"], label="test")["ss"]
+    assert bias_generator.judge_sweep(runs, operating["ss"], IBIAS)["single"]
 
 
 def test_kick_derivation_agrees_with_the_bench_at_ss(design, table_set):
     corner = decoupling.SIZING_CORNER
-    bench = bias_bench.kick(design, [corner], added=bias_bench.COMPARISON, label="test")[corner]["error_lsb"]
-    derived = bias_bench.predicted(design, corner, table_set, decoupling.wiring(), bias_bench.COMPARISON)
-    ratio, holds = bias_bench.agreement(derived, bench)
+    bench = bias_generator.kick(design, [corner], added=bias_generator.COMPARISON, label="test")[corner]["error_lsb"]
+    derived = bias_generator.predicted(design, corner, table_set, decoupling.wiring(), bias_generator.COMPARISON)
+    ratio, holds = bias_generator.agreement(derived, bench)
     assert holds, (bench, derived, ratio)
 
 
 def test_kick_of_the_design_holds_the_limit_at_ss(design):
     corner = decoupling.SIZING_CORNER
-    error = bias_bench.kick(design, [corner], label="test")[corner]["error_lsb"]
+    error = bias_generator.kick(design, [corner], label="test")[corner]["error_lsb"]
     assert abs(error) <= decoupling.ERROR_LIMIT
 
 
@@ -84,8 +85,8 @@ def test_good_figures_hold(design, table_set):
 
 def test_copy_just_past_the_tolerance_fails_both_ways(design, table_set):
     for sign in (1, -1):
-        assert not judged(design, table_set, unit_current=IBIAS * (1 + sign * (bias_bench.COPY_TOLERANCE + 1e-6)))["copy_holds"]
-        assert judged(design, table_set, unit_current=IBIAS * (1 + sign * (bias_bench.COPY_TOLERANCE - 1e-6)))["copy_holds"]
+        assert not judged(design, table_set, unit_current=IBIAS * (1 + sign * (bias_generator.COPY_TOLERANCE + 1e-6)))["copy_holds"]
+        assert judged(design, table_set, unit_current=IBIAS * (1 + sign * (bias_generator.COPY_TOLERANCE - 1e-6)))["copy_holds"]
 
 
 def test_room_just_short_fails(design, table_set):
@@ -104,8 +105,8 @@ def test_drop_just_outside_the_window_fails_at_either_edge(design, table_set):
 def test_drop_just_past_its_second_simulation_fails(design, table_set):
     base = good_figures(design)
     expected = IBIAS * design["bias"]["ohms"]["tt"]
-    assert not judged(design, table_set, vb_cas=base["vb_src"] + expected * (1 + bias_bench.DROP_TOLERANCE + 1e-4))["drop_agrees"]
-    assert judged(design, table_set, vb_cas=base["vb_src"] + expected * (1 + bias_bench.DROP_TOLERANCE - 1e-4))["drop_agrees"]
+    assert not judged(design, table_set, vb_cas=base["vb_src"] + expected * (1 + bias_generator.DROP_TOLERANCE + 1e-4))["drop_agrees"]
+    assert judged(design, table_set, vb_cas=base["vb_src"] + expected * (1 + bias_generator.DROP_TOLERANCE - 1e-4))["drop_agrees"]
 
 
 def test_reference_source_in_triode_fails(design, table_set):
@@ -148,39 +149,19 @@ def test_operating_point_with_a_figure_missing_fails(design, table_set):
     figures = good_figures(design)
     del figures["reference_node"]
     with pytest.raises(DesignError, match="reference_node"):
-        bias_bench.judge_operating(design, table_set[("nfet_01v8", "tt")], "tt", figures)
+        bias_generator.judge_operating(design, table_set[("nfet_01v8", "tt")], "tt", figures)
 
 
 # ---- start-up and sweep ----------------------------------------------------
-
-def test_settle_time_is_the_last_exit_from_the_band():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    values = np.array([0.0, 0.5, 0.7995, 0.8011, 0.8])
-    assert bias_bench.settle_time(time, values, 0.8) == 4.0
-    values[3] = 0.8009
-    assert bias_bench.settle_time(time, values, 0.8) == 2.0
-
-
-def test_a_trace_that_ends_outside_the_band_never_settles():
-    time = np.linspace(0, 1, 5)
-    assert bias_bench.settle_time(time, np.full(5, 0.8), 0.8 + bias_bench.SETTLED * 1.001) == float("inf")
-
-
-def test_a_garbled_trace_fails():
-    with pytest.raises(DesignError):
-        bias_bench.settle_time([0.0, 1.0], [0.8, float("nan")], 0.8)
-    with pytest.raises(DesignError):
-        bias_bench.settle_time([0.0], [0.8], 0.8)
-
 
 def test_start_up_fails_when_either_line_stays_out(design):
     time = np.linspace(0, 3e-6, 31)
     point = {"vb_cas": 1.15, "vb_src": 0.82}
     settled = {"time": time, "vb_cas": np.full(31, 1.15), "vb_src": np.full(31, 0.82)}
-    assert bias_bench.judge_startup(settled, point)["settles"]
+    assert bias_generator.judge_startup(settled, point)["settles"]
     for line in ("vb_cas", "vb_src"):
-        stuck = dict(settled, **{line: np.full(31, point[line] - 2 * bias_bench.SETTLED)})
-        assert not bias_bench.judge_startup(stuck, point)["settles"], line
+        stuck = dict(settled, **{line: np.full(31, point[line] - 2 * bias_generator.SETTLED)})
+        assert not bias_generator.judge_startup(stuck, point)["settles"], line
 
 
 def test_hysteresis_matches_points_whatever_the_sweep_order():
@@ -188,13 +169,13 @@ def test_hysteresis_matches_points_whatever_the_sweep_order():
     up = np.array([0.0, 0.5, 0.8, 0.9, 1.0])
     down = up.copy()
     down[2] += 2e-3
-    assert bias_bench.hysteresis((current, up), (current[::-1], down[::-1])) == pytest.approx(2e-3)
-    assert bias_bench.hysteresis((current, down), (current[::-1], up[::-1])) == pytest.approx(2e-3)
+    assert bias_generator.hysteresis((current, up), (current[::-1], down[::-1])) == pytest.approx(2e-3)
+    assert bias_generator.hysteresis((current, down), (current[::-1], up[::-1])) == pytest.approx(2e-3)
 
 
 def test_sweeps_over_different_points_fail():
     with pytest.raises(DesignError):
-        bias_bench.hysteresis((np.linspace(0, 1, 5), np.zeros(5)), (np.linspace(0, 1, 4), np.zeros(4)))
+        bias_generator.hysteresis((np.linspace(0, 1, 5), np.zeros(5)), (np.linspace(0, 1, 4), np.zeros(4)))
 
 
 def sweep_runs(offset):
@@ -208,15 +189,15 @@ def test_sweep_takes_the_worse_line_in_either_order():
     point = {"vb_src": 0.08 * np.sqrt(10.0), "vb_cas": 0.08 * np.sqrt(10.0) + 0.3}
     for line in ("vb_cas", "vb_src"):
         runs = sweep_runs(0.0)
-        runs["down"][line] = runs["down"][line] + bias_bench.HYSTERESIS * 1.001
-        result = bias_bench.judge_sweep(runs, point, IBIAS)
-        assert result["hysteresis_v"] == pytest.approx(bias_bench.HYSTERESIS * 1.001) and not result["single"], line
+        runs["down"][line] = runs["down"][line] + bias_generator.HYSTERESIS * 1.001
+        result = bias_generator.judge_sweep(runs, point, IBIAS)
+        assert result["hysteresis_v"] == pytest.approx(bias_generator.HYSTERESIS * 1.001) and not result["single"], line
 
 
 def test_sweep_just_past_the_hysteresis_limit_fails():
     point = {"vb_src": 0.08 * np.sqrt(10.0), "vb_cas": 0.08 * np.sqrt(10.0) + 0.3}
-    assert bias_bench.judge_sweep(sweep_runs(bias_bench.HYSTERESIS * 0.999), point, IBIAS)["single"]
-    assert not bias_bench.judge_sweep(sweep_runs(bias_bench.HYSTERESIS * 1.001), point, IBIAS)["single"]
+    assert bias_generator.judge_sweep(sweep_runs(bias_generator.HYSTERESIS * 0.999), point, IBIAS)["single"]
+    assert not bias_generator.judge_sweep(sweep_runs(bias_generator.HYSTERESIS * 1.001), point, IBIAS)["single"]
 
 
 # ---- kick ------------------------------------------------------------------
@@ -231,53 +212,53 @@ def step_traces(error_volts=0.0, sense=1.0):
 def test_kick_error_by_hand():
     lsb = 0.5 / 63
     real, ideal = step_traces(error_volts=0.1 * lsb)
-    error, measured_lsb = bias_bench.kick_error(real, ideal, 1e-9, 4e-9, 63)
+    error, measured_lsb = bias_generator.kick_error(real, ideal, 1e-9, 4e-9, 63)
     assert measured_lsb == pytest.approx(lsb, rel=1e-3)
     assert error == pytest.approx(0.1, rel=1e-2)
 
 
 def test_kick_error_keeps_its_sign():
     real, ideal = step_traces(error_volts=-0.05 / 63)
-    assert bias_bench.kick_error(real, ideal, 1e-9, 4e-9, 63)[0] < 0
+    assert bias_generator.kick_error(real, ideal, 1e-9, 4e-9, 63)[0] < 0
 
 
 def test_output_in_the_wrong_sense_fails():
     real, ideal = step_traces(sense=-1.0)
     with pytest.raises(DesignError, match="wrong way"):
-        bias_bench.kick_error(real, ideal, 1e-9, 4e-9, 63)
+        bias_generator.kick_error(real, ideal, 1e-9, 4e-9, 63)
 
 
 def test_kick_trace_too_short_fails():
     (time, real), (_, ideal) = step_traces()
     short = time < 4e-9
     with pytest.raises(DesignError):
-        bias_bench.kick_error((time[short], real[short]), (time[short], ideal[short]), 1e-9, 4e-9, 63)
+        bias_generator.kick_error((time[short], real[short]), (time[short], ideal[short]), 1e-9, 4e-9, 63)
 
 
 def test_agreement_catches_a_factor_of_two_and_a_wrong_sense():
-    assert bias_bench.agreement(-0.26, -0.29)[1]
-    assert bias_bench.agreement(-0.29, -0.26)[1]
-    assert not bias_bench.agreement(-0.58, -0.29)[1]
-    assert not bias_bench.agreement(-0.29, -0.58)[1]
-    assert not bias_bench.agreement(0.29, -0.29)[1]
+    assert bias_generator.agreement(-0.26, -0.29)[1]
+    assert bias_generator.agreement(-0.29, -0.26)[1]
+    assert not bias_generator.agreement(-0.58, -0.29)[1]
+    assert not bias_generator.agreement(-0.29, -0.58)[1]
+    assert not bias_generator.agreement(0.29, -0.29)[1]
     with pytest.raises(DesignError):
-        bias_bench.agreement(0.1, 0.0)
+        bias_generator.agreement(0.1, 0.0)
 
 
 def test_every_miss_is_listed():
     row = {"copy_holds": True, "drop_holds": True, "drop_agrees": True, "room_holds": False, "margins_hold": True}
     result = {"operating": {"ss": row}, "startup": {"ss": {"settles": False}}, "sweep": {"ss": {"single": True}},
               "kick": {"ss": {"error_lsb": -decoupling.ERROR_LIMIT * 1.001}}, "comparison": {"holds": True}}
-    assert bias_bench.misses(result) == ["room_holds at ss", "start-up at ss", "kick at ss"]
+    assert bias_generator.misses(result) == ["room_holds at ss", "start-up at ss", "kick at ss"]
     result["kick"]["ss"]["error_lsb"] = decoupling.ERROR_LIMIT * 0.999
-    assert "kick at ss" not in bias_bench.misses(result)
+    assert "kick at ss" not in bias_generator.misses(result)
 
 
 def test_unknown_corner_fails(design):
     with pytest.raises(DesignError, match="unknown corner"):
-        bias_bench.chosen_corners(design, ["nocorner"])
+        bias_generator.chosen_corners(design, ["nocorner"])
 
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(DesignError, match="no netlist"):
-        bias_bench.netlists(tmp_path)
+        bias_generator.netlists(tmp_path)

@@ -48,7 +48,8 @@ The folders below hold the project.
 
 | folder | contents |
 |---|---|
-| woolly_cells/ | the tool: runner, tables, Pelgrom fit, sizing, netlist writer, benches |
+| woolly_cells/ | the tool: runner, tables, Pelgrom fit, sizing, netlist writer |
+| woolly_cells/benches/ | the benches: shared waveform readers and report helpers, one module for each cell, and one for each of the unit cell's transition, closing and truth benches |
 | woolly_cells/layout/ | the layout writer: shared geometry and the Magic runner, and one module for each cell |
 | woolly_cells/templates/ | Jinja2 templates of schematics, decks and the sizing datasheet |
 | signoff/ | dac6.toml, the locked limits copied from the specification, and the pending list |
@@ -63,4 +64,4 @@ A test case that fails stays in the suite, marked as an expected failure with st
 | test | what misses |
 |---|---|
 | tests/test_tables.py::test_pfet_lookup_agrees_with_an_operating_point[short_strong] | the tables hold the model's own gm, and a short pfet in strong inversion has a terminal gm about 5 % lower through its series resistance |
-| tests/test_cell_bench.py::test_extracted_truth_table_holds[ss-1e-09] | with CLK low, the latch outputs of the extracted unit cell take about 1.4 ns after an input edge to settle within 10 % of the rails at ss, so slots of 1 ns are too short there. The bench uses slots of half a clock period. |
+| tests/test_bench_unit_cell_truth.py::test_extracted_truth_table_holds[ss-1e-09] | with CLK low, the latch outputs of the extracted unit cell take about 1.4 ns after an input edge to settle within 10 % of the rails at ss, so slots of 1 ns are too short there. The bench uses slots of half a clock period. |
