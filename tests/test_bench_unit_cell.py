@@ -180,7 +180,6 @@ def test_negative_added_capacitance_fails(design, schematic):
         unit_cell_transition.transition_job(design, schematic, "tt", added=-1e-15)
 
 
-
 # ---- extracted names -------------------------------------------------------
 
 def test_extracted_names_are_found():
@@ -206,6 +205,7 @@ def test_extracted_netlist_without_the_cell_fails(tmp_path):
         unit_cell_transition.extracted_probes(path)
     with pytest.raises(DesignError, match="no netlist"):
         unit_cell_transition.extracted_probes(tmp_path / "none.spice")
+
 
 # ---- transition figures from committed waveforms ---------------------------
 

@@ -23,4 +23,3 @@ def run_stamp(command):
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return f"`{command}` on {date.today().isoformat()} at commit {tree}" + (" with local changes" if dirty else "")
-

@@ -18,6 +18,7 @@ CLOSING_DATA  = "closing.txt"
 # Each closing run holds one latch output high and steps COLUMN to write the other.
 HELD = {"gatep_held": ("gatep", "gaten", 1), "gaten_held": ("gaten", "gatep", 0)}
 
+
 def closing_inputs(held, offset):
     _, _, column = HELD[held]
     return {"row": (1, []), "row_next": (0, []),
