@@ -9,11 +9,12 @@ RECORD    := build/design/dac6.json
 DERIVED   := build/design/bias_generator.json
 CELLS     := current_core unit_cell dummy_cell bias_generator loads
 STAMP     := build/.installed
-SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py sizing.py record.py logic.py \
-                                    netlist.py benches/__init__.py benches/shared.py benches/unit_cell_transition.py) \
+SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py sizing.py drawn.py record.py \
+                                    logic.py netlist.py benches/__init__.py benches/shared.py \
+                                    benches/unit_cell_transition.py) \
              $(addprefix woolly_cells/templates/,gmid_sweep.sp.j2 pelgrom_mismatch.sp.j2 resistors.sp.j2 \
-                                                 inverter_bench.sp.j2 current_core.spice.j2 unit_cell.spice.j2 \
-                                                 unit_cell_bench.sp.j2 unit_cell_sources.sp.j2)
+                                                 drawn_devices.sp.j2 inverter_bench.sp.j2 current_core.spice.j2 \
+                                                 unit_cell.spice.j2 unit_cell_bench.sp.j2 unit_cell_sources.sp.j2)
 NETLISTER := woolly_cells/netlist.py woolly_cells/record.py
 LAYOUTER  := $(wildcard woolly_cells/layout/*.py) woolly_cells/record.py
 BENCHER   := woolly_cells/benches/__init__.py woolly_cells/benches/shared.py
@@ -65,7 +66,7 @@ build/gds/%.gds: $(LAYOUTER) $(RECORD)
 
 # The bias generator's capacitors are sized from the extracted current core,
 # so it is drawn from the record that the decoupling step extends.
-$(DERIVED): $(RECORD) build/extracted/current_core.spice woolly_cells/decoupling.py
+$(DERIVED): $(RECORD) build/extracted/current_core.spice woolly_cells/decoupling.py woolly_cells/drawn.py
 	$(PYTHON) -m woolly_cells.decoupling $(RECORD)
 
 build/netlist/bias_generator.spice: woolly_cells/templates/bias_generator.spice.j2 $(NETLISTER) $(DERIVED)
@@ -77,12 +78,14 @@ build/gds/bias_generator.gds: $(LAYOUTER) $(DERIVED)
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(CONFIG) $(LIMITS)
 	signoff extract $(CONFIG) $*
 
-build/bench/current_core.json: build/extracted/current_core.spice woolly_cells/benches/current_core.py $(BENCHER) \
+build/bench/current_core.json: build/extracted/current_core.spice build/netlist/current_core.spice \
+                               woolly_cells/benches/current_core.py $(BENCHER) woolly_cells/drawn.py \
                                woolly_cells/templates/current_core_bench.sp.j2 $(RECORD)
 	$(PYTHON) -m woolly_cells.benches.current_core
 
 build/bench/bias_generator.json: $(addprefix build/extracted/,bias_generator.spice current_core.spice loads.spice) \
                                  woolly_cells/benches/bias_generator.py $(BENCHER) woolly_cells/decoupling.py \
+                                 woolly_cells/drawn.py \
                                  $(DERIVED) $(wildcard woolly_cells/templates/bias_*.sp.j2)
 	$(PYTHON) -m woolly_cells.benches.bias_generator $(DERIVED)
 

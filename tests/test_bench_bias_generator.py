@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from woolly_cells import DesignError, decoupling, record, spice, tables
+from woolly_cells import DesignError, decoupling, drawn, record, spice, tables
 from woolly_cells.benches import bias_generator
 
 IBIAS = 10e-6
@@ -78,9 +78,24 @@ def test_kick_of_the_design_holds_the_limit_at_ss(design):
 
 # ---- operating point limits ------------------------------------------------
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_extracted_generator_gives_the_record_lines(design, operating, corner):
+    row = drawn.line_check(design["corners"], operating, [corner])[corner]
+    assert row["holds"], row
+
+
 def test_good_figures_hold(design, table_set):
     row = judged(design, table_set)
     assert row["copy_holds"] and row["drop_holds"] and row["drop_agrees"] and row["room_holds"]
+    assert row["lines_hold"]
+
+
+@pytest.mark.parametrize("line", ["vb_src", "vb_cas"])
+def test_line_just_past_the_tolerance_fails_both_ways(design, table_set, line):
+    point = design["corners"]["tt"]
+    for sign in (1, -1):
+        assert not judged(design, table_set, **{line: point[line] + sign * (drawn.LINE_TOLERANCE + 1e-6)})["lines_hold"]
+        assert judged(design, table_set, **{line: point[line] + sign * (drawn.LINE_TOLERANCE - 1e-6)})["lines_hold"]
 
 
 def test_copy_just_past_the_tolerance_fails_both_ways(design, table_set):
@@ -246,10 +261,11 @@ def test_agreement_catches_a_factor_of_two_and_a_wrong_sense():
 
 
 def test_every_miss_is_listed():
-    row = {"copy_holds": True, "drop_holds": True, "drop_agrees": True, "room_holds": False, "margins_hold": True}
+    row = {"copy_holds": True, "drop_holds": True, "drop_agrees": True, "room_holds": False, "margins_hold": True,
+           "lines_hold": False}
     result = {"operating": {"ss": row}, "startup": {"ss": {"settles": False}}, "sweep": {"ss": {"single": True}},
               "kick": {"ss": {"error_lsb": -decoupling.ERROR_LIMIT * 1.001}}, "comparison": {"holds": True}}
-    assert bias_generator.misses(result) == ["room_holds at ss", "start-up at ss", "kick at ss"]
+    assert bias_generator.misses(result) == ["room_holds at ss", "lines_hold at ss", "start-up at ss", "kick at ss"]
     result["kick"]["ss"]["error_lsb"] = decoupling.ERROR_LIMIT * 0.999
     assert "kick at ss" not in bias_generator.misses(result)
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from woolly_cells import DesignError, record
+from woolly_cells import DesignError, drawn, netlist, record
 from woolly_cells.benches import current_core
 
 CURRENT = 10e-6
@@ -31,6 +31,14 @@ def test_extracted_core_matches_the_prediction_at_tt(design):
     result = current_core.compare(design, measured)["tt"]
     assert result["current_holds"], result
     assert result["rl_holds"], result
+
+
+def test_schematic_core_carries_the_unit_current_at_the_record_bias(design, tmp_path):
+    schematic = tmp_path / "current_core.spice"
+    schematic.write_text(netlist.render("current_core", design))
+    measured = current_core.measure(design, netlist=schematic, label="test_schematic")
+    rows = drawn.current_check(measured, design["unit_current"], ["tt", "ss", "ff"])
+    assert all(row["holds"] for row in rows.values()), rows
 
 
 def test_rl_of_the_prediction_is_the_whole_stack(design):

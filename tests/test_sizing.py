@@ -22,8 +22,7 @@ def point(name, inl=0.01, margins=None):
 
 def fitting(points, rb=50e3):
     windows = {name: (0.2, 0.8) for name in points}
-    scale = {name: 1.0 for name in points}
-    return sizing.verdict(points, windows, rb, scale, TARGETS)
+    return sizing.verdict(points, windows, {name: rb for name in points}, TARGETS)
 
 
 # ---- stack resistance ------------------------------------------------------
@@ -176,7 +175,7 @@ def test_garbled_sampled_sigma_fails(sample):
 def test_sampled_sigma_of_the_design_source_is_near_the_fit():
     design = record.load()
     source, unit = design["devices"]["source"], design["unit_source"]
-    sample = sizing.measured_sigma(source, unit["gm_id"])
+    sample = sizing.measured_sigma(source, unit["drawn_gm_id"])
     assert sample == pytest.approx(unit["sampled_sigma"], rel=1e-9)
     assert 1 / 1.5 < sample / unit["sigma"] < 1.5
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.linalg import expm
 
-from woolly_cells import BUILD, DesignError, record as design_record, run_stamp, tables
+from woolly_cells import BUILD, DesignError, drawn, record as design_record, run_stamp, tables
 
 EXTRACTED = BUILD / "extracted" / "current_core.spice"
 RECORD    = BUILD / "design" / "bias_generator.json"
@@ -97,12 +97,14 @@ class Lines:
         source, cascode = devices["source"], devices["cascode"]
         width = {name: devices[name]["w"] * devices[name]["fingers"] for name in ("source", "cascode")}
 
-        # device figures at the solved node voltages
+        # device figures at the solved node voltages, conductances as drawn
         source_bias  = (point["vb_src"], point["middle"], 0.0)
         cascode_bias = (point["vb_cas"] - point["middle"], point["common"] - point["middle"], point["middle"])
 
         def figures(device, bias, name):
+            factor = drawn.factor(point, name)
             return {quantity: width[name] * table.lookup(quantity, device["l"], *bias)
+                    * (factor if quantity in drawn.SCALED else 1.0)
                     for quantity in ("cgg", "cgs", "cgd", "gm", "gds", "gmbs")}
 
         self.source  = figures(source, source_bias, "source")

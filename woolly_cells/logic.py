@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from woolly_cells import DesignError, spice, tables
+from woolly_cells import DesignError, drawn, spice, tables
 
 NFET          = "sky130_fd_pr__nfet_01v8"
 PFET          = "sky130_fd_pr__pfet_01v8"
@@ -111,14 +111,15 @@ def crossing_bound(table, devices, point, unit_current):
 
     At the crossing each switch carries half the unit current, so the common
     node sits one switch VGS at that current below the crossing, with the
-    switch's own source-body voltage.
+    switch's own source-body voltage. The switch's drawn-device factor is the
+    one of its operating point at the full unit current.
     """
     cascode, switch = devices["cascode"], devices["switch"]
     middle, vb_cas = point["middle"], point["vb_cas"]
     vdsat = table.lookup("vdsat", cascode["l"], vb_cas - middle, point["common"] - middle, middle)
     common_min = middle + vdsat
-    width = switch["w"] * switch["fingers"]
-    vgs = table.vgs_for("id", unit_current / 2 / width, switch["l"], point["lowest"] - common_min, common_min)
+    density = unit_current / 2 / (drawn.width(switch) * drawn.factor(point, "switch"))
+    vgs = table.vgs_for("id", density, switch["l"], point["lowest"] - common_min, common_min)
     bound = common_min + vgs
     if bound >= point["vdd"]:
         raise DesignError(f"the crossing bound at {point['corner']} is {bound:.3f} V, at or above the supply")

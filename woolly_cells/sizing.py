@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from woolly_cells import DesignError, logic, pelgrom, record as design_record, run_stamp, spice, tables
+from woolly_cells import DesignError, drawn, logic, pelgrom, record as design_record, run_stamp, spice, tables
 
 # ---- targets ---------------------------------------------------------------
 
@@ -269,20 +269,28 @@ class Point:
     rl:           float = 0.0
     inl_se:       float = 0.0
     inl_diff:     float = 0.0
+    factors:      dict = field(default_factory=dict)
+    gm_id:        dict = field(default_factory=dict)
 
 
-def operating_point(table, devices, rb, corner, load, targets):
-    """Bias and node voltages of one cell at the lowest output, with the reference branch's RB."""
+def operating_point(table, devices, rb, corner, load, targets, factors):
+    """Bias and node voltages of one cell at the lowest output, with the reference branch's RB.
+
+    factors holds, for each role, the drawn device's current over the table's
+    at the same bias, and divides the table current density that each role
+    must carry.
+    """
     current = targets.unit_current
     source, cascode, switch = devices["source"], devices["cascode"], devices["switch"]
     lowest = corner.vdd - targets.units * current * load
+    density = {role: current / (drawn.width(devices[name]) * factors[role]) for role, name in drawn.ROLES.items()}
 
     # reference branch
     middle = 0.4
     for _ in range(60):
-        density = current / source["w"]
-        vb_src = table.vgs_for("id", density, source["l"], middle, 0.0)
-        vgs_cascode = table.vgs_for("id", current / cascode["w"], cascode["l"], max(vb_src - middle, 0.05), middle)
+        vb_src = table.vgs_for("id", density["source"], source["l"], middle, 0.0)
+        vgs_cascode = table.vgs_for("id", density["reference_cascode"], cascode["l"], max(vb_src - middle, 0.05),
+                                    middle)
         updated = vb_src + current * rb - vgs_cascode
         if abs(updated - middle) < 1e-5:
             break
@@ -294,7 +302,7 @@ def operating_point(table, devices, rb, corner, load, targets):
     # switch common node
     common = 0.6
     for _ in range(60):
-        vgs_switch = table.vgs_for("id", current / switch["w"], switch["l"], lowest - common, common)
+        vgs_switch = table.vgs_for("id", density["switch"], switch["l"], lowest - common, common)
         updated = corner.vdd - vgs_switch
         if abs(updated - common) < 1e-5:
             break
@@ -316,30 +324,35 @@ def operating_point(table, devices, rb, corner, load, targets):
         "reference_cascode": vb_src - middle - vdsat["reference_cascode"],
     }
 
-    # whole-stack output resistance
-    def stage(device, vgs, vds, vsb):
+    # whole-stack output resistance, each conductance scaled as the current is
+    def stage(role, vgs, vds, vsb):
+        device = devices[drawn.ROLES[role]]
+        scale = drawn.width(device) * factors[role]
         gm = table.lookup("gm", device["l"], vgs, vds, vsb) + table.lookup("gmbs", device["l"], vgs, vds, vsb)
-        return gm * device["w"], table.lookup("gds", device["l"], vgs, vds, vsb) * device["w"]
+        return gm * scale, table.lookup("gds", device["l"], vgs, vds, vsb) * scale
 
     rl = stack_resistance([
-        stage(source, vb_src, middle, 0.0),
-        stage(cascode, vb_cas - middle, common - middle, middle),
-        stage(switch, corner.vdd - common, lowest - common, common),
+        stage("source", vb_src, middle, 0.0),
+        stage("cascode", vb_cas - middle, common - middle, middle),
+        stage("switch", corner.vdd - common, lowest - common, common),
     ])
-    point = Point(corner.name, corner.vdd, load, lowest, vb_src, vb_cas, middle, common, margins, rl)
+    point = Point(corner.name, corner.vdd, load, lowest, vb_src, vb_cas, middle, common, margins, rl,
+                  factors=dict(factors))
     point.inl_se = inl_single_ended(targets.units, current, load, rl)
     point.inl_diff = inl_differential(targets.units, current, load, rl)
     return point
 
 
-def bias_window(table, devices, corner, targets):
+def bias_window(table, devices, corner, targets, factors):
     """The IBIAS x RB range that keeps the reference source and cascode saturated and the IBIAS pin low."""
     current = targets.unit_current
     source, cascode = devices["source"], devices["cascode"]
-    vgs_source = table.vgs_for("id", current / source["w"], source["l"], SOURCE_VDS, 0.0)
+    source_density = current / (drawn.width(source) * factors["source"])
+    cascode_density = current / (drawn.width(cascode) * factors["reference_cascode"])
+    vgs_source = table.vgs_for("id", source_density, source["l"], SOURCE_VDS, 0.0)
     vdsat_source = table.lookup("vdsat", source["l"], vgs_source, SOURCE_VDS, 0.0)
     low_vsb = vdsat_source
-    vgs_cascode = table.vgs_for("id", current / cascode["w"], cascode["l"], 0.3, low_vsb)
+    vgs_cascode = table.vgs_for("id", cascode_density, cascode["l"], 0.3, low_vsb)
     vdsat_cascode = table.lookup("vdsat", cascode["l"], vgs_cascode, 0.3, low_vsb)
     lower = vdsat_source - vgs_source + vgs_cascode
     upper = min(vgs_cascode - vdsat_cascode, corner.vdd - targets.pin_room - vgs_source)
@@ -359,10 +372,10 @@ def shared_middle(windows, bias_scale):
     return 0.5 * (lower + upper)
 
 
-def verdict(points, windows, rb, bias_scale, targets):
-    """'fits', or the first reason why the operating points don't."""
+def verdict(points, windows, ohms, targets):
+    """'fits', or the first reason why the operating points don't, with RB of ohms[corner] at each corner."""
     for name, (low, high) in windows.items():
-        drop = targets.unit_current * rb * bias_scale[name]
+        drop = targets.unit_current * ohms[name]
         if not low < drop < high:
             return f"IBIAS x RB {drop:.3f} V outside {low:.3f} to {high:.3f} V at {name}"
     short = [f"{node} at {name} by {-margin * 1e3:.1f} mV" for name, point in points.items()
@@ -375,19 +388,70 @@ def verdict(points, windows, rb, bias_scale, targets):
     return "fits"
 
 
-def evaluate(table, devices, corners, load, bias_scale, targets):
-    """Bias, headroom and rL INL of one set of devices at every corner."""
+def evaluate(table, devices, corners, load, bias_scale, targets, factors=None, bias_ohms=None):
+    """Bias, headroom and rL INL of one set of devices at every corner.
+
+    Without factors the tables' own current is taken. Without bias_ohms RB
+    is the middle of the shared window, scaled to each corner.
+    """
+    factors = factors or drawn.unity([each.name for each in corners])
     try:
-        windows = {each.name: bias_window(table[each.name], devices, each, targets) for each in corners}
+        windows = {each.name: bias_window(table[each.name], devices, each, targets, factors[each.name])
+                   for each in corners}
         rb = shared_middle(windows, bias_scale) / targets.unit_current
-        points = {each.name: operating_point(table[each.name], devices, rb * bias_scale[each.name], each,
-                                             load["ohms"][each.name], targets) for each in corners}
+        ohms = bias_ohms or {each.name: rb * bias_scale[each.name] for each in corners}
+        points = {each.name: operating_point(table[each.name], devices, ohms[each.name], each,
+                                             load["ohms"][each.name], targets, factors[each.name]) for each in corners}
     except (tables.OffGrid, DesignError) as error:
         return {"verdict": f"no operating point: {error}"}
-    outcome = verdict(points, windows, rb, bias_scale, targets)
-    if outcome != "fits":
-        return {"verdict": outcome}
-    return {"verdict": "fits", "points": points, "rb": rb, "windows": windows}
+    return {"verdict": verdict(points, windows, ohms, targets), "points": points, "rb": rb, "windows": windows}
+
+
+def evaluate_drawn(table, options, corners, load, bias_scale, targets, bias_ohms=None):
+    """Each option evaluated with the currents of its drawn devices.
+
+    The drawn devices run at the node voltages of the last evaluation, and
+    their factors feed the next, until no factor moves by more than
+    drawn.TOLERANCE. An option that has no operating point drops out with
+    its verdict.
+    """
+    names = [each.name for each in corners]
+    factors = [drawn.unity(names) for _ in options]
+    for iteration in range(1, drawn.ITERATIONS + 1):
+        outcomes = [evaluate(table, devices, corners, load, bias_scale, targets, each, bias_ohms)
+                    for devices, each in zip(options, factors)]
+        live = [index for index, outcome in enumerate(outcomes) if "points" in outcome]
+        if not live:
+            return outcomes
+        designs = [(options[index], {name: point.__dict__ for name, point in outcomes[index]["points"].items()})
+                   for index in live]
+        measured, gm_ids = drawn.measure(designs, corners, table)
+        moved = max(drawn.change(factors[index], found) for index, found in zip(live, measured))
+        if moved <= drawn.TOLERANCE:
+            for index, found in zip(live, gm_ids):
+                for name, point in outcomes[index]["points"].items():
+                    point.gm_id = found[name]
+            for outcome in outcomes:
+                outcome["iterations"] = iteration
+            return outcomes
+        for index, found in zip(live, measured):
+            factors[index] = found
+    raise DesignError(f"the drawn-device factors still move by {moved:.2e} after {drawn.ITERATIONS} evaluations")
+
+
+def settle(table, devices, corners, load, bias_scale, targets):
+    """One set of devices with the drawn devices' currents and RB at its drawn length.
+
+    RB is sized from the window of the first evaluation, and the operating
+    points are then solved again with its corner values.
+    """
+    first = evaluate_drawn(table, [devices], corners, load, bias_scale, targets)[0]
+    if first["verdict"] != "fits":
+        return first
+    resistor = size_bias_resistor(first["rb"], first["windows"], targets, corners)
+    final = evaluate_drawn(table, [devices], corners, load, bias_scale, targets, resistor["ohms"])[0]
+    final.update(resistor=resistor, rb=first["rb"])
+    return final
 
 
 # ---- latch -----------------------------------------------------------------
@@ -451,23 +515,30 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
         if SOURCE_WIDTH[0] <= width <= SOURCE_WIDTH[1]:
             cascodes.append({"model": MODEL, "w": width, "l": length, "fingers": 1})
 
-    # unit source: the smallest area whose stack fits every corner
+    # unit source: the smallest area whose stack of drawn devices fits every corner
     candidates = source_candidates(table[typical.name], coefficients, targets)
     tried, found = [], None
     for chosen in ranked_sources(candidates, targets):
         source = {"model": MODEL, "w": chosen["w"], "l": chosen["l"], "fingers": 1}
-        for cascode in cascodes:
-            devices = {"source": source, "cascode": cascode, "switch": switch}
-            outcome = evaluate(table, devices, corners, load, bias_scale, targets)
-            tried.append({"source": [source["w"], source["l"]], "cascode": [cascode["w"], cascode["l"]],
-                          "verdict": outcome["verdict"]})
+        options = [{"source": source, "cascode": cascode, "switch": switch} for cascode in cascodes]
+        outcomes = evaluate_drawn(table, options, corners, load, bias_scale, targets)
+        outcome = {"verdict": "no cascode option"}
+        for devices, outcome in zip(options, outcomes):
+            tried.append({"source": [source["w"], source["l"]],
+                          "cascode": [devices["cascode"]["w"], devices["cascode"]["l"]], "verdict": outcome["verdict"]})
             if outcome["verdict"] == "fits":
                 break
         if outcome["verdict"] != "fits":
             continue
+        outcome = settle(table, devices, corners, load, bias_scale, targets)
+        if outcome["verdict"] != "fits":
+            tried[-1]["verdict"] = f"with RB drawn: {outcome['verdict']}"
+            continue
 
-        # The two-term fit misses the kit's extra geometry factor, so a run of the source decides.
-        chosen["sampled_sigma"] = measured_sigma(source, chosen["gm_id"])
+        # The two-term fit misses the kit's extra geometry factor, so a run of the source decides,
+        # at the gm/ID of the drawn source.
+        chosen["drawn_gm_id"] = outcome["points"][typical.name].gm_id["source"]
+        chosen["sampled_sigma"] = measured_sigma(source, chosen["drawn_gm_id"])
         outcome["verdict"] = sample_verdict(chosen["sampled_sigma"], targets)
         if outcome["verdict"] != "fits":
             tried[-1]["verdict"] = outcome["verdict"]
@@ -478,7 +549,8 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
         raise DesignError(f"no unit source and cascode fit every corner; {len(tried)} tried, "
                           f"the last: {tried[-1] if tried else 'none'}")
     chosen = found
-    points, rb, windows = outcome["points"], outcome["rb"], outcome["windows"]
+    points, rb, windows, resistor = outcome["points"], outcome["rb"], outcome["windows"], outcome["resistor"]
+    iterations = outcome["iterations"]
 
     # cell logic and latch, widening the switch while no latch holds its bound
     factors = logic.process_factors(corners, table_set)
@@ -488,11 +560,12 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
         if scale != 1.0:
             wider = dict(switch, w=snap(switch["w"] * scale))
             trial = dict(devices, switch=wider)
-            retried = evaluate(table, trial, corners, load, bias_scale, targets)
+            retried = settle(table, trial, corners, load, bias_scale, targets)
             if retried["verdict"] != "fits":
                 widened.append({"switch": wider["w"], "verdict": retried["verdict"]})
                 continue
             devices, points, rb, windows = trial, retried["points"], retried["rb"], retried["windows"]
+            resistor, iterations = retried["resistor"], retried["iterations"]
         bounds = {name: logic.crossing_bound(table[name], devices, point.__dict__, targets.unit_current)
                   for name, point in points.items()}
         partial = {"run": "latch sizing", "devices": devices, "control": control,
@@ -508,7 +581,6 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
     control.update(latch)
 
     corner_name, inl = worst({name: point.inl_se for name, point in points.items()})
-    resistor = size_bias_resistor(rb, windows, targets, corners)
 
     return {
         "design":       "dac6",
@@ -522,8 +594,13 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
         "load":         load,
         "bias":         {"rb_ohm": round(rb, 1), **resistor, "scale": bias_scale,
                          "window_v": {name: list(window) for name, window in windows.items()}},
+        "drawn":        {"method": "table current corrected by an operating point of each drawn device",
+                         "roles": drawn.ROLES, "scaled": drawn.SCALED, "tolerance": drawn.TOLERANCE,
+                         "iterations": iterations, "current_tolerance": drawn.CURRENT_TOLERANCE,
+                         "line_tolerance": drawn.LINE_TOLERANCE},
         "unit_source":  {"gm_id": chosen["gm_id"], "sigma": chosen["sigma"], "candidates": len(candidates),
                          "sampled_sigma": chosen["sampled_sigma"], "sample_seed": SIGMA_SEED,
+                         "drawn_gm_id": chosen["drawn_gm_id"],
                          "vgs": chosen["vgs"], "pelgrom": coefficients},
         "trials":       {"count": len(tried), "rejected": tried[:-1][-8:]},
         "corners":      {name: point.__dict__ for name, point in points.items()},

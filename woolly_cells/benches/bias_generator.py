@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from woolly_cells import BUILD, ROOT, DesignError, decoupling, record as design_record, run_stamp, spice, tables
+from woolly_cells import BUILD, ROOT, DesignError, decoupling, drawn, record as design_record, run_stamp, spice, tables
 from woolly_cells.benches.shared import corners, opening, require_netlists, settle_time, write_result, yes
 
 EXTRACTED = BUILD / "extracted"
@@ -90,6 +90,7 @@ def judge_operating(record, table, corner, figures):
     room = figures["ibias_room"]
     source_margin = middle - table.lookup("vdsat", source["l"], b, middle, 0.0)
     cascode_margin = (b - middle) - table.lookup("vdsat", cascode["l"], a - middle, b - middle, middle)
+    lines = drawn.line_check(record["corners"], {corner: figures}, [corner])[corner]
     return {
         "unit_current": figures["unit_current"], "copy_error": copy,
         "copy_holds": abs(copy) <= COPY_TOLERANCE,
@@ -101,6 +102,8 @@ def judge_operating(record, table, corner, figures):
         "source_margin": source_margin, "cascode_margin": cascode_margin,
         "margins_hold": source_margin >= 0 and cascode_margin >= 0,
         "vb_cas": a, "vb_src": b, "reference_node": middle,
+        "vb_src_error": lines["vb_src"]["difference"], "vb_cas_error": lines["vb_cas"]["difference"],
+        "lines_hold": lines["holds"],
     }
 
 
@@ -266,6 +269,17 @@ def report(record, result, path=REPORT):
                      f"{row['source_margin'] * 1e3:.0f} | {row['cascode_margin'] * 1e3:.0f} |")
     lines += [
         "",
+        "The bias lines that the generator gives are those that the sizing step solved for the drawn devices when they "
+        f"lie within {drawn.LINE_TOLERANCE * 1e3:.0f} mV of the record. The table gives each line and its difference.",
+        "",
+        "| corner | VB_SRC (V) | against the record (mV) | VB_CAS (V) | against the record (mV) | holds |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, row in result["operating"].items():
+        lines.append(f"| {name} | {row['vb_src']:.4f} | {row['vb_src_error'] * 1e3:+.2f} | {row['vb_cas']:.4f} | "
+                     f"{row['vb_cas_error'] * 1e3:+.2f} | {yes(row['lines_hold'])} |")
+    lines += [
+        "",
         "## 3 Start-up and single operating point",
         "",
         f"VDDA, IBIAS and the core's terminals ramp from zero over {RAMP * 1e6:g} us, and the transient starts with every "
@@ -342,7 +356,8 @@ def measure_all(record):
 def misses(result):
     found = []
     for name, row in result["operating"].items():
-        found += [f"{key} at {name}" for key in ("copy_holds", "drop_holds", "drop_agrees", "room_holds", "margins_hold")
+        found += [f"{key} at {name}" for key in ("copy_holds", "drop_holds", "drop_agrees", "room_holds", "margins_hold",
+                                                  "lines_hold")
                   if not row[key]]
     found += [f"start-up at {name}" for name, row in result["startup"].items() if not row["settles"]]
     found += [f"sweep at {name}" for name, row in result["sweep"].items() if not row["single"]]

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
-# current_core.py: extracted current core against the tool's prediction
+# current_core.py: current core against the tool's prediction
 # ----------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
 
-from woolly_cells import BUILD, ROOT, DesignError, record as design_record, run_stamp, spice
+from woolly_cells import BUILD, ROOT, DesignError, drawn, record as design_record, run_stamp, spice
 from woolly_cells.benches.shared import corners, opening, require_netlists, write_result
 
 EXTRACTED = BUILD / "extracted" / "current_core.spice"
@@ -13,8 +13,9 @@ SCHEMATIC = BUILD / "netlist" / "current_core.spice"
 RESULT    = BUILD / "bench" / "current_core.json"
 REPORT    = ROOT / "doc" / "current_core_bench.md"
 
-CURRENT_TOLERANCE = 0.20
+CURRENT_TOLERANCE = drawn.CURRENT_TOLERANCE
 RL_FACTOR         = 1.5
+NETLISTS          = {"schematic": SCHEMATIC, "extracted": EXTRACTED}
 
 
 def measure(record, netlist=EXTRACTED, corner_names=None, label="extracted"):
@@ -57,34 +58,37 @@ def compare(record, measured):
     return rows
 
 
-def report(record, rows, path=REPORT):
+def report(record, sets, path=REPORT):
     run = run_stamp("make bench")
     lines = opening("Current core bench", "benches.current_core")
     lines += [
         "## 1 Bench",
         "",
-        "The extracted current core sits with OUTP at the lowest output voltage of its corner, GATEP at the",
-        "supply, GATEN at ground and its bias lines at the voltages that the sizing step predicts. An operating",
-        "point gives the unit current and a small-signal analysis at 1 Hz gives the output resistance rL of",
-        f"the whole stack. The figures below come from the run {run}.",
+        "The current core sits with OUTP at the lowest output voltage of its corner, GATEP at the supply, GATEN",
+        "at ground and its bias lines at the voltages of the design record, which are those of the drawn",
+        "devices. An operating point gives the unit current and a small-signal analysis at 1 Hz gives the",
+        "output resistance rL of the whole stack. The bench runs on the schematic (build/netlist/current_core.spice)",
+        f"and on the extracted cell (build/extracted/current_core.spice). The figures below come from the run {run}.",
         "",
         "## 2 Results",
         "",
         "The table compares the bench with the tool's prediction at each corner.",
         "",
-        "| corner | lowest output (V) | predicted current (uA) | measured current (uA) | error | "
+        "| netlist | corner | lowest output (V) | predicted current (uA) | measured current (uA) | error | "
         "predicted rL (Mohm) | measured rL (Mohm) | ratio |",
-        "|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for name, row in rows.items():
-        point = record["corners"][name]
-        lines.append(f"| {name} | {point['lowest']:.3f} | {row['predicted_current'] * 1e6:.2f} | "
-                     f"{row['measured_current'] * 1e6:.3f} | {row['current_error'] * 100:+.1f} % | "
-                     f"{row['predicted_rl'] / 1e6:.1f} | {row['measured_rl'] / 1e6:.1f} | {row['rl_ratio']:.2f} |")
+    for label, rows in sets.items():
+        for name, row in rows.items():
+            point = record["corners"][name]
+            lines.append(f"| {label} | {name} | {point['lowest']:.3f} | {row['predicted_current'] * 1e6:.2f} | "
+                         f"{row['measured_current'] * 1e6:.3f} | {row['current_error'] * 100:+.2f} % | "
+                         f"{row['predicted_rl'] / 1e6:.1f} | {row['measured_rl'] / 1e6:.1f} | {row['rl_ratio']:.2f} |")
     lines += [
         "",
         f"The comparison holds when the current is within {CURRENT_TOLERANCE * 100:.0f} % of the prediction and rL",
-        f"within a factor of {RL_FACTOR} of it. The test suite makes the same comparison at tt.",
+        f"within a factor of {RL_FACTOR} of it. The test suite holds the schematic's current at every corner, and",
+        "the extracted cell's current and rL at tt.",
         "",
     ]
     Path(path).write_text("\n".join(lines))
@@ -93,12 +97,15 @@ def report(record, rows, path=REPORT):
 
 if __name__ == "__main__":
     record = design_record.load()
-    measured = measure(record)
-    rows = compare(record, measured)
-    write_result(RESULT, rows)
-    print(report(record, rows))
-    missed = [name for name, row in rows.items() if not (row["current_holds"] and row["rl_holds"])]
-    for name, row in rows.items():
-        print(f"{name}: current {row['measured_current'] * 1e6:.3f} uA ({row['current_error'] * 100:+.1f} %), "
-              f"rL {row['measured_rl'] / 1e6:.1f} Mohm (ratio {row['rl_ratio']:.2f})")
+    sets = {label: compare(record, measure(record, netlist, label=label)) for label, netlist in NETLISTS.items()}
+    write_result(RESULT, sets)
+    print(report(record, sets))
+    missed = [f"{label} {name}" for label, rows in sets.items() for name, row in rows.items()
+              if not (row["current_holds"] and row["rl_holds"])]
+    for label, rows in sets.items():
+        for name, row in rows.items():
+            print(f"{label} {name}: current {row['measured_current'] * 1e6:.3f} uA ({row['current_error'] * 100:+.2f} %), "
+                  f"rL {row['measured_rl'] / 1e6:.1f} Mohm (ratio {row['rl_ratio']:.2f})")
+    for item in missed:
+        print(f"missed: {item}")
     sys.exit(1 if missed else 0)

@@ -12,7 +12,7 @@ This file is written by woolly_cells.document (`make doc`) from the design recor
 
 ## 1 Design
 
-The current core of each dac6 cell is a unit source, a cascode above it and a differential pair of switches above the cascode, all nfet_01v8. The tool sizes them in that order from its own gm/ID tables (nfet_01v8 at tt, ss and ff, W = 1 um, L from 0.15 um to 4 um, VGS and VDS to 2.0 V, VSB to 1.5 V) and its own Pelgrom fit. The sizes below are those of the record named above.
+The current core of each dac6 cell is a unit source, a cascode above it and a differential pair of switches above the cascode, all nfet_01v8. The tool sizes them in that order from its own gm/ID tables (nfet_01v8 at tt, ss and ff, W = 1 um, L from 0.15 um to 4 um, VGS and VDS to 2.0 V, VSB to 1.5 V) and its own Pelgrom fit, with the table current of each device corrected to that of the device as drawn (section 6). The sizes below are those of the record named above.
 
 | device | W (um) | L (um) | fingers | choice |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The random part of the INL budget allows a unit-current sigma of {{ "%.1f" % (t.
 
 The fit to 200 devices at each of four geometries (tt, fixed seeds) gives AVT = {{ "%.2f" % p.avt_mv_um }} mV um and ABETA = {{ "%.2f" % p.abeta_pct_um }} % um, with an rms error of {{ "%.0f" % (p.rms_error * 100) }} % over its {{ p.points }} points. The kit draws a threshold shift whose spread carries an extra length and width factor besides 1/sqrt(W L), so the two-term law reads low on small devices and high on large ones (worst {{ "%+.0f" % (p.worst.error * 100) }} % at W = {{ p.worst.w }} um, L = {{ p.worst.l }} um). The tool therefore ranks candidates by the fit and then runs 200 copies of the chosen source (seed {{ u.sample_seed }}) before it accepts it.
 
-For each swept length and each gm/ID from 4 to 16, the tables give the width that carries {{ "%.0f" % (record.unit_current * 1e6) }} uA, and the fit gives its sigma. Of the {{ u.candidates }} candidates, the smallest gate area whose stack keeps its headroom at every corner is W = {{ d.source.w }} um and L = {{ d.source.l }} um at gm/ID {{ u.gm_id }}. Its predicted sigma is {{ "%.2f" % (u.sigma * 100) }} %, and the mismatch run gives {{ "%.2f" % (u.sampled_sigma * 100) }} %. Smaller sources carry the same current at a lower gm/ID, and their larger overdrive leaves the source short of its margin. {{ record.trials.count }} combinations of source and cascode were tried.
+For each swept length and each gm/ID from 4 to 16, the tables give the width that carries {{ "%.0f" % (record.unit_current * 1e6) }} uA, and the fit gives its sigma. Of the {{ u.candidates }} candidates, the smallest gate area whose stack keeps its headroom at every corner is W = {{ d.source.w }} um and L = {{ d.source.l }} um at gm/ID {{ u.gm_id }} in the tables. As drawn, it carries the unit current at gm/ID {{ "%.2f" % u.drawn_gm_id }} at tt (section 6). Its predicted sigma is {{ "%.2f" % (u.sigma * 100) }} %, and the mismatch run of the drawn source at that gm/ID gives {{ "%.2f" % (u.sampled_sigma * 100) }} %. Smaller sources carry the same current at a lower gm/ID, and their larger overdrive leaves the source short of its margin. {{ record.trials.count }} combinations of source and cascode were tried.
 
 ## 3 Cascode and output resistance
 
@@ -54,7 +54,7 @@ rL is the output resistance of the whole stack. Each stage above the source mult
 
     r(n) = r(n-1) + ro(n) + (gm(n) + gmb(n)) ro(n) r(n-1)
 
-with r(0) = ro of the source. The conducting switch is saturated and counts as a second cascode. The tool evaluates the stack at the lowest output voltage of each corner with the tables' gm, gmb and gds at the solved node voltages, and takes the shortest cascode length that keeps the single-ended INL under the limit at the worst corner and keeps the headroom of section 5. The exact curve V(K) is used for the figure, and the first-order formula serves as its check in the tests.
+with r(0) = ro of the source. The conducting switch is saturated and counts as a second cascode. The tool evaluates the stack at the lowest output voltage of each corner with the tables' gm, gmb and gds at the solved node voltages, each scaled by the device's ratio of section 6, and takes the shortest cascode length that keeps the single-ended INL under the limit at the worst corner and keeps the headroom of section 5. The exact curve V(K) is used for the figure, and the first-order formula serves as its check in the tests.
 
 The table below gives rL and the INL due to rL at each corner.
 
@@ -90,7 +90,7 @@ The tool then finds the length of RB from two operating points of the resistor a
 
 ## 5 Headroom
 
-The node voltages below are solved from the tables at the lowest output of each corner, with the switch gate at the supply. A margin is the node's saturation room less its target (source {{ "%.0f" % (t.source_margin * 1000) }} mV, cascode {{ "%.0f" % (t.cascode_margin * 1000) }} mV, switch {{ "%.0f" % (t.switch_margin * 1000) }} mV), and for the IBIAS pin its room to VDDA less {{ "%.0f" % (t.pin_room * 1000) }} mV. Every margin must be positive.
+The node voltages below are solved from the tables at the lowest output of each corner, with the switch gate at the supply and each device's current density divided by its ratio of section 6. A margin is the node's saturation room less its target (source {{ "%.0f" % (t.source_margin * 1000) }} mV, cascode {{ "%.0f" % (t.cascode_margin * 1000) }} mV, switch {{ "%.0f" % (t.switch_margin * 1000) }} mV), and for the IBIAS pin its room to VDDA less {{ "%.0f" % (t.pin_room * 1000) }} mV. Every margin must be positive.
 
 | corner | supply (V) | lowest output (V) | common node (V) | source drain (V) | VB_SRC (V) | VB_CAS and IBIAS pin (V) | source margin (mV) | cascode margin (mV) | switch margin (mV) | IBIAS pin margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -100,9 +100,21 @@ The node voltages below are solved from the tables at the lowest output of each 
 
 The margins at ss are the smallest. The crossing of the switch gates pulls the common node down during a transition, and section 11 sizes the latch against the cascode's saturation there.
 
-## 6 Check against the extracted cell
+{%- set dr = record.drawn %}
 
-The current core bench report (section 2) measures the unit current and rL at the bias voltages above. The test suite holds the tt figures to the prediction: the current within 20 % and rL within a factor of 1.5. The tables are swept at W = 1 um, and the kit's narrow-width terms move ID/W by several percent at the drawn widths, which is why the current tolerance is wider than the table's own error.
+## 6 Operating point of the drawn devices
+
+The tables are swept at W = 1 um, and the kit's models are binned by width, so a device drawn at another width carries another current at the same terminal voltages. The method of this record is the {{ dr.method }}. The tool holds each drawn device of the current core, and the reference cascode of the bias generator, at the terminal voltages that the last solution gave, in one ngspice operating point a corner. The ratio of its current to the table's current density times its drawn width divides the density that the device must carry, and scales its gm, gmb and gds. The node voltages are then solved again, and the two steps repeat until no ratio moves by more than {{ "%.2f" % (dr.tolerance * 100) }} %. Every pair of source and cascode of sections 2 and 3 is judged with its own ratios, so the choice is that of the drawn devices. Saturation voltages and capacitances are read from the tables at the solved voltages without a ratio.
+
+The table below gives the ratios of the record at each corner, after {{ dr.iterations }} solutions, and the gm/ID at which the drawn devices of the cell run.
+
+| corner | unit source | cascode | reference cascode | switch | gm/ID source | gm/ID cascode | gm/ID switch |
+|---|---|---|---|---|---|---|---|
+{%- for name, c in record.corners.items() %}
+| {{ name }} | {{ "%.4f" % c.factors.source }} | {{ "%.4f" % c.factors.cascode }} | {{ "%.4f" % c.factors.reference_cascode }} | {{ "%.4f" % c.factors.switch }} | {{ "%.2f" % c.gm_id.source }} | {{ "%.2f" % c.gm_id.cascode }} | {{ "%.2f" % c.gm_id.switch }} |
+{%- endfor %}
+
+The test suite runs the schematic current core at the VB_SRC and VB_CAS of section 5, with both outputs at the lowest output voltage, and requires the unit current within {{ "%.0f" % (dr.current_tolerance * 100) }} % of {{ "%.0f" % (record.unit_current * 1e6) }} uA at every corner. It also feeds the extracted bias generator with the unit current and requires VB_SRC and VB_CAS within {{ "%.0f" % (dr.line_tolerance * 1e3) }} mV of the record at every corner. The current core bench report (section 2) gives the same current of the schematic and the extracted core, and the bias generator bench report (section 2) the lines.
 
 {%- set k = record.decoupling %}
 {%- set sized = k.predicted[k.corner] %}
@@ -115,7 +127,7 @@ One mV held on VB_SRC moves every unit current by gm/ID x 1 mV. At the top code 
 
 In the first layout of the current core, the output straps ran 0.74 um from the bias straps over the whole cell height. The bias generator bench report (section 4) shows what a coupling of that size does: with 0.6 fF from each output to a line in every core, the error 4 ns after the step at ss is about a third of an LSB, and by the model below the lines would need {{ "%.0f" % (k.unshielded.needed_f.VB_SRC * 1e12) }} pF on VB_SRC and {{ "%.0f" % (k.unshielded.needed_f.VB_CAS * 1e12) }} pF on VB_CAS to hold it to {{ k.limit_lsb }} LSB. The current core therefore has a VSSA shield on metal 3 between each output strap and the bias strap beside it, and the extracted coupling between them falls to a few aF per cell.
 
-The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the {{ record.units }} cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at {{ "%.0f" % (k.settle_s * 1e9) }} ns.
+The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the {{ record.units }} cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, the conductances scaled by the ratios of section 6, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at {{ "%.0f" % (k.settle_s * 1e9) }} ns.
 
 Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at {{ k.corner }} exceeds {{ k.limit_lsb }} LSB. The figures of this section come from the decoupling step, {{ k.run }}. The table below gives the lines at {{ k.corner }} with the capacitors drawn.
 
@@ -196,7 +208,7 @@ At the crossing each switch carries half the unit current, and the common node s
 
     Vcross >= V(middle) + VDSAT(cascode) + VGS(switch, I / 2, VSB = common node)
 
-with the middle node and the cascode's bias from section 5 and VDSAT and VGS from the tables. The test suite holds the bound to an operating point of the current core with both switch gates at it at ss: the common node lands on the lowest node that keeps the cascode saturated, within 10 mV, and the current splits evenly. The table below gives the bound at each corner.
+with the middle node and the cascode's bias from section 5 and VDSAT and VGS from the tables. The switch's current density at I / 2 is divided by its ratio of section 6 at the full unit current. The test suite holds the bound to an operating point of the current core with both switch gates at it at ss: the common node lands on the lowest node that keeps the cascode saturated, within 10 mV, and the current splits evenly. The table below gives the bound at each corner.
 
 | corner | middle node (V) | cascode VDSAT (V) | lowest common node (V) | switch VGS at I/2 (V) | least crossing (V) | fraction of VDDD |
 |---|---|---|---|---|---|---|

@@ -26,18 +26,18 @@ The sky130A kit must lie under PDK_ROOT. Only a last line of SIGNOFF PASS from `
 
 ## 3 Flow
 
-The table below lists the make targets. Each writes only under build/, which is never committed.
+The table below lists the make targets. Each writes only under build/, which is never committed, except bench and doc, which also write their reports and the sizing datasheet in doc/.
 
 | target | what it makes |
 |---|---|
 | tables | gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff (build/tables) |
 | pelgrom | the Pelgrom fit from 200-device mismatch runs (build/pelgrom) |
-| record | the design record build/design/dac6.json, from the tables and the fit |
+| record | the design record build/design/dac6.json, from the tables, the fit and operating points of the drawn devices |
 | build/design/bias_generator.json | the record with the bias line capacitors, sized from the extracted current core |
 | netlist | schematic netlists of the cells (build/netlist) |
 | layout | Magic scripts and GDS of the cells (build/layout, build/gds) |
 | extract | extracted netlists from signoff (build/extracted) |
-| bench | the benches of the extracted current core, bias generator and loads, and their reports |
+| bench | the benches of the current core, unit cell, bias generator and loads, and their reports in doc/ |
 | doc | the sizing datasheet doc/sizing.md, rendered from the record |
 
 Every view is a file that make remakes only when the design record or its own generator has changed, so the stages of .ci/run build each view once. A cell alone is drawn with `python3 -m woolly_cells.layout build/design/dac6.json CELL`, and the same form of woolly_cells.netlist writes its schematic.
@@ -48,7 +48,7 @@ The folders below hold the project.
 
 | folder | contents |
 |---|---|
-| woolly_cells/ | the tool: runner, tables, Pelgrom fit, sizing, netlist writer |
+| woolly_cells/ | the tool: runner, tables, Pelgrom fit, drawn-device correction, sizing, netlist writer |
 | woolly_cells/benches/ | the benches: shared waveform readers and report helpers, one module for each cell, and one for each of the unit cell's transition, closing and truth benches |
 | woolly_cells/layout/ | the layout writer: shared geometry and the Magic runner, and one module for each cell |
 | woolly_cells/templates/ | Jinja2 templates of schematics, decks and the sizing datasheet |
