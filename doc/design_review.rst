@@ -11,11 +11,13 @@ dac6 design review table
 ========
 
 dac6 is a 6-bit current-steering DAC on SKY130 1.8 V devices, sized and drawn
-by woolly-cells. Its plan went through one design review. The review upheld ten
+by woolly-cells. Its plan went through two design reviews. The first upheld ten
 findings, DR1 to DR10, corrected the supply current budget and did not uphold
-one finding. This document holds the result. For each finding it gives the case
-that fails, its severity, the fix or the reason for none, and the test or run
-that covers it with its state.
+one finding. The second, of the sizing's operating point and of the step, hold
+and supply benches, upheld four findings, DR11 to DR14, and noted one minor
+point. This document holds the result. For each finding it gives the case that
+fails, its severity, the fix or the reason for none, and the test or run that
+covers it with its state.
 
 2 Severity
 ==========
@@ -32,10 +34,11 @@ Each finding carries one of the severities below.
 3 Findings
 ==========
 
-The table below lists the upheld findings DR1 to DR10 in the order of the
-review, then the corrected budget as B1 and the finding not upheld as N1. The
-figures in the failing cases are those of the dac6 design review record
-(sections 2 to 4), from its readings and short ngspice checks. This project
+The table below lists the upheld findings DR1 to DR10 in the order of the first
+review, then the corrected budget as B1 and the finding not upheld as N1, then
+DR11 to DR14 of the second review and its minor point as M1. The figures in the
+failing cases are those of the dac6 design review record (sections 2 to 5),
+from its readings and short ngspice checks. This project
 has not rerun them. Its own figures come from the tests and runs named in the
 last column.
 
@@ -92,7 +95,11 @@ last column.
          checks the measured crossing against ngspice's own measurement.
 
        The unit cell bench report and the sizing datasheet (section 11) give
-       the figures.
+       the figures. Since the record's bias point is that of the drawn
+       devices (DR11), the run ``make bench`` at commit 0ad6ab9 gives a bound
+       of 1.386 V at ss, 0.856 of VDDD. The extracted unit cell crosses at
+       1.441 V there at the least, and its common node falls to 0.587 V
+       against a floor of 0.545 V. The latch chosen is the same as before.
 
    * - DR3
      - At ss and 125 C the load is about 480 ohm rather than 453 ohm, and each
@@ -253,6 +260,79 @@ last column.
        CI.
 
        The INL of the loaded block is open in ``dac6:spec:inl``.
+
+   * - DR11
+     - The gm/ID tables are swept at W = 1 um, and the kit's models are binned
+       by width. The schematic current core at the record's VB_SRC and VB_CAS
+       carried 11.13 uA at tt, 10.91 uA at ss and 10.89 uA at ff, so the latch
+       sizing, the crossing bound and every bench driven from the record ran
+       about 10 % above the unit current.
+     - medium
+     - The sizing corrects the table current of each device by an operating
+       point of the device as drawn, at its own terminal voltages, and solves
+       the node voltages again until the ratios settle. Every candidate source
+       and cascode is judged with its own ratios, and RB enters at its drawn
+       length. The sizing datasheet (section 6) gives the method and the
+       ratios. The unit source moved from 2.76 um to 2.42 um wide, and the
+       latch and the switch stayed as they were.
+     - These pass in CI:
+
+       * ``tests/test_bench_current_core.py::test_schematic_core_carries_the_unit_current_at_the_record_bias``
+         holds the schematic core's current within 1 % at tt, ss and ff.
+       * ``tests/test_bench_bias_generator.py::test_extracted_generator_gives_the_record_lines``
+         holds VB_SRC and VB_CAS of the extracted generator, fed with the
+         unit current, within 5 mV of the record at every corner.
+       * ``tests/test_drawn.py::test_record_factors_are_those_of_its_drawn_devices``
+         and ``tests/test_drawn.py::test_device_at_the_table_width_has_a_factor_of_one``
+         check the ratios themselves.
+
+       In the run ``make bench`` at commit 0ad6ab9 the schematic and the
+       extracted core carry 10.00 uA within 0.04 % at every corner, and the
+       lines lie within 0.2 mV of the record.
+
+   * - DR12
+     - With CLK high both write stacks of a latch are off and it is a
+       bistable pair, so an operating point leaves every latch undefined. An
+       8 x 8 matrix at ff, code 63, gave V(OUTN) - V(OUTP) = 0.048 V instead
+       of 0.227 V, and at ss code 63 read the same as code 0.
+     - high
+     - Every operating point is taken with CLK low, the ripple benches hold
+       CLK low, and a post script fails when V(63) - V(0) is more than a few
+       LSB off its ideal. The unit cell benches start every run with CLK low.
+     - Open in ``dac6:spec:dnl``, ``dac6:spec:inl``,
+       ``dac6:spec:ripple_vddd`` and ``dac6:spec:ripple_vdda`` until the
+       block and its benches are built.
+
+   * - DR13
+     - With three unit cells at tt and 50 mV at 10 MHz on VDDD, the
+       transient's 10 MHz component is 1.598 uV in amplitude and 3.196 uV
+       peak to peak, while the AC run gives 1.598 uV. A check tight enough to
+       catch a factor of 2 fails a correct bench.
+     - medium
+     - The check compares the peak to peak with 2 \|H(10 MHz)\| A, where A is
+       the amplitude. The 50 mV of the ripple rows is the sine's amplitude.
+     - Open in ``dac6:spec:ripple_vddd`` and ``dac6:spec:ripple_vdda`` until
+       the ripple benches and their AC check are built.
+
+   * - DR14
+     - .ci/run runs the tests before ``signoff run``, which empties its
+       folder at every run, so on a clean clone a comparison that needs a
+       bench figure finds none. Rerunning the benches inside pytest would
+       repeat at least 230 s of one core.
+     - medium
+     - The comparisons that need a bench figure run after ``signoff run`` as
+       their own stage, ``make compare``, read the report and fail when the
+       report or a figure is missing.
+     - Open in ``dac6:spec:settle`` until the step bench and its settle
+       prediction are built.
+
+   * - M1
+     - A power bench that feeds IBIAS from VDDA counts it twice in
+       supply_ma, about 0.5 %.
+     - low
+     - IBIAS comes from its own source in the power bench, so it is counted
+       once.
+     - Open in ``dac6:spec:supply_current`` until the power bench is built.
 
 4 Coverage
 ==========

@@ -98,7 +98,14 @@ The node voltages below are solved from the tables at the lowest output of each 
 | {{ name }} | {{ c.vdd }} | {{ "%.3f" % c.lowest }} | {{ "%.3f" % c.common }} | {{ "%.3f" % c.middle }} | {{ "%.3f" % c.vb_src }} | {{ "%.3f" % c.vb_cas }} | {{ "%.0f" % (c.margins.source * 1000) }} | {{ "%.0f" % (c.margins.cascode * 1000) }} | {{ "%.0f" % (c.margins.switch * 1000) }} | {{ "%.0f" % (c.margins.ibias_pin * 1000) }} |
 {%- endfor %}
 
-The margins at ss are the smallest. The crossing of the switch gates pulls the common node down during a transition, and section 11 sizes the latch against the cascode's saturation there.
+{%- set smallest = namespace(value=1e9, corner="", node="") %}
+{%- for name, c in record.corners.items() %}
+{%- for node, value in c.margins.items() if value < smallest.value %}
+{%- set smallest.value, smallest.corner, smallest.node = value, name, node %}
+{%- endfor %}
+{%- endfor %}
+
+The smallest margin is that of the {{ smallest.node | replace("_", " ") }} at {{ smallest.corner }}, {{ "%.1f" % (smallest.value * 1000) }} mV. {%- set cascode = record.corners.values() | sort(attribute="margins.cascode") | first %} The cascode margin is smallest at {{ cascode.corner }}, and the crossing of the switch gates pulls the common node down further during a transition, so section 11 sizes the latch against the cascode's saturation there.
 
 {%- set dr = record.drawn %}
 
@@ -123,7 +130,7 @@ The test suite runs the schematic current core at the VB_SRC and VB_CAS of secti
 
 A full-scale step from code 0 to code {{ record.units }} moves OUTP down and OUTN up by the full swing, and they stay there. The sources and cascodes end at the node voltages they started from, because the conducting switch has its drain at the lowest output in both states. Their gate-drain and gate-source capacitances carry the dip of the common node during the transition and give that charge back within it. What stays on a line is the charge coupled from the output straps, which only the bias generator can remove, and the lines are slow: VB_SRC sees the reference source as a diode of about 1/gm, and VB_CAS reaches it only through RB.
 
-One mV held on VB_SRC moves every unit current by gm/ID x 1 mV. At the top code all of it flows in one load, while one LSB of V(OUTN) - V(OUTP) is twice the unit current times a load, so the error is N gm/ID x 1 mV / 2 LSB, about {{ "%.2f" % (record.units * record.unit_source.gm_id * 1e-3 / 2) }} LSB at the design's gm/ID.
+One mV held on VB_SRC moves every unit current by gm/ID x 1 mV. At the top code all of it flows in one load, while one LSB of V(OUTN) - V(OUTP) is twice the unit current times a load, so the error is N gm/ID x 1 mV / 2 LSB, about {{ "%.2f" % (record.units * record.unit_source.drawn_gm_id * 1e-3 / 2) }} LSB at the drawn source's gm/ID at tt.
 
 In the first layout of the current core, the output straps ran 0.74 um from the bias straps over the whole cell height. The bias generator bench report (section 4) shows what a coupling of that size does: with 0.6 fF from each output to a line in every core, the error 4 ns after the step at ss is about a third of an LSB, and by the model below the lines would need {{ "%.0f" % (k.unshielded.needed_f.VB_SRC * 1e12) }} pF on VB_SRC and {{ "%.0f" % (k.unshielded.needed_f.VB_CAS * 1e12) }} pF on VB_CAS to hold it to {{ k.limit_lsb }} LSB. The current core therefore has a VSSA shield on metal 3 between each output strap and the bias strap beside it, and the extracted coupling between them falls to a few aF per cell.
 

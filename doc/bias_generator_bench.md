@@ -1,10 +1,10 @@
 # Bias generator bench
 
-This file is written by woolly_cells.bias_bench (`make bench`). Do not edit it.
+This file is written by woolly_cells.benches.bias_generator (`make bench`). Do not edit it.
 
 ## 1 Benches
 
-Every bench below runs the extracted bias generator with extracted current cores at tt, ss and ff. IBIAS is an ideal 10 uA source from VDDA into VB_CAS. The figures come from the run `make bench` on 2026-12-22 at commit 8728bf3.
+Every bench below runs the extracted bias generator with extracted current cores at tt, ss and ff. IBIAS is an ideal 10 uA source from VDDA into VB_CAS. The figures come from the run `make bench` on 2026-12-23 at commit 0ad6ab9.
 
 ## 2 Operating point
 
@@ -12,9 +12,17 @@ One current core sits with OUTP at the lowest output of its corner and GATEP at 
 
 | corner | unit current (uA) | copy error | RB drop (V) | window (V) | IBIAS x RB (V) | IBIAS room (V) | source margin (mV) | cascode margin (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.001 | +0.01 % | 0.327 | 0.194 to 0.671 | 0.328 | 0.664 | 122 | 359 |
-| ss | 9.997 | -0.03 % | 0.376 | 0.251 to 0.502 | 0.376 | 0.437 | 124 | 268 |
-| ff | 10.004 | +0.04 % | 0.278 | 0.152 to 0.697 | 0.278 | 0.893 | 109 | 436 |
+| tt | 10.001 | +0.01 % | 0.314 | 0.182 to 0.668 | 0.314 | 0.658 | 113 | 373 |
+| ss | 9.996 | -0.04 % | 0.361 | 0.228 to 0.493 | 0.361 | 0.430 | 114 | 284 |
+| ff | 10.004 | +0.04 % | 0.267 | 0.149 to 0.697 | 0.267 | 0.888 | 102 | 448 |
+
+The bias lines that the generator gives are those that the sizing step solved for the drawn devices when they lie within 5 mV of the record. The table gives each line and its difference.
+
+| corner | VB_SRC (V) | against the record (mV) | VB_CAS (V) | against the record (mV) | holds |
+|---|---|---|---|---|---|
+| tt | 0.8278 | +0.00 | 1.1420 | -0.14 | yes |
+| ss | 0.8294 | +0.00 | 1.1901 | -0.17 | yes |
+| ff | 0.8249 | +0.00 | 1.0919 | -0.11 | yes |
 
 ## 3 Start-up and single operating point
 
@@ -22,8 +30,8 @@ VDDA, IBIAS and the core's terminals ramp from zero over 1 us, and the transient
 
 | corner | VB_CAS settles (us) | VB_SRC settles (us) | up against down (mV) | lines at zero IBIAS (mV) | single |
 |---|---|---|---|---|---|
-| tt | 1.10 | 1.08 | 0.000 | -0.0, -0.0 | yes |
-| ss | 1.14 | 1.11 | 0.000 | -0.0, -0.0 | yes |
+| tt | 1.10 | 1.08 | 0.000 | 0.0, 0.0 | yes |
+| ss | 1.14 | 1.11 | 0.000 | 0.0, 0.0 | yes |
 | ff | 1.08 | 1.06 | 0.000 | -0.0, -0.0 | yes |
 
 ## 4 Kick of a full-scale step
@@ -32,12 +40,12 @@ All 63 extracted current cores steer from OUTN to OUTP at once, into the extract
 
 | corner | error (LSB) | derivation (LSB) | VB_CAS change (mV) | VB_SRC change (mV) |
 |---|---|---|---|---|
-| tt | +0.0005 | -0.0012 | -0.044 | +0.002 |
-| ss | +0.0001 | -0.0011 | -0.039 | +0.001 |
-| ff | +0.0008 | -0.0011 | -0.047 | +0.003 |
+| tt | +0.0005 | -0.0013 | -0.045 | +0.003 |
+| ss | +0.0002 | -0.0013 | -0.040 | +0.002 |
+| ff | +0.0008 | -0.0012 | -0.048 | +0.004 |
 
 At the design point the kick is too small for a comparison that could fail a factor of 2, so the derivation is compared with the bench at ss with 0.6 fF added from OUTP to VB_SRC and from OUTN to VB_CAS in every core, about the coupling that the output straps had before the VSSA shields. The comparison holds within a factor of 1.5 in the same sense.
 
 | corner | added (fF) | bench (LSB) | derivation (LSB) | ratio | holds |
 |---|---|---|---|---|---|
-| ss | 0.6 | -0.306 | -0.277 | 0.90 | yes |
+| ss | 0.6 | -0.314 | -0.315 | 1.01 | yes |

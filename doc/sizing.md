@@ -1,20 +1,20 @@
 # dac6 cell sizing
 
-This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-22 at commit 8728bf3. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
+This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-23 at commit 0ad6ab9. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
 
 ## 1 Design
 
-The current core of each dac6 cell is a unit source, a cascode above it and a differential pair of switches above the cascode, all nfet_01v8. The tool sizes them in that order from its own gm/ID tables (nfet_01v8 at tt, ss and ff, W = 1 um, L from 0.15 um to 4 um, VGS and VDS to 2.0 V, VSB to 1.5 V) and its own Pelgrom fit. The sizes below are those of the record named above.
+The current core of each dac6 cell is a unit source, a cascode above it and a differential pair of switches above the cascode, all nfet_01v8. The tool sizes them in that order from its own gm/ID tables (nfet_01v8 at tt, ss and ff, W = 1 um, L from 0.15 um to 4 um, VGS and VDS to 2.0 V, VSB to 1.5 V) and its own Pelgrom fit, with the table current of each device corrected to that of the device as drawn (section 6). The sizes below are those of the record named above.
 
 | device | W (um) | L (um) | fingers | choice |
 |---|---|---|---|---|
-| unit source | 2.76 | 2.0 | 1 | gm/ID 7.5 at tt, smallest gate area that holds every corner |
+| unit source | 2.42 | 2.0 | 1 | gm/ID 7.0 at tt, smallest gate area that holds every corner |
 | cascode | 3.14 | 0.5 | 1 | gm/ID 14.0 at tt, shortest length that holds every corner |
 | switch | 0.74 | 0.15 | 1 | minimum length, gm/ID 12.0 at tt |
 
 The unit cell adds the matrix switching logic and the latch above the current core, sized in sections 9 to 11 with pfet_01v8 beside nfet_01v8.
 
-Each load is 2 segments of sky130_fd_pr__res_high_po_5p73 in parallel, each L = 12.73 um long. The bias resistor RB is 32.8 kohm of sky130_fd_pr__res_xhigh_po_0p35, L = 4.47 um.
+Each load is 2 segments of sky130_fd_pr__res_high_po_5p73 in parallel, each L = 12.73 um long. The bias resistor RB is 31.4 kohm of sky130_fd_pr__res_xhigh_po_0p35, L = 4.29 um.
 
 ## 2 Unit source
 
@@ -24,7 +24,7 @@ The random part of the INL budget allows a unit-current sigma of 2.0 %. The mism
 
 The fit to 200 devices at each of four geometries (tt, fixed seeds) gives AVT = 3.94 mV um and ABETA = 0.49 % um, with an rms error of 24 % over its 28 points. The kit draws a threshold shift whose spread carries an extra length and width factor besides 1/sqrt(W L), so the two-term law reads low on small devices and high on large ones (worst -45 % at W = 0.5 um, L = 0.5 um). The tool therefore ranks candidates by the fit and then runs 200 copies of the chosen source (seed 7401) before it accepts it.
 
-For each swept length and each gm/ID from 4 to 16, the tables give the width that carries 10 uA, and the fit gives its sigma. Of the 64 candidates, the smallest gate area whose stack keeps its headroom at every corner is W = 2.76 um and L = 2.0 um at gm/ID 7.5. Its predicted sigma is 1.28 %, and the mismatch run gives 1.21 %. Smaller sources carry the same current at a lower gm/ID, and their larger overdrive leaves the source short of its margin. 24 combinations of source and cascode were tried.
+For each swept length and each gm/ID from 4 to 16, the tables give the width that carries 10 uA, and the fit gives its sigma. Of the 64 candidates, the smallest gate area whose stack keeps its headroom at every corner is W = 2.42 um and L = 2.0 um at gm/ID 7.0 in the tables. As drawn, it carries the unit current at gm/ID 7.10 at tt (section 6). Its predicted sigma is 1.27 %, and the mismatch run of the drawn source at that gm/ID gives 1.23 %. Smaller sources carry the same current at a lower gm/ID, and their larger overdrive leaves the source short of its margin. 21 combinations of source and cascode were tried.
 
 ## 3 Cascode and output resistance
 
@@ -46,17 +46,17 @@ rL is the output resistance of the whole stack. Each stage above the source mult
 
     r(n) = r(n-1) + ro(n) + (gm(n) + gmb(n)) ro(n) r(n-1)
 
-with r(0) = ro of the source. The conducting switch is saturated and counts as a second cascode. The tool evaluates the stack at the lowest output voltage of each corner with the tables' gm, gmb and gds at the solved node voltages, and takes the shortest cascode length that keeps the single-ended INL under the limit at the worst corner and keeps the headroom of section 5. The exact curve V(K) is used for the figure, and the first-order formula serves as its check in the tests.
+with r(0) = ro of the source. The conducting switch is saturated and counts as a second cascode. The tool evaluates the stack at the lowest output voltage of each corner with the tables' gm, gmb and gds at the solved node voltages, each scaled by the device's ratio of section 6, and takes the shortest cascode length that keeps the single-ended INL under the limit at the worst corner and keeps the headroom of section 5. The exact curve V(K) is used for the figure, and the first-order formula serves as its check in the tests.
 
 The table below gives rL and the INL due to rL at each corner.
 
 | corner | load (ohm) | rL (Mohm) | rL needed (Mohm) | single-ended INL (LSB) | differential INL (LSB) |
 |---|---|---|---|---|---|
-| tt | 396.9 | 794 | 3.9 | 0.0005 | 3.0e-09 |
-| ss | 476.3 | 404 | 4.7 | 0.0012 | 1.7e-08 |
-| ff | 330.7 | 783 | 3.3 | 0.0004 | 2.1e-09 |
+| tt | 396.9 | 811 | 3.9 | 0.0005 | 2.9e-09 |
+| ss | 476.3 | 461 | 4.7 | 0.0010 | 1.3e-08 |
+| ff | 330.7 | 731 | 3.3 | 0.0004 | 2.5e-09 |
 
-The worst corner is ss with 0.0012 LSB.
+The worst corner is ss with 0.0010 LSB.
 
 ## 4 Loads and bias resistor
 
@@ -68,58 +68,68 @@ RB sets the cascode gate above the source gate by IBIAS x RB. That drop must exc
 
 | corner | RB scale | window low (V) | window high (V) | IBIAS x RB (V) |
 |---|---|---|---|---|
-| tt | 1.000 | 0.194 | 0.671 | 0.328 |
-| ss | 1.149 | 0.251 | 0.502 | 0.376 |
-| ff | 0.850 | 0.152 | 0.697 | 0.279 |
+| tt | 1.000 | 0.182 | 0.668 | 0.314 |
+| ss | 1.149 | 0.228 | 0.493 | 0.361 |
+| ff | 0.850 | 0.149 | 0.697 | 0.267 |
 
 The tool then finds the length of RB from two operating points of the resistor at tt and checks the drop of the drawn length at every corner against its window. The table below gives the drawn resistor's value at each corner.
 
 | corner | RB (kohm) | IBIAS x RB (V) |
 |---|---|---|
-| tt | 32.75 | 0.328 |
-| ss | 37.62 | 0.376 |
-| ff | 27.84 | 0.278 |
+| tt | 31.43 | 0.314 |
+| ss | 36.09 | 0.361 |
+| ff | 26.71 | 0.267 |
 
 ## 5 Headroom
 
-The node voltages below are solved from the tables at the lowest output of each corner, with the switch gate at the supply. A margin is the node's saturation room less its target (source 100 mV, cascode 50 mV, switch 50 mV), and for the IBIAS pin its room to VDDA less 300 mV. Every margin must be positive.
+The node voltages below are solved from the tables at the lowest output of each corner, with the switch gate at the supply and each device's current density divided by its ratio of section 6. A margin is the node's saturation room less its target (source 100 mV, cascode 50 mV, switch 50 mV), and for the IBIAS pin its room to VDDA less 300 mV. Every margin must be positive.
 
 | corner | supply (V) | lowest output (V) | common node (V) | source drain (V) | VB_SRC (V) | VB_CAS and IBIAS pin (V) | source margin (mV) | cascode margin (mV) | switch margin (mV) | IBIAS pin margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 1.550 | 0.867 | 0.344 | 0.823 | 1.151 | 15 | 357 | 539 | 349 |
-| ss | 1.62 | 1.320 | 0.688 | 0.392 | 0.821 | 1.197 | 8 | 91 | 445 | 123 |
-| ff | 1.98 | 1.772 | 1.067 | 0.292 | 0.818 | 1.097 | 9 | 636 | 591 | 583 |
+| tt | 1.8 | 1.550 | 0.867 | 0.345 | 0.828 | 1.142 | 13 | 362 | 539 | 358 |
+| ss | 1.62 | 1.320 | 0.690 | 0.405 | 0.829 | 1.190 | 14 | 95 | 444 | 130 |
+| ff | 1.98 | 1.772 | 1.065 | 0.289 | 0.825 | 1.092 | 2 | 637 | 592 | 588 |
 
-The margins at ss are the smallest. The crossing of the switch gates pulls the common node down during a transition, and section 11 sizes the latch against the cascode's saturation there.
+The smallest margin is that of the source at ff, 1.7 mV. The cascode margin is smallest at ss, and the crossing of the switch gates pulls the common node down further during a transition, so section 11 sizes the latch against the cascode's saturation there.
 
-## 6 Check against the extracted cell
+## 6 Operating point of the drawn devices
 
-The current core bench report (section 2) measures the unit current and rL at the bias voltages above. The test suite holds the tt figures to the prediction: the current within 20 % and rL within a factor of 1.5. The tables are swept at W = 1 um, and the kit's narrow-width terms move ID/W by several percent at the drawn widths, which is why the current tolerance is wider than the table's own error.
+The tables are swept at W = 1 um, and the kit's models are binned by width, so a device drawn at another width carries another current at the same terminal voltages. The method of this record is the table current corrected by an operating point of each drawn device. The tool holds each drawn device of the current core, and the reference cascode of the bias generator, at the terminal voltages that the last solution gave, in one ngspice operating point a corner. The ratio of its current to the table's current density times its drawn width divides the density that the device must carry, and scales its gm, gmb and gds. The node voltages are then solved again, and the two steps repeat until no ratio moves by more than 0.01 %. Every pair of source and cascode of sections 2 and 3 is judged with its own ratios, so the choice is that of the drawn devices. Saturation voltages and capacitances are read from the tables at the solved voltages without a ratio.
+
+The table below gives the ratios of the record at each corner, after 4 solutions, and the gm/ID at which the drawn devices of the cell run.
+
+| corner | unit source | cascode | reference cascode | switch | gm/ID source | gm/ID cascode | gm/ID switch |
+|---|---|---|---|---|---|---|---|
+| tt | 1.1039 | 1.1676 | 1.1692 | 1.0040 | 7.10 | 14.62 | 11.90 |
+| ss | 1.0836 | 1.3066 | 1.3002 | 1.0189 | 5.78 | 12.11 | 9.89 |
+| ff | 1.0768 | 1.0242 | 1.0319 | 0.9648 | 8.51 | 17.10 | 14.40 |
+
+The test suite runs the schematic current core at the VB_SRC and VB_CAS of section 5, with both outputs at the lowest output voltage, and requires the unit current within 1 % of 10 uA at every corner. It also feeds the extracted bias generator with the unit current and requires VB_SRC and VB_CAS within 5 mV of the record at every corner. The current core bench report (section 2) gives the same current of the schematic and the extracted core, and the bias generator bench report (section 2) the lines.
 
 ## 7 Decoupling of the bias lines
 
 A full-scale step from code 0 to code 63 moves OUTP down and OUTN up by the full swing, and they stay there. The sources and cascodes end at the node voltages they started from, because the conducting switch has its drain at the lowest output in both states. Their gate-drain and gate-source capacitances carry the dip of the common node during the transition and give that charge back within it. What stays on a line is the charge coupled from the output straps, which only the bias generator can remove, and the lines are slow: VB_SRC sees the reference source as a diode of about 1/gm, and VB_CAS reaches it only through RB.
 
-One mV held on VB_SRC moves every unit current by gm/ID x 1 mV. At the top code all of it flows in one load, while one LSB of V(OUTN) - V(OUTP) is twice the unit current times a load, so the error is N gm/ID x 1 mV / 2 LSB, about 0.24 LSB at the design's gm/ID.
+One mV held on VB_SRC moves every unit current by gm/ID x 1 mV. At the top code all of it flows in one load, while one LSB of V(OUTN) - V(OUTP) is twice the unit current times a load, so the error is N gm/ID x 1 mV / 2 LSB, about 0.22 LSB at the drawn source's gm/ID at tt.
 
-In the first layout of the current core, the output straps ran 0.74 um from the bias straps over the whole cell height. The bias generator bench report (section 4) shows what a coupling of that size does: with 0.6 fF from each output to a line in every core, the error 4 ns after the step at ss is about a third of an LSB, and by the model below the lines would need 18 pF on VB_SRC and 5 pF on VB_CAS to hold it to 0.1 LSB. The current core therefore has a VSSA shield on metal 3 between each output strap and the bias strap beside it, and the extracted coupling between them falls to a few aF per cell.
+In the first layout of the current core, the output straps ran 0.74 um from the bias straps over the whole cell height. The bias generator bench report (section 4) shows what a coupling of that size does: with 0.6 fF from each output to a line in every core, the error 4 ns after the step at ss is about a third of an LSB, and by the model below the lines would need 16 pF on VB_SRC and 5 pF on VB_CAS to hold it to 0.1 LSB. The current core therefore has a VSSA shield on metal 3 between each output strap and the bias strap beside it, and the extracted coupling between them falls to a few aF per cell.
 
-The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the 63 cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at 4 ns.
+The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the 63 cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, the conductances scaled by the ratios of section 6, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at 4 ns.
 
-Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The figures of this section come from the decoupling step, `make build/design/bias_generator.json` on 2026-12-22 at commit 8728bf3. The table below gives the lines at ss with the capacitors drawn.
+Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The figures of this section come from the decoupling step, `make build/design/bias_generator.json` on 2026-12-23 at commit 0ad6ab9. The table below gives the lines at ss with the capacitors drawn.
 
 | line | gate load (pF) | wiring (pF) | capacitor (pF) | fingers x W / L (um) | kick (fC) |
 |---|---|---|---|---|---|
-| VB_SRC | 1.961 | 0.155 | 1.963 | 12 x 11.69 / 2.0 | -0.0331 |
-| VB_CAS | 0.500 | 0.108 | 0.500 | 4 x 8.36 / 2.0 | +0.0112 |
+| VB_SRC | 1.720 | 0.149 | 1.721 | 11 x 11.15 / 2.0 | -0.0331 |
+| VB_CAS | 0.491 | 0.106 | 0.492 | 4 x 8.22 / 2.0 | +0.0112 |
 
 The error that the model predicts 4 ns after the step is given below for each corner. The bias generator bench report holds the extracted bench beside it.
 
 | corner | predicted error (LSB) |
 |---|---|
-| tt | -0.0012 |
-| ss | -0.0011 |
-| ff | -0.0011 |
+| tt | -0.0013 |
+| ss | -0.0013 |
+| ff | -0.0012 |
 
 ## 8 Load layout and current density
 
@@ -180,13 +190,13 @@ At the crossing each switch carries half the unit current, and the common node s
 
     Vcross >= V(middle) + VDSAT(cascode) + VGS(switch, I / 2, VSB = common node)
 
-with the middle node and the cascode's bias from section 5 and VDSAT and VGS from the tables. The test suite holds the bound to an operating point of the current core with both switch gates at it at ss: the common node lands on the lowest node that keeps the cascode saturated, within 10 mV, and the current splits evenly. The table below gives the bound at each corner.
+with the middle node and the cascode's bias from section 5 and VDSAT and VGS from the tables. The switch's current density at I / 2 is divided by its ratio of section 6 at the full unit current. The test suite holds the bound to an operating point of the current core with both switch gates at it at ss: the common node lands on the lowest node that keeps the cascode saturated, within 10 mV, and the current splits evenly. The table below gives the bound at each corner.
 
 | corner | middle node (V) | cascode VDSAT (V) | lowest common node (V) | switch VGS at I/2 (V) | least crossing (V) | fraction of VDDD |
 |---|---|---|---|---|---|---|
-| tt | 0.344 | 0.116 | 0.460 | 0.815 | 1.274 | 0.708 |
-| ss | 0.392 | 0.155 | 0.547 | 0.843 | 1.390 | 0.858 |
-| ff | 0.292 | 0.090 | 0.381 | 0.776 | 1.157 | 0.584 |
+| tt | 0.345 | 0.109 | 0.455 | 0.814 | 1.268 | 0.705 |
+| ss | 0.405 | 0.140 | 0.545 | 0.841 | 1.386 | 0.856 |
+| ff | 0.289 | 0.088 | 0.378 | 0.777 | 1.155 | 0.583 |
 
 At ss the bound is 86 % of VDDD, so a crossing at three quarters of the supply would leave the cascode in triode there.
 
@@ -202,9 +212,9 @@ The table below gives the chosen latch's figures on the schematic, the worse dir
 
 | corner | least crossing (V) | bound (V) | lowest common node (V) | its floor (V) | latch delay (ps) |
 |---|---|---|---|---|---|
-| tt | 1.528 | 1.274 | 0.670 | 0.460 | 217 |
-| ss | 1.434 | 1.390 | 0.574 | 0.547 | 254 |
-| ff | 1.595 | 1.157 | 0.769 | 0.381 | 193 |
+| tt | 1.528 | 1.268 | 0.678 | 0.455 | 216 |
+| ss | 1.434 | 1.386 | 0.581 | 0.545 | 254 |
+| ff | 1.595 | 1.155 | 0.776 | 0.378 | 193 |
 
 The switch, the cascode and RB of sections 1 to 5 hold the bound with this latch, so none of them was changed. The margin is smallest at ss, where a wider switch would lower its VGS at half the current and a wider cascode its VDSAT. The tool widens the switch by half and then doubles it when no latch holds.
 

@@ -1,10 +1,10 @@
 # Unit cell bench
 
-This file is written by woolly_cells.cell_bench (`make bench`). Do not edit it.
+This file is written by woolly_cells.benches.unit_cell (`make bench`). Do not edit it.
 
 ## 1 Benches
 
-Each bench drives one unit cell at tt, ss and ff with VDDD at the corner's supply, VSSD and VSSA at ground, OUTP and OUTN held at the corner's lowest output and VB_SRC and VB_CAS at the voltages of the sizing step. The inputs are ideal sources whose edges ramp over 100 ps, 0 to 100 %. The figures below come from the run `make bench` on 2026-12-22 at commit 8728bf3.
+Each bench drives one unit cell at tt, ss and ff with VDDD at the corner's supply, VSSD and VSSA at ground, OUTP and OUTN held at the corner's lowest output and VB_SRC and VB_CAS at the voltages of the sizing step. The inputs are ideal sources whose edges ramp over 100 ps, 0 to 100 %. The figures below come from the run `make bench` on 2026-12-23 at commit 0ad6ab9.
 
 The benches ran on the schematic (unit_cell with its current_core) and the extracted cell (build/extracted/unit_cell.spice). The CLK edge at the cell's pin is that of the bench, and in the matrix the clock buffer of the column strip sets it.
 
@@ -16,29 +16,29 @@ The table gives the figures of each direction.
 
 | netlist | corner | direction | crossing (V) | latch delay (ps) | lowest COMMON (V) | SEL 10-90 % (ps) |
 |---|---|---|---|---|---|---|
-| schematic | tt | gatep rising | 1.5306 | 171.4 | 0.6725 | 39.6 |
-| schematic | tt | gaten rising | 1.5303 | 170.5 | 0.6724 | 42.1 |
-| schematic | ss | gatep rising | 1.4373 | 200.9 | 0.5754 | 61.1 |
-| schematic | ss | gaten rising | 1.4368 | 200.0 | 0.5753 | 67.3 |
-| schematic | ff | gatep rising | 1.5970 | 152.4 | 0.7774 | 30.0 |
-| schematic | ff | gaten rising | 1.5969 | 152.2 | 0.7773 | 31.1 |
-| extracted | tt | gatep rising | 1.5323 | 275.1 | 0.6902 | 75.2 |
-| extracted | tt | gaten rising | 1.5350 | 269.7 | 0.6900 | 77.5 |
-| extracted | ss | gatep rising | 1.4408 | 332.1 | 0.5799 | 118.2 |
-| extracted | ss | gaten rising | 1.4425 | 325.6 | 0.5802 | 121.8 |
-| extracted | ff | gatep rising | 1.5971 | 240.6 | 0.8256 | 55.4 |
-| extracted | ff | gaten rising | 1.6008 | 235.9 | 0.8229 | 57.1 |
+| schematic | tt | gatep rising | 1.5308 | 171.4 | 0.6808 | 39.6 |
+| schematic | tt | gaten rising | 1.5304 | 170.4 | 0.6806 | 42.1 |
+| schematic | ss | gatep rising | 1.4373 | 200.8 | 0.5818 | 61.1 |
+| schematic | ss | gaten rising | 1.4368 | 200.0 | 0.5817 | 67.3 |
+| schematic | ff | gatep rising | 1.5973 | 152.4 | 0.7858 | 30.0 |
+| schematic | ff | gaten rising | 1.5972 | 152.2 | 0.7857 | 31.1 |
+| extracted | tt | gatep rising | 1.5326 | 275.1 | 0.7020 | 75.2 |
+| extracted | tt | gaten rising | 1.5352 | 269.7 | 0.7013 | 77.5 |
+| extracted | ss | gatep rising | 1.4408 | 332.1 | 0.5872 | 118.2 |
+| extracted | ss | gaten rising | 1.4426 | 325.6 | 0.5874 | 121.8 |
+| extracted | ff | gatep rising | 1.5974 | 240.6 | 0.8387 | 55.4 |
+| extracted | ff | gaten rising | 1.6011 | 235.9 | 0.8354 | 57.1 |
 
 The table holds the worse direction of each figure against its bound: the crossing at least the record's least crossing, COMMON at least the lowest node that keeps the cascode saturated, and the latch delay at most 400 ps at ss, from the settling budget.
 
 | netlist | corner | least crossing (V) | bound (V) | lowest COMMON (V) | common_min (V) | longest delay (ps) | limit (ps) | holds |
 |---|---|---|---|---|---|---|---|---|
-| schematic | tt | 1.5303 | 1.2744 | 0.6724 | 0.4596 | 171.4 | none | yes |
-| schematic | ss | 1.4368 | 1.3902 | 0.5753 | 0.5471 | 200.9 | 400.0 | yes |
-| schematic | ff | 1.5969 | 1.1569 | 0.7773 | 0.3811 | 152.4 | none | yes |
-| extracted | tt | 1.5323 | 1.2744 | 0.6900 | 0.4596 | 275.1 | none | yes |
-| extracted | ss | 1.4408 | 1.3902 | 0.5799 | 0.5471 | 332.1 | 400.0 | yes |
-| extracted | ff | 1.5971 | 1.1569 | 0.8229 | 0.3811 | 240.6 | none | yes |
+| schematic | tt | 1.5304 | 1.2684 | 0.6806 | 0.4547 | 171.4 | none | yes |
+| schematic | ss | 1.4368 | 1.3864 | 0.5817 | 0.5451 | 200.8 | 400.0 | yes |
+| schematic | ff | 1.5972 | 1.1548 | 0.7857 | 0.3776 | 152.4 | none | yes |
+| extracted | tt | 1.5326 | 1.2684 | 0.7013 | 0.4547 | 275.1 | none | yes |
+| extracted | ss | 1.4408 | 1.3864 | 0.5872 | 0.5451 | 332.1 | 400.0 | yes |
+| extracted | ff | 1.5974 | 1.1548 | 0.8354 | 0.3776 | 240.6 | none | yes |
 
 ## 3 Second simulation of the crossing
 
@@ -46,7 +46,7 @@ At tt, on the schematic with GATEP rising, the same deck runs again with gear in
 
 | corner | bench (V) | ngspice .meas (V) | difference (mV) | agrees |
 |---|---|---|---|---|
-| tt | 1.5306 | 1.5307 | -0.02 | yes |
+| tt | 1.5308 | 1.5308 | -0.02 | yes |
 
 ## 4 Closing time
 
@@ -84,13 +84,13 @@ The table gives the wall time of each bench over its three corners, whose runs g
 
 | netlist | bench | ngspice runs | wall time (s) |
 |---|---|---|---|
-| schematic | transition | 3 | 1.5 |
-| schematic | closing | 60 | 9.2 |
-| schematic | truth | 3 | 2.1 |
-| extracted | transition | 3 | 2.0 |
-| extracted | closing | 60 | 12.1 |
-| extracted | truth | 3 | 2.0 |
-| schematic | second simulation | 1 | 1.7 |
+| schematic | transition | 3 | 1.1 |
+| schematic | closing | 60 | 5.5 |
+| schematic | truth | 3 | 1.5 |
+| extracted | transition | 3 | 1.2 |
+| extracted | closing | 60 | 6.3 |
+| extracted | truth | 3 | 1.6 |
+| schematic | second simulation | 1 | 1.6 |
 
 ## 7 Verdict
 
