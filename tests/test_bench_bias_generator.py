@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from woolly_cells import DesignError, decoupling, drawn, record, spice, tables
+from woolly_cells import DesignError, decoupling, drawn, record
 from woolly_cells.benches import bias_generator
 
 IBIAS = 10e-6
@@ -14,11 +14,6 @@ IBIAS = 10e-6
 @pytest.fixture(scope="module")
 def design():
     return record.load(decoupling.RECORD)
-
-
-@pytest.fixture(scope="module")
-def table_set():
-    return tables.ensure()
 
 
 @pytest.fixture(scope="module")
@@ -34,16 +29,16 @@ def good_figures(design, corner="tt"):
             "reference_node": point["middle"], "ibias_room": point["vdd"] - point["vb_src"] - drop}
 
 
-def judged(design, table_set, **changes):
+def judged(design, built, **changes):
     figures = dict(good_figures(design), **changes)
-    return bias_generator.judge_operating(design, table_set[("nfet_01v8", "tt")], "tt", figures)
+    return bias_generator.judge_operating(design, built[("nfet_01v8", "tt")], "tt", figures)
 
 
 # ---- extracted generator ---------------------------------------------------
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_extracted_generator_holds_its_operating_point(design, table_set, operating, corner):
-    row = bias_generator.judge_operating(design, table_set[("nfet_01v8", corner)], corner, operating[corner])
+def test_extracted_generator_holds_its_operating_point(design, built, operating, corner):
+    row = bias_generator.judge_operating(design, built[("nfet_01v8", corner)], corner, operating[corner])
     assert row["copy_holds"], row
     assert row["drop_holds"] and row["drop_agrees"], row
     assert row["room_holds"], row
@@ -62,10 +57,10 @@ def test_startup_settles_and_the_sweep_has_one_operating_point_at_ss(design, ope
     assert bias_generator.judge_sweep(runs, operating["ss"], IBIAS)["single"]
 
 
-def test_kick_derivation_agrees_with_the_bench_at_ss(design, table_set):
+def test_kick_derivation_agrees_with_the_bench_at_ss(design, built):
     corner = decoupling.SIZING_CORNER
     bench = bias_generator.kick(design, [corner], added=bias_generator.COMPARISON, label="test")[corner]["error_lsb"]
-    derived = bias_generator.predicted(design, corner, table_set, decoupling.wiring(), bias_generator.COMPARISON)
+    derived = bias_generator.predicted(design, corner, built, decoupling.wiring(), bias_generator.COMPARISON)
     ratio, holds = bias_generator.agreement(derived, bench)
     assert holds, (bench, derived, ratio)
 
@@ -84,48 +79,48 @@ def test_extracted_generator_gives_the_record_lines(design, operating, corner):
     assert row["holds"], row
 
 
-def test_good_figures_hold(design, table_set):
-    row = judged(design, table_set)
+def test_good_figures_hold(design, built):
+    row = judged(design, built)
     assert row["copy_holds"] and row["drop_holds"] and row["drop_agrees"] and row["room_holds"]
     assert row["lines_hold"]
 
 
 @pytest.mark.parametrize("line", ["vb_src", "vb_cas"])
-def test_line_just_past_the_tolerance_fails_both_ways(design, table_set, line):
+def test_line_just_past_the_tolerance_fails_both_ways(design, built, line):
     point = design["corners"]["tt"]
     for sign in (1, -1):
-        assert not judged(design, table_set, **{line: point[line] + sign * (drawn.LINE_TOLERANCE + 1e-6)})["lines_hold"]
-        assert judged(design, table_set, **{line: point[line] + sign * (drawn.LINE_TOLERANCE - 1e-6)})["lines_hold"]
+        assert not judged(design, built, **{line: point[line] + sign * (drawn.LINE_TOLERANCE + 1e-6)})["lines_hold"]
+        assert judged(design, built, **{line: point[line] + sign * (drawn.LINE_TOLERANCE - 1e-6)})["lines_hold"]
 
 
-def test_copy_just_past_the_tolerance_fails_both_ways(design, table_set):
+def test_copy_just_past_the_tolerance_fails_both_ways(design, built):
     for sign in (1, -1):
-        assert not judged(design, table_set, unit_current=IBIAS * (1 + sign * (bias_generator.COPY_TOLERANCE + 1e-6)))["copy_holds"]
-        assert judged(design, table_set, unit_current=IBIAS * (1 + sign * (bias_generator.COPY_TOLERANCE - 1e-6)))["copy_holds"]
+        assert not judged(design, built, unit_current=IBIAS * (1 + sign * (bias_generator.COPY_TOLERANCE + 1e-6)))["copy_holds"]
+        assert judged(design, built, unit_current=IBIAS * (1 + sign * (bias_generator.COPY_TOLERANCE - 1e-6)))["copy_holds"]
 
 
-def test_room_just_short_fails(design, table_set):
+def test_room_just_short_fails(design, built):
     needed = design["targets"]["pin_room"]
-    assert not judged(design, table_set, ibias_room=needed - 1e-6)["room_holds"]
-    assert judged(design, table_set, ibias_room=needed + 1e-6)["room_holds"]
+    assert not judged(design, built, ibias_room=needed - 1e-6)["room_holds"]
+    assert judged(design, built, ibias_room=needed + 1e-6)["room_holds"]
 
 
-def test_drop_just_outside_the_window_fails_at_either_edge(design, table_set):
+def test_drop_just_outside_the_window_fails_at_either_edge(design, built):
     low, high = design["bias"]["window_v"]["tt"]
     base = good_figures(design)
     for drop in (low - 1e-6, high + 1e-6):
-        assert not judged(design, table_set, vb_cas=base["vb_src"] + drop)["drop_holds"]
+        assert not judged(design, built, vb_cas=base["vb_src"] + drop)["drop_holds"]
 
 
-def test_drop_just_past_its_second_simulation_fails(design, table_set):
+def test_drop_just_past_its_second_simulation_fails(design, built):
     base = good_figures(design)
     expected = IBIAS * design["bias"]["ohms"]["tt"]
-    assert not judged(design, table_set, vb_cas=base["vb_src"] + expected * (1 + bias_generator.DROP_TOLERANCE + 1e-4))["drop_agrees"]
-    assert judged(design, table_set, vb_cas=base["vb_src"] + expected * (1 + bias_generator.DROP_TOLERANCE - 1e-4))["drop_agrees"]
+    assert not judged(design, built, vb_cas=base["vb_src"] + expected * (1 + bias_generator.DROP_TOLERANCE + 1e-4))["drop_agrees"]
+    assert judged(design, built, vb_cas=base["vb_src"] + expected * (1 + bias_generator.DROP_TOLERANCE - 1e-4))["drop_agrees"]
 
 
-def test_reference_source_in_triode_fails(design, table_set):
-    assert not judged(design, table_set, reference_node=0.02)["margins_hold"]
+def test_reference_source_in_triode_fails(design, built):
+    assert not judged(design, built, reference_node=0.02)["margins_hold"]
 
 
 def edge(low, high, margin):
@@ -136,35 +131,35 @@ def edge(low, high, margin):
     return 0.5 * (low + high)
 
 
-def test_source_margin_just_past_zero_fails(design, table_set):
-    at = edge(0.0, good_figures(design)["vb_src"], lambda node: judged(design, table_set, reference_node=node)["source_margin"])
-    assert not judged(design, table_set, reference_node=at - 1e-6)["margins_hold"]
-    assert judged(design, table_set, reference_node=at + 1e-6)["margins_hold"]
+def test_source_margin_just_past_zero_fails(design, built):
+    at = edge(0.0, good_figures(design)["vb_src"], lambda node: judged(design, built, reference_node=node)["source_margin"])
+    assert not judged(design, built, reference_node=at - 1e-6)["margins_hold"]
+    assert judged(design, built, reference_node=at + 1e-6)["margins_hold"]
 
 
-def test_cascode_margin_just_past_zero_fails(design, table_set):
+def test_cascode_margin_just_past_zero_fails(design, built):
     # VB_SRC is the reference cascode's drain; lowering it with VB_CAS held squeezes the cascode alone.
     base = good_figures(design)
 
     def margin(vb_src):
-        return judged(design, table_set, vb_src=vb_src)["cascode_margin"]
+        return judged(design, built, vb_src=vb_src)["cascode_margin"]
 
     at = edge(base["reference_node"], base["vb_src"], margin)
-    assert not judged(design, table_set, vb_src=at - 1e-6)["margins_hold"]
-    assert judged(design, table_set, vb_src=at + 1e-6)["margins_hold"]
+    assert not judged(design, built, vb_src=at - 1e-6)["margins_hold"]
+    assert judged(design, built, vb_src=at + 1e-6)["margins_hold"]
 
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf")])
-def test_operating_point_that_is_not_a_number_fails(design, table_set, value):
+def test_operating_point_that_is_not_a_number_fails(design, built, value):
     with pytest.raises(DesignError):
-        judged(design, table_set, unit_current=value)
+        judged(design, built, unit_current=value)
 
 
-def test_operating_point_with_a_figure_missing_fails(design, table_set):
+def test_operating_point_with_a_figure_missing_fails(design, built):
     figures = good_figures(design)
     del figures["reference_node"]
     with pytest.raises(DesignError, match="reference_node"):
-        bias_generator.judge_operating(design, table_set[("nfet_01v8", "tt")], "tt", figures)
+        bias_generator.judge_operating(design, built[("nfet_01v8", "tt")], "tt", figures)
 
 
 # ---- start-up and sweep ----------------------------------------------------

@@ -4,16 +4,11 @@
 
 import pytest
 
-from woolly_cells import DesignError, drawn, netlist, record
+from woolly_cells import DesignError, drawn, netlist
 from woolly_cells.benches import current_core
 
 CURRENT = 10e-6
 RL      = 2e8
-
-
-@pytest.fixture(scope="module")
-def design():
-    return record.load()
 
 
 def fake_record():

@@ -6,18 +6,13 @@ import math
 
 import pytest
 
-from woolly_cells import DesignError, record, spice
+from woolly_cells import DesignError, spice
 from woolly_cells.benches import loads
 
 OHMS      = 400.0
 UNITS     = 63
 CURRENT   = 10e-6
 TOLERANCE = loads.TOLERANCE
-
-
-@pytest.fixture(scope="module")
-def design():
-    return record.load()
 
 
 def fake_record():

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from woolly_cells import DesignError, record, spice
+from woolly_cells import DesignError, spice
 from woolly_cells.benches import unit_cell, unit_cell_transition
 
 CASES   = Path(__file__).parent / "cases"
@@ -59,16 +59,6 @@ GOOD  = (1.30, 0.2e-9, 0.60)
 
 
 # ---- simulations -----------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def design():
-    return record.load()
-
-
-@pytest.fixture(scope="module")
-def schematic(design, tmp_path_factory):
-    return unit_cell_transition.schematic(design, tmp_path_factory.mktemp("schematic"))
-
 
 @pytest.fixture(scope="module")
 def transitions(design, schematic):

@@ -5,23 +5,13 @@
 import numpy as np
 import pytest
 
-from woolly_cells import DesignError, record
-from woolly_cells.benches import shared, unit_cell_closing, unit_cell_transition
+from woolly_cells import DesignError
+from woolly_cells.benches import shared, unit_cell_closing
 
 VDD = 1.8
 
 
 # ---- simulation ------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def design():
-    return record.load()
-
-
-@pytest.fixture(scope="module")
-def schematic(design, tmp_path_factory):
-    return unit_cell_transition.schematic(design, tmp_path_factory.mktemp("schematic"))
-
 
 def test_closing_time_at_ff_is_bracketed_to_the_bisection_step(design, schematic):
     found = unit_cell_closing.closing(design, schematic, ["ff"], label="test")["ff"]

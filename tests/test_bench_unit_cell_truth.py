@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from woolly_cells import DesignError, record
+from woolly_cells import DesignError
 from woolly_cells.benches import unit_cell_transition, unit_cell_truth
 
 VDD     = 1.8
@@ -13,16 +13,6 @@ CORNERS = ["tt", "ss", "ff"]
 
 
 # ---- simulations -----------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def design():
-    return record.load()
-
-
-@pytest.fixture(scope="module")
-def schematic(design, tmp_path_factory):
-    return unit_cell_transition.schematic(design, tmp_path_factory.mktemp("schematic"))
-
 
 @pytest.fixture(scope="module")
 def extracted():

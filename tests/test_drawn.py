@@ -6,21 +6,11 @@ import math
 
 import pytest
 
-from woolly_cells import DesignError, drawn, record, sizing, spice, tables
+from woolly_cells import DesignError, drawn, sizing, spice
 
 UNIT   = 10e-6
 NAMES  = ["tt", "ss", "ff"]
 POINTS = {name: {"vb_src": 0.82, "vb_cas": 1.15} for name in NAMES}
-
-
-@pytest.fixture(scope="module")
-def built():
-    return tables.ensure()
-
-
-@pytest.fixture(scope="module")
-def design():
-    return record.load()
 
 
 def currents(*values):

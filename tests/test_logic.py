@@ -6,17 +6,7 @@ import math
 
 import pytest
 
-from woolly_cells import DesignError, logic, netlist, record, spice, tables
-
-
-@pytest.fixture(scope="module")
-def built():
-    return tables.ensure()
-
-
-@pytest.fixture(scope="module")
-def design():
-    return record.load()
+from woolly_cells import DesignError, logic, netlist, spice
 
 
 def fitted(corner, built, folder):

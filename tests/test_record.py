@@ -2,14 +2,7 @@
 # test_record.py: the built design record holds its targets
 # ----------------------------------------------------------------------------
 
-import pytest
-
 from woolly_cells import decoupling, netlist, record, sizing, spice
-
-
-@pytest.fixture(scope="module")
-def design():
-    return record.load()
 
 
 def test_record_has_every_corner(design):

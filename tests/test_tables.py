@@ -20,11 +20,6 @@ PAST = 0.001
 
 
 @pytest.fixture(scope="session")
-def built():
-    return tables.ensure()
-
-
-@pytest.fixture(scope="session")
 def typical(built):
     return built[(DEVICE, "tt")]
 
