@@ -439,13 +439,14 @@ def evaluate_drawn(table, options, corners, load, bias_scale, targets, bias_ohms
     raise DesignError(f"the drawn-device factors still move by {moved:.2e} after {drawn.ITERATIONS} evaluations")
 
 
-def settle(table, devices, corners, load, bias_scale, targets):
+def settle(table, devices, corners, load, bias_scale, targets, first=None):
     """One set of devices with the drawn devices' currents and RB at its drawn length.
 
-    RB is sized from the window of the first evaluation, and the operating
-    points are then solved again with its corner values.
+    RB is sized from the window of a first evaluation with the drawn devices,
+    which may be given, and the operating points are then solved again with
+    its corner values.
     """
-    first = evaluate_drawn(table, [devices], corners, load, bias_scale, targets)[0]
+    first = first or evaluate_drawn(table, [devices], corners, load, bias_scale, targets)[0]
     if first["verdict"] != "fits":
         return first
     resistor = size_bias_resistor(first["rb"], first["windows"], targets, corners)
@@ -530,7 +531,7 @@ def size(targets=Targets(), corners=None, coefficients=None, table_set=None):
                 break
         if outcome["verdict"] != "fits":
             continue
-        outcome = settle(table, devices, corners, load, bias_scale, targets)
+        outcome = settle(table, devices, corners, load, bias_scale, targets, outcome)
         if outcome["verdict"] != "fits":
             tried[-1]["verdict"] = f"with RB drawn: {outcome['verdict']}"
             continue
