@@ -65,13 +65,17 @@ def transitions(design, schematic):
     return unit_cell_transition.transition(design, schematic, CORNERS, label="test")
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_transition_holds_the_bounds(design, transitions, corner):
+def assert_bounds_hold(design, figures, corner):
     bound = unit_cell_transition.bounds(design, corner)
-    row = unit_cell_transition.judge(transitions[corner], bound, corner)
+    row = unit_cell_transition.judge(figures[corner], bound, corner)
     assert row["crossing_holds"], row
     assert row["common_holds"], row
     assert row["delay_holds"], row
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_transition_holds_the_bounds(design, transitions, corner):
+    assert_bounds_hold(design, transitions, corner)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -121,11 +125,7 @@ def extracted_transitions(design, extracted):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extracted_cell_holds_the_bounds(design, extracted_transitions, corner):
-    bound = unit_cell_transition.bounds(design, corner)
-    row = unit_cell_transition.judge(extracted_transitions[corner], bound, corner)
-    assert row["crossing_holds"], row
-    assert row["common_holds"], row
-    assert row["delay_holds"], row
+    assert_bounds_hold(design, extracted_transitions, corner)
 
 
 # ---- bench inputs ----------------------------------------------------------
