@@ -9,10 +9,11 @@ import jinja2
 
 from woolly_cells import BUILD, PACKAGE, DesignError, record as design_record
 
-CELLS  = ("current_core", "unit_cell", "dummy_cell", "bias_generator", "loads")
+CELLS  = ("current_core", "unit_cell", "dummy_cell", "bias_generator", "loads", "row_decoder", "column_decoder")
 FOLDER = BUILD / "netlist"
 CHECKS = {"unit_cell": design_record.check_control, "bias_generator": design_record.check_bias,
-          "loads": design_record.check_load}
+          "loads": design_record.check_load, "row_decoder": design_record.check_decoders,
+          "column_decoder": design_record.check_decoders}
 
 
 def environment():

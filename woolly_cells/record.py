@@ -16,6 +16,7 @@ DEVICES    = ("source", "cascode", "switch")
 LOAD       = ("model", "w", "l", "segments")
 BIAS       = ("model", "w", "l")
 DECOUPLING = ("VB_SRC", "VB_CAS")
+DECODER_GATES = {"inverter": 1, "nand2": 2, "nor2": 2}
 CONTROL    = ("logic_nfet", "logic_pfet", "inverter_nfet", "inverter_pfet", "write", "hold_up", "hold_down")
 
 
@@ -79,6 +80,36 @@ def check_control(record):
     from a record without them.
     """
     return check_devices(record, "control", CONTROL)
+
+
+def check_decoders(record):
+    """Refuse a record whose decoder strips can't be netlisted or drawn.
+
+    Only the two strips read this entry, which the decoder sizing adds from
+    the extracted unit cell.
+    """
+    strips = record.get("decoders")
+    if not isinstance(strips, dict):
+        raise DesignError("design record lacks decoders, or it is not a table")
+    for side in ("row", "column"):
+        strip = strips.get(side)
+        if not isinstance(strip, dict):
+            raise DesignError(f"design record lacks decoders.{side}")
+        for key in ("cell", "ports", "gates", "lines", "bits"):
+            if key not in strip:
+                raise DesignError(f"design record lacks decoders.{side}.{key}")
+        if not strip["gates"]:
+            raise DesignError(f"decoders.{side} has no gates")
+        for gate in strip["gates"]:
+            where = f"decoders.{side}.{gate.get('name', '?')}"
+            for key in ("name", "kind", "inputs", "output", "nfet", "pfet"):
+                if key not in gate:
+                    raise DesignError(f"design record lacks {where}.{key}")
+            if gate["kind"] not in DECODER_GATES or len(gate["inputs"]) != DECODER_GATES[gate["kind"]]:
+                raise DesignError(f"{where} is a {gate['kind']} with {len(gate['inputs'])} inputs")
+            for device in ("nfet", "pfet"):
+                check_entry(f"{where}.{device}", gate[device], ("model", "w", "l", "fingers"))
+    return record
 
 
 def check_devices(record, key, names):

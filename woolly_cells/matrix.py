@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# matrix.py: switching sequence and line positions of the cell matrix
+# ----------------------------------------------------------------------------
+
+from woolly_cells import DesignError
+
+# ---- switching sequence ----------------------------------------------------
+
+def centre_out(count):
+    """Physical position of each logical row or column, counted from the bottom or left.
+
+    Logical index 0 sits next to the centre and each later pair takes the two
+    places one step further out, one either side, so a linear gradient is
+    cancelled pair by pair. The side that a pair fills first alternates, so
+    the error left by the first of each pair does not add up along the code.
+    """
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise DesignError(f"a matrix side of {count!r} has no switching sequence")
+    positions = []
+    if count % 2:
+        centre = count // 2
+        positions.append(centre)
+        for step in range(1, centre + 1):
+            pair = (centre - step, centre + step)
+            positions += pair if step % 2 else pair[::-1]
+    else:
+        lower = count // 2 - 1
+        for step in range(count // 2):
+            pair = (lower - step, lower + 1 + step)
+            positions += pair if step % 2 == 0 else pair[::-1]
+    return positions
+
+
+def sequence(record):
+    """{"rows": [...], "columns": [...]}: physical position of each logical row and column."""
+    matrix = record["matrix"]
+    return {"rows": centre_out(matrix["rows"]), "columns": centre_out(matrix["columns"])}
+
+
+# ---- line positions --------------------------------------------------------
+
+def row_pins(record, unit, dummy_height):
+    """(line, y) in nm of the row inputs of every active row, from the matrix's bottom edge.
+
+    Rows are stacked unflipped, the ring's dummy row at the bottom is
+    dummy_height tall, and each active row is one unit cell high. The row of
+    logical row j takes R(j) on its ROW line and R(j+1) on its ROW_NEXT line;
+    R0 is VDDD and the last line, one past the top row, is VSSD.
+    """
+    rows, ring = record["matrix"]["rows"], record["matrix"]["dummy_ring"]
+    if ring * dummy_height < 0 or unit.top <= 0:
+        raise DesignError("the matrix rows need a positive height")
+    names = ["VDDD"] + [f"R{index}" for index in range(1, rows)] + ["VSSD"]
+    pins = []
+    for logical, position in enumerate(centre_out(rows)):
+        bottom = ring * dummy_height + position * unit.top
+        pins.append((names[logical], bottom + unit.levels[0]))
+        pins.append((names[logical + 1], bottom + unit.levels[1]))
+    return sorted(pins, key=lambda pin: pin[1])
+
+
+def column_pins(record, width, column_x):
+    """(line, x) in nm of the column input of every active column, from the matrix's left edge.
+
+    Every other column is mirrored, so that neighbours share their switch
+    drains at the common edge; the ring's dummy column is column 0 and is not
+    mirrored. C0 is VSSD.
+    """
+    columns, ring = record["matrix"]["columns"], record["matrix"]["dummy_ring"]
+    if not 0 < column_x < width:
+        raise DesignError(f"a column line at {column_x} nm lies outside a cell {width} nm wide")
+    names = ["VSSD"] + [f"C{index}" for index in range(1, columns)]
+    pins = []
+    for logical, position in enumerate(centre_out(columns)):
+        physical = ring + position
+        left = physical * width
+        pins.append((names[logical], left + (width - column_x if physical % 2 else column_x)))
+    return sorted(pins, key=lambda pin: pin[1])
