@@ -7,7 +7,8 @@ CONFIG    := signoff/dac6.toml
 LIMITS    := signoff/dac6.limits.toml
 RECORD    := build/design/dac6.json
 DERIVED   := build/design/bias_generator.json
-CELLS     := current_core unit_cell dummy_cell bias_generator loads
+DECODERS  := build/design/decoders.json
+CELLS     := current_core unit_cell dummy_cell bias_generator loads row_decoder column_decoder
 STAMP     := build/.installed
 SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py sizing.py drawn.py record.py \
                                     logic.py netlist.py benches/__init__.py benches/shared.py \
@@ -29,7 +30,7 @@ export PYTHONHASHSEED := 0
 # A recipe that fails part-way must not leave a view that looks finished.
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables pelgrom record netlist layout extract bench doc test signoff clean
+.PHONY: all install tables pelgrom record decoders netlist layout extract bench doc test signoff clean
 
 all: extract
 
@@ -74,6 +75,23 @@ build/netlist/bias_generator.spice: woolly_cells/templates/bias_generator.spice.
 
 build/gds/bias_generator.gds: $(LAYOUTER) $(DERIVED)
 	$(PYTHON) -m woolly_cells.layout $(DERIVED) bias_generator
+
+# The decoder strips drive the extracted cells' inputs, so they are sized from
+# the extracted unit cell into a record of their own.
+$(DECODERS): $(RECORD) build/extracted/unit_cell.spice woolly_cells/decoders.py woolly_cells/matrix.py \
+             woolly_cells/benches/decoder_strip.py $(BENCHER) $(LAYOUTER) \
+             $(addprefix woolly_cells/templates/,cell_inputs.sp.j2 decoder_bench.sp.j2 decoder_strip.spice.j2 \
+                                                 row_decoder.spice.j2 column_decoder.spice.j2 inverter_bench.sp.j2)
+	$(PYTHON) -m woolly_cells.decoders $(RECORD) $@
+
+decoders: $(DECODERS)
+
+build/netlist/row_decoder.spice build/netlist/column_decoder.spice: build/netlist/%.spice: \
+        woolly_cells/templates/%.spice.j2 woolly_cells/templates/decoder_strip.spice.j2 $(NETLISTER) $(DECODERS)
+	$(PYTHON) -m woolly_cells.netlist $(DECODERS) $*
+
+build/gds/row_decoder.gds build/gds/column_decoder.gds: build/gds/%.gds: $(LAYOUTER) woolly_cells/matrix.py $(DECODERS)
+	$(PYTHON) -m woolly_cells.layout $(DECODERS) $*
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(CONFIG) $(LIMITS)
 	signoff extract $(CONFIG) $*

@@ -6,7 +6,9 @@ import math
 
 import numpy as np
 
-from woolly_cells import DesignError, logic
+from pathlib import Path
+
+from woolly_cells import BUILD, DesignError, logic, run_stamp, spice
 
 KINDS        = ("inverter", "nand2", "nor2")
 SERIES       = {"inverter": (1, 1), "nand2": (2, 1), "nor2": (1, 2)}    # (nfets, pfets) in series
@@ -15,6 +17,32 @@ TAPER_MAX    = 6.0
 DELAY_STAGES = 2
 CLOCK_INPUT  = "CLK"
 CLOCK_OUTPUT = "CLK_LATCH"
+EXTRACTED    = BUILD / "extracted" / "unit_cell.spice"
+RECORD       = BUILD / "design" / "decoders.json"
+
+# ---- timing targets --------------------------------------------------------
+
+SLOW            = "ss"
+FAST            = "ff"
+INSERTION_MAX   = 0.3e-9
+INSERTION_SHARE = 0.85      # of the limit on the schematic; the strip's own wiring takes the rest
+HOLD_MARGIN     = 0.1e-9
+DELAY_LENGTHS   = (0.15, 0.25, 0.5, 1.0, 2.0)
+CLOCK_OPTIONS   = ((2, 4.0), (4, 4.0), (2, 8.0), (4, 8.0), (2, 16.0), (4, 16.0))    # (stages, first stage)
+WIRE_CAP        = 0.1e-15   # F per um of a line on metal 2 or 3 between its neighbours
+GUARD_GAP       = 10.0      # um from a strip's edge across the guard rings to the matrix
+
+# ---- cell inputs -----------------------------------------------------------
+
+# Each measured edge switches the cell's SEL, so the charge holds the Miller
+# part as well; ROW is measured with ROW_NEXT high for that reason.
+INPUT_SLOT   = 2e-9
+INPUT_RAMP   = 100e-12
+INPUT_STEP   = 2e-12
+INPUT_EVENTS = (("column", 1), ("column", 0), ("row_next", 1), ("row_next", 0), ("row_next", 1),
+                ("row", 0), ("row", 1), ("row_next", 0), ("clk", 1), ("clk", 0))
+INPUT_START  = {"row": 1, "row_next": 0, "column": 0, "clk": 0}
+MEASURED     = {0, 1, 2, 3, 5, 6, 8, 9}
 
 
 # ---- structure -------------------------------------------------------------
@@ -153,21 +181,25 @@ def unit_inverter(ratio):
     return {"kind": "inverter", "nfet": nfet, "pfet": pfet}
 
 
-def chain(strip, prefix, source, output, load, parity, ratio, unit_input, role, least=1, first=1.0):
-    """Inverters from a node to a load, tapered evenly, the first one first times the least."""
-    count = max(least, stage_count(load / (first * unit_input), parity))
+def chain(strip, prefix, source, output, load, parity, ratio, unit_input, role, stages=0, first=1.0):
+    """Inverters from a node to a load, tapered evenly, the first one first times the least.
+
+    Without a stage count, the fewest of the right parity whose taper stays
+    within TAPER_MAX.
+    """
+    count = stages or stage_count(load / (first * unit_input), parity)
     if count % 2 != parity:
-        count += 1
+        raise DesignError(f"{prefix}: {count} stages give the wrong polarity")
     taper = (load / (first * unit_input)) ** (1.0 / count)
     node = source
     for stage in range(1, count + 1):
         made = output if stage == count else f"{prefix}{stage}"
         node = strip.add("inverter", f"{prefix}{stage}", [node], made, role)
-        strip.gates[-1]["scale"] = first * taper ** (stage - 1)
+        strip.gates[-1]["scale"] = max(1.0, first * taper ** (stage - 1))
     return {"stages": count, "taper": taper, "first": first}
 
 
-def size(record, loads, tables, corners, delay_length=logic.LOGIC_LENGTH, clock_stages=0, clock_first=1.0):
+def size(record, loads, tables, corners, delay_length=logic.LOGIC_LENGTH, clock_stages=2, clock_first=1.0):
     """Both strips with every device sized, for the given line and clock loads in F.
 
     loads[corner] holds "row", "column" and "clock"; each driver is sized for
@@ -191,7 +223,7 @@ def size(record, loads, tables, corners, delay_length=logic.LOGIC_LENGTH, clock_
         clock = None
         if side == "column":
             clock = chain(strip, "CLOCK_", CLOCK_INPUT, CLOCK_OUTPUT, worst["clock"], 0, ratio, unit_input,
-                          "clock", least=max(2, clock_stages), first=clock_first)
+                          "clock", clock_stages, clock_first)
         for gate in strip.gates:
             length = delay_length if gate["name"].startswith("DELAY_") and gate["name"].endswith("_1") \
                 else logic.LOGIC_LENGTH
@@ -202,3 +234,283 @@ def size(record, loads, tables, corners, delay_length=logic.LOGIC_LENGTH, clock_
                        "sources": entry["sources"], "ports": ports, "gates": strip.gates,
                        "drivers": drivers, "clock": clock}
     return found
+
+
+# ---- cell inputs -----------------------------------------------------------
+
+def input_job(record, netlist, corner, folder):
+    """Deck of one corner: each input of the cell stepped in turn, its charge integrated over its slot."""
+    point = record["corners"][corner.name]
+    levels = dict(INPUT_START)
+    waves = {name: [(0.0, level)] for name, level in levels.items()}
+    edges = []
+    for index, (name, level) in enumerate(INPUT_EVENTS):
+        start = (index + 0.5) * INPUT_SLOT
+        waves[name] += [(start, levels[name]), (start + INPUT_RAMP, level)]
+        levels[name] = level
+        if index in MEASURED:
+            edges.append({"name": f"charge_{index}", "input": name, "start": start,
+                          "stop": start + INPUT_SLOT * 0.95})
+    stop = (len(INPUT_EVENTS) + 0.5) * INPUT_SLOT
+    text = {name: " ".join(f"{time:.4e} {level * corner.vdd:g}" for time, level in wave)
+            for name, wave in waves.items()}
+    deck = spice.render("cell_inputs.sp.j2", header=spice.header(corner), netlist=Path(netlist).resolve(),
+                        vdd=corner.vdd, point=point, inputs=text, edges=edges, step=INPUT_STEP, stop=stop)
+    return deck, Path(folder) / corner.name, [edge["name"] for edge in edges]
+
+
+def input_capacitances(figures, vdd):
+    """{input: F}, the larger charge of its two edges over the supply."""
+    found = {}
+    for index, (name, _) in enumerate(INPUT_EVENTS):
+        if index not in MEASURED:
+            continue
+        key = f"charge_{index}"
+        if key not in figures or not np.isfinite(figures[key]):
+            raise DesignError(f"the cell input run gave no charge for edge {index} ({name})")
+        found[name] = max(found.get(name, 0.0), abs(figures[key]) / vdd)
+    for name, value in found.items():
+        if value <= 0:
+            raise DesignError(f"the cell input {name} drew no charge")
+    return found
+
+
+def cell_inputs(record, corners, netlist=EXTRACTED, folder=None):
+    """Input capacitance of ROW, ROW_NEXT, COLUMN and CLK of the extracted cell at every corner."""
+    if not Path(netlist).is_file():
+        raise DesignError(f"no extracted unit cell at {netlist}; run make extract")
+    folder = folder or spice.RUNS / "sizing" / "cell_inputs"
+    jobs = [input_job(record, netlist, corner, folder) for corner in corners]
+    return {corner.name: input_capacitances(result.figures, corner.vdd)
+            for corner, result in zip(corners, spice.run_many(jobs))}
+
+
+# ---- loads -----------------------------------------------------------------
+
+def wiring(record):
+    """Estimated length in um of each line's wire outside the cells.
+
+    A row line runs up the row strip between its two rows and across the
+    ring's dummy columns; a column line crosses the guard rings and the
+    dummy row; the clock climbs the matrix and crosses the dummy columns in
+    every row.
+    """
+    from woolly_cells.layout import Floorplan, UnitFloorplan
+
+    unit = UnitFloorplan(record)
+    core = Floorplan(record, unit.width)
+    rows, columns, ring = (record["matrix"][key] for key in ("rows", "columns", "dummy_ring"))
+    height = (2 * ring * core.height + rows * unit.top) / 1000
+    across = 2 * ring * unit.width / 1000
+    return {"row":    height + across + GUARD_GAP,
+            "column": GUARD_GAP + ring * core.height / 1000,
+            "clock":  height + GUARD_GAP + rows * across}
+
+
+def line_loads(record, inputs, wires):
+    """Load of a row line, a column line and the clock at every corner, in F.
+
+    A row line drives ROW of one row and ROW_NEXT of the row below it, a
+    column line COLUMN of every row, and the clock CLK of every cell.
+    """
+    rows, columns = record["matrix"]["rows"], record["matrix"]["columns"]
+    found = {}
+    for name, cell in inputs.items():
+        found[name] = {"row":    columns * (cell["row"] + cell["row_next"]) + WIRE_CAP * wires["row"],
+                       "column": rows * cell["column"] + WIRE_CAP * wires["column"],
+                       "clock":  rows * columns * cell["clk"] + WIRE_CAP * wires["clock"]}
+    return found
+
+
+# ---- timing ----------------------------------------------------------------
+
+def timing(record, strips, loads, corners, folder, sides=("row", "column")):
+    """Figures of the schematic strips at each corner, {side: {corner: figures}}."""
+    return timing_many(record, [strips], loads, corners, folder, sides)[0]
+
+
+def timing_many(record, options, loads, corners, folder, sides=("row", "column")):
+    """timing() of several sizings of the strips, run side by side."""
+    from woolly_cells.benches import decoder_strip
+
+    jobs, plan = [], []
+    for index, strips in enumerate(options):
+        trial = dict(record, decoders=strips)
+        for side in sides:
+            path = decoder_strip.schematic(trial, side, Path(folder) / str(index) / "netlist")
+            for corner in corners:
+                bench = {"line": loads[corner.name][side], "clock": loads[corner.name]["clock"]}
+                jobs.append(decoder_strip.job(strips[side], path, corner, bench, Path(folder) / str(index) / side))
+                plan.append((index, side, corner))
+    found = [{side: {} for side in sides} for _ in options]
+    for (index, side, corner), result in zip(plan, spice.run_many(jobs)):
+        found[index][side][corner.name] = decoder_strip.figures(result, options[index][side], corner)
+    return found
+
+
+def choose(record, loads, tables, corners, folder=None):
+    """Clock buffer for the insertion limit at the slow corner, then the delay buffers for hold at the fast one.
+
+    The hold target takes no credit for the latch's closing time, which is
+    negative here: it depends on the slope of SEL, and the matrix's lines
+    give slopes that the cell bench does not.
+    """
+    folder = Path(folder or spice.RUNS / "sizing" / "decoders")
+    named = {corner.name: corner for corner in corners}
+    slow, fast = named[SLOW], named[FAST]
+    tried = {"clock": [], "delay": []}
+
+    options = [size(record, loads, tables, corners, clock_stages=stages, clock_first=first)
+               for stages, first in CLOCK_OPTIONS]
+    found = timing_many(record, options, loads, [slow], folder / "clock", ("column",))
+    clock = None
+    for (stages, first), figures in zip(CLOCK_OPTIONS, found):
+        value = figures["column"][SLOW]["insertion_s"]
+        tried["clock"].append({"stages": stages, "first": first, "insertion_s": value})
+        if clock is None and value <= INSERTION_SHARE * INSERTION_MAX:
+            clock = (stages, first)
+    if clock is None:
+        raise DesignError(f"no clock buffer tried reaches {INSERTION_SHARE * INSERTION_MAX * 1e12:.0f} ps at "
+                          f"{SLOW}: {tried['clock']}")
+
+    options = [size(record, loads, tables, corners, length, *clock) for length in DELAY_LENGTHS]
+    found = timing_many(record, options, loads, [fast], folder / "delay")
+    chosen = None
+    for length, figures in zip(DELAY_LENGTHS, found):
+        shortest = min(figures[side][FAST]["shortest_s"] for side in figures)
+        needed = figures["column"][FAST]["insertion_s"] + HOLD_MARGIN
+        tried["delay"].append({"length": length, "shortest_s": shortest, "needed_s": needed})
+        if chosen is None and shortest >= needed:
+            chosen = length
+    if chosen is None:
+        raise DesignError(f"no delay buffer tried holds the shortest path over the insertion delay at {FAST}: "
+                          f"{tried['delay']}")
+    strips = size(record, loads, tables, corners, chosen, *clock)
+    return strips, {"clock_stages": clock[0], "clock_first": clock[1], "delay_length": chosen}, tried
+
+
+# ---- edge prediction -------------------------------------------------------
+
+NODE_WIRING  = 1e-15     # F of channel wire on a node inside a strip
+LIGHT_LOAD   = 5e-15     # second load of the inverter bench, for its own drain load
+DRAINS       = {"inverter": (1, 1), "nand2": (1, 2), "nor2": (2, 1)}    # (nfets, pfets) with a drain on the output
+
+
+def self_loads(corners):
+    """Drain load per um of device width at the output, {corner: F/um}, from the inverter bench at two loads.
+
+    The process factors were fitted with the bench's load alone, so the
+    inverter's own drain load hides in A. With t = A (C + Cself) at two
+    loads, Cself follows, and it is spread over the widths of that inverter.
+    """
+    jobs = [(logic.bench_deck(corner, load=load), spice.RUNS / "sizing" / "self_load" / f"{corner.name}_{index}",
+             ["rise_time", "fall_time"])
+            for corner in corners for index, load in enumerate((LIGHT_LOAD, logic.FIT_LOAD))]
+    results = iter(spice.run_many(jobs))
+    found = {}
+    for corner in corners:
+        light, heavy = next(results).figures, next(results).figures
+        values = []
+        for key in ("rise_time", "fall_time"):
+            slope = (heavy[key] - light[key]) / (logic.FIT_LOAD - LIGHT_LOAD)
+            if not slope > 0:
+                raise DesignError(f"the inverter bench at {corner.name} gives no {key} slope against its load")
+            values.append(light[key] / slope - LIGHT_LOAD)
+        width = logic.FIT_WIDTHS["nfet"] + logic.FIT_WIDTHS["pfet"]
+        found[corner.name] = max(0.0, float(np.mean(values))) / width
+    return found
+
+
+def drain_width(gate):
+    nfets, pfets = DRAINS[gate["kind"]]
+    return nfets * total_width(gate["nfet"]) + pfets * total_width(gate["pfet"])
+
+
+def stack_width(gate, device):
+    """Diffusion width on the node inside a series stack, which its edge through that stack also charges."""
+    nfets, pfets = SERIES[gate["kind"]]
+    count = nfets if device == "nfet" else pfets
+    return 2 * total_width(gate[device]) if count > 1 else 0.0
+
+
+def predict(strips, loads, factors, tables, corners, drains):
+    """Predicted 10-90 % rise and fall of every gate output, {side: {node: {corner: {rise_s, fall_s}}}}.
+
+    Each edge is A C / (K W / L): A of the process factors freed of the fit
+    inverter's own drain load, K at the device's own length, W that of the
+    stack's devices over their count in series, and C the inputs that the
+    node drives, its line load, the channel wire and the gate's own drains,
+    with the node inside a stack for an edge through that stack.
+    """
+    fit_width = logic.FIT_WIDTHS["nfet"] + logic.FIT_WIDTHS["pfet"]
+    found = {}
+    for side, strip in strips.items():
+        outputs = {}
+        for gate in strip["gates"]:
+            nfets, pfets = SERIES[gate["kind"]]
+            nfet, pfet = gate["nfet"], gate["pfet"]
+            rows = {}
+            for corner in corners:
+                name = corner.name
+                load = NODE_WIRING + drains[name] * drain_width(gate)
+                load += sum(input_capacitance(other, tables, name, corner.vdd)
+                            for other in strip["gates"] if gate["output"] in other["inputs"])
+                if gate["output"] in strip["lines"]:
+                    load += loads[name][side]
+                elif gate["output"] == CLOCK_OUTPUT:
+                    load += loads[name]["clock"]
+                each = factors[name]
+                freed = logic.FIT_LOAD / (logic.FIT_LOAD + drains[name] * fit_width)
+                k_n = logic.drive(tables[("nfet_01v8", name)], nfet["l"], corner.vdd)
+                k_p = logic.drive(tables[("pfet_01v8", name)], pfet["l"], corner.vdd)
+                rise = load + drains[name] * stack_width(gate, "pfet")
+                fall = load + drains[name] * stack_width(gate, "nfet")
+                rows[name] = {
+                    "rise_s": logic.edge(each["a_p"] * freed, k_p, total_width(pfet) / pfets, pfet["l"], rise),
+                    "fall_s": logic.edge(each["a_n"] * freed, k_n, total_width(nfet) / nfets, nfet["l"], fall),
+                    "load_f": load}
+            outputs[gate["output"]] = rows
+        found[side] = outputs
+    return found
+
+
+# ---- design ----------------------------------------------------------------
+
+def design(record, corners=None, table_set=None):
+    """The record with both strips sized, their loads and their predicted edges."""
+    from woolly_cells import tables as gm_id_tables
+
+    corners = corners or spice.corners()
+    table_set = table_set or gm_id_tables.ensure()
+    inputs = cell_inputs(record, corners)
+    wires = wiring(record)
+    loads = line_loads(record, inputs, wires)
+    strips, choice, tried = choose(record, loads, table_set, corners)
+    final = timing(record, strips, loads, corners, spice.RUNS / "sizing" / "decoders" / "final")
+    for side, rows in final.items():
+        for name, figures in rows.items():
+            if figures["wrong"]:
+                raise DesignError(f"the {side} strip reads wrong at {name}: {figures['wrong'][:2]}")
+    drains = self_loads(corners)
+    predicted = predict(strips, loads, record["process"]["factors"], table_set, corners, drains)
+    for side, strip in strips.items():
+        strip["predicted"] = predicted[side]
+    return dict(record, decoders={
+        **strips,
+        "cell_inputs": inputs, "drain_load": drains, "wiring_um": wires, "wire_cap": WIRE_CAP, "loads": loads, "choice": choice,
+        "tried": tried, "schematic": {side: {name: {key: value for key, value in figures.items() if key != "edges"}
+                                             for name, figures in rows.items()} for side, rows in final.items()},
+        "targets": {"insertion_max": INSERTION_MAX, "insertion_share": INSERTION_SHARE,
+                    "hold_margin": HOLD_MARGIN, "slow": SLOW, "fast": FAST, "taper_max": TAPER_MAX,
+                    "node_wiring": NODE_WIRING}})
+
+
+if __name__ == "__main__":
+    import sys
+
+    from woolly_cells import record as design_record
+
+    source = sys.argv[1] if len(sys.argv) > 1 else design_record.RECORD
+    extended = design(design_record.load(source))
+    extended["decoders"]["run"] = run_stamp("make decoders")
+    print(design_record.save(extended, sys.argv[2] if len(sys.argv) > 2 else RECORD))
