@@ -124,8 +124,8 @@ extract: $(EXTRACTED)
 
 bench: $(BENCH)
 
-doc: $(BENCH)
-	$(PYTHON) -m woolly_cells.document $(DERIVED)
+doc: $(BENCH) $(DECODERS)
+	$(PYTHON) -m woolly_cells.document $(DERIVED) $(DECODERS)
 
 # ---- checks ----------------------------------------------------------------
 

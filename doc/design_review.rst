@@ -120,9 +120,14 @@ last column.
          holds the latch delay from the CLK falling edge to the crossing to
          its 0.4 ns share at ss on the extracted unit cell.
 
-       The step bench, the settle prediction and the clock buffer are open in
-       ``dac6:spec:settle``, ``todo:cell:column_decoder`` and
-       ``todo:cell:top``.
+       * ``tests/test_bench_decoders.py::test_clock_insertion_holds_its_limit_at_the_slow_corner``
+         holds the insertion delay of the extracted column strip's clock
+         buffer, loaded with the CLK inputs of 64 extracted unit cells and
+         the estimated clock wire, to 0.3 ns at ss.
+
+       The sizing datasheet (section 13) gives the clock buffer options that
+       the tool ran and the one it chose. The step bench and the settle
+       prediction are open in ``dac6:spec:settle`` and ``todo:cell:top``.
 
    * - DR4
      - At the design point the single-ended INL due to rL is about 0.001 LSB,
@@ -171,8 +176,17 @@ last column.
        (``tests/test_bench_unit_cell_closing.py::test_closing_time_at_ff_is_bracketed_to_the_bisection_step``
        passes in CI, and the unit cell bench report gives the figures).
 
-       Open in ``todo:cell:row_decoder`` and ``todo:cell:column_decoder`` for
-       the delay buffers, and in ``todo:cell:top`` for the hold bench.
+       Every B input passes a delay buffer whose first inverter the tool
+       lengthens until the shortest path from a B pin to a line outlasts
+       the clock insertion delay at ff by 100 ps on the schematic strips,
+       with no credit for the negative closing time. The sizing datasheet
+       (section 13) gives the lengths tried.
+       ``tests/test_bench_decoders.py::test_shortest_path_outlasts_the_clock_insertion_at_the_fast_corner``
+       holds the extracted strips to it at ff with the extracted cell's
+       closing time, and passes in CI.
+
+       The hold bench from the pins of the whole block is open in
+       ``todo:cell:top``.
 
    * - DR7
      - Halving the one unit size in the design record scales all 63 active

@@ -171,3 +171,52 @@ def figures(result, strip, corner, internal=(), slot=SLOT):
         found["insertion_s"] = max(found["insertion"].values())
         found["edges"]["CLK_LATCH"] = edges(waves, "clk_latch", corner.vdd, slot)
     return found
+
+
+# ---- judgement -------------------------------------------------------------
+
+AGREEMENT = 0.30     # predicted edge against the strip's, as a fraction of the strip's
+
+
+def compared_nodes(strip):
+    """Decoder outputs and the outputs of every line driver and clock stage, whose edges are predicted."""
+    nodes = list(dict.fromkeys(strip["sources"]))
+    nodes += [gate["output"] for gate in strip["gates"] if gate["role"] in ("driver", "clock")]
+    return nodes
+
+
+def internal_nodes(strip):
+    """Compared nodes that are not ports, which a run must probe inside the strip."""
+    return [node for node in compared_nodes(strip) if node not in strip["ports"]]
+
+
+def prediction_misses(strip, figures, corner_name, agreement=AGREEMENT):
+    """Edges whose prediction lies more than the agreement away from the run, with the ratio of each."""
+    missed = []
+    for node in compared_nodes(strip):
+        if node not in figures["edges"]:
+            raise DesignError(f"{strip['cell']}: the run holds no edges of {node}")
+        predicted = strip["predicted"][node][corner_name]
+        for key in ("rise_s", "fall_s"):
+            measured = figures["edges"][node][key]
+            ratio = predicted[key] / measured
+            if not np.isfinite(ratio) or abs(ratio - 1) > agreement:
+                missed.append({"node": node, "edge": key, "predicted_s": predicted[key], "measured_s": measured,
+                               "ratio": ratio})
+    return missed
+
+
+def hold_margin(shortest, insertion, closing):
+    """Shortest B path less the clock insertion delay and the latch closing time, no credit for a negative one."""
+    for name, value in (("shortest path", shortest), ("insertion delay", insertion), ("closing time", closing)):
+        if not np.isfinite(value):
+            raise DesignError(f"a hold margin needs a finite {name}, not {value}")
+    return shortest - insertion - max(closing, 0.0)
+
+
+def setup_margin(longest, setup, slot=SLOT):
+    """Half a clock period less the longest B path and the latch's setup."""
+    for name, value in (("longest path", longest), ("setup", setup)):
+        if not np.isfinite(value) or value < 0:
+            raise DesignError(f"a setup margin needs a finite, positive {name}, not {value}")
+    return slot - setup - longest

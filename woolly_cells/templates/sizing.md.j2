@@ -251,3 +251,97 @@ The switch, the cascode and RB of sections 1 to 5 hold the bound with this latch
 
 The unit cell bench report measures the same figures on the extracted cell.
 
+{%- set dec = record.decoders %}
+
+## 12 Decoders and line drivers
+
+Each strip decodes its bits into the thermometer lines T1 to T{{ dec.row.lines | length }} with one NAND2 or NOR2 a line at each bit above the lowest. Adding a bit m above the lines t of the lower bits gives m + t below the middle, m itself in the middle and m t above it. From positive lines the gates make the complements, !(m + t) = NOR2(m, t) and !(m t) = NAND2(m, t), and from complemented lines the positive ones, m + t = NAND2(!m, !t) and m t = NOR2(!m, !t), so the polarity changes from level to level and no line waits on an inverter. The middle line of the top level is the top bit itself, so T4 is the delayed B2 or B5 followed by its line driver alone. Every B input first passes its hold delay buffer of section 13.
+
+Every gate is sized from the same two conditions as the cell logic. Each input drives one nfet and one pfet, and each stack is balanced by the width ratio of section 10 times its count of devices in series. The table below gives the gates of least size.
+
+| gate | nfet W (um) | pfet W (um) | L (um) |
+|---|---|---|---|
+{%- for kind in ("inverter", "nand2", "nor2") %}
+{%- set first = (dec.column.gates | selectattr("kind", "equalto", kind) | selectattr("role", "equalto", "logic") | list)[0] %}
+| {{ kind }} | {{ first.nfet.w }} | {{ first.pfet.w }} | {{ first.nfet.l }} |
+{%- endfor %}
+
+A line driver is a chain of inverters from a gate of least size to the line. Its load is the inputs of the extracted unit cells on the line and the wire outside them. A ramp on each input of the extracted unit cell, with SEL switching so that the Miller charge is counted, gives the capacitance of each input as its charge over the supply. The table below gives them.
+
+| corner | ROW (fF) | ROW_NEXT (fF) | COLUMN (fF) | CLK (fF) |
+|---|---|---|---|---|
+{%- for name, each in dec.cell_inputs.items() %}
+| {{ name }} | {{ "%.2f" % (each.row * 1e15) }} | {{ "%.2f" % (each.row_next * 1e15) }} | {{ "%.2f" % (each.column * 1e15) }} | {{ "%.2f" % (each.clk * 1e15) }} |
+{%- endfor %}
+
+A row line drives ROW in one row and ROW_NEXT in the row below it, {{ record.matrix.columns }} cells each, and a column line drives COLUMN in {{ record.matrix.rows }} cells. The wire outside the cells is estimated at {{ "%.2f" % (dec.wire_cap * 1e15) }} fF per um over {{ "%.0f" % dec.wiring_um.row }} um for a row line (up the row strip between its two rows and across the dummy columns), {{ "%.0f" % dec.wiring_um.column }} um for a column line and {{ "%.0f" % dec.wiring_um.clock }} um for the clock. The table below gives the loads.
+
+| corner | row line (fF) | column line (fF) | clock (fF) |
+|---|---|---|---|
+{%- for name, each in dec.loads.items() %}
+| {{ name }} | {{ "%.1f" % (each.row * 1e15) }} | {{ "%.1f" % (each.column * 1e15) }} | {{ "%.1f" % (each.clock * 1e15) }} |
+{%- endfor %}
+
+Each chain takes the fewest inverters of the parity that gives a positive line whose taper stays within {{ "%.0f" % dec.targets.taper_max }}, sized for the largest load over the corners. A row line takes {{ dec.row.drivers.R1.stages }} inverters at a taper of {{ "%.2f" % dec.row.drivers.R1.taper }}, and a column line {{ dec.column.drivers.C1.stages }} at {{ "%.2f" % dec.column.drivers.C1.taper }}. Wide inverters are drawn with fingers of at most 1.0 um for the nfet and 2.5 um for the pfet.
+
+## 13 Clock buffer and hold delay buffers
+
+The clock buffer drives CLK of every latch through an even chain of inverters. Its insertion delay must stay within {{ "%.0f" % (dec.targets.insertion_max * 1e12) }} ps at {{ dec.targets.slow }}, and the tool asks {{ "%.0f" % (dec.targets.insertion_share * 100) }} % of it of the schematic strip, which leaves the rest to the strip's own wiring. Each option below runs the column strip through every code at {{ dec.targets.slow }} with the clock load on CLK_LATCH, and the first that fits is taken.
+
+| stages | first stage, times the least inverter | insertion at {{ dec.targets.slow }} (ps) |
+|---|---|---|
+{%- for each in dec.tried.clock %}
+| {{ each.stages }} | {{ "%.0f" % each.first }} | {{ "%.0f" % (each.insertion_s * 1e12) }} |
+{%- endfor %}
+
+The buffer takes {{ dec.choice.clock_stages }} stages with a first stage {{ "%.0f" % dec.choice.clock_first }} times the least inverter.
+
+The latches close on the CLK edge that launches B, so the shortest path from a B pin to a line must outlast the clock insertion delay at {{ dec.targets.fast }}, with {{ "%.0f" % (dec.targets.hold_margin * 1e12) }} ps to spare. The latch's closing time is negative at every corner, but it depends on the slope of SEL, so the hold target takes no credit for it. Each B input passes two inverters, the first of them long. The table below gives the lengths tried at {{ dec.targets.fast }}, both strips run through every code.
+
+| first inverter L (um) | shortest path (ps) | needed (ps) |
+|---|---|---|
+{%- for each in dec.tried.delay %}
+| {{ each.length }} | {{ "%.0f" % (each.shortest_s * 1e12) }} | {{ "%.0f" % (each.needed_s * 1e12) }} |
+{%- endfor %}
+
+The delay buffers take L = {{ dec.choice.delay_length }} um. The table below gives the schematic strips with these sizes at every corner. The paths run from the 50 % point of a B change to the 50 % point of the line.
+
+| corner | row shortest (ps) | row longest (ps) | column shortest (ps) | column longest (ps) | clock insertion (ps) |
+|---|---|---|---|---|---|
+{%- for name, row in dec.schematic.row.items() %}
+{%- set column = dec.schematic.column[name] %}
+| {{ name }} | {{ "%.0f" % (row.shortest_s * 1e12) }} | {{ "%.0f" % (row.longest_s * 1e12) }} | {{ "%.0f" % (column.shortest_s * 1e12) }} | {{ "%.0f" % (column.longest_s * 1e12) }} | {{ "%.0f" % (column.insertion_s * 1e12) }} |
+{%- endfor %}
+
+## 14 Predicted edges
+
+The tool predicts the 10-90 % rise and fall of every gate output as A C / (K W / L), with A of section 9, K at the device's own length, and W that of the stack's devices over their count in series. C is the inputs that the node drives, its line load, {{ "%.0f" % (dec.targets.node_wiring * 1e15) }} fF of channel wire, and the drains of the gate itself, with the node inside a stack for an edge through that stack. The drain load per um of device width comes from the inverter bench of section 9 run at a second load, since A was fitted with the bench's load alone and holds the fit inverter's own drains. The table below gives it.
+
+| corner | drain load (fF per um) |
+|---|---|
+{%- for name, value in dec.drain_load.items() %}
+| {{ name }} | {{ "%.3f" % (value * 1e15) }} |
+{%- endfor %}
+
+The table below gives the predicted edges of the lines and of CLK_LATCH. The test suite holds every decoder output, line driver and clock stage to ngspice on the extracted strips within 30 % at every corner.
+
+| corner | row line rise (ps) | row line fall (ps) | column line rise (ps) | column line fall (ps) | CLK_LATCH rise (ps) | CLK_LATCH fall (ps) |
+|---|---|---|---|---|---|---|
+{%- for name in dec.loads %}
+{%- set row = dec.row.predicted.R1[name] %}
+{%- set column = dec.column.predicted.C1[name] %}
+{%- set clock = dec.column.predicted.CLK_LATCH[name] %}
+| {{ name }} | {{ "%.0f" % (row.rise_s * 1e12) }} | {{ "%.0f" % (row.fall_s * 1e12) }} | {{ "%.0f" % (column.rise_s * 1e12) }} | {{ "%.0f" % (column.fall_s * 1e12) }} | {{ "%.0f" % (clock.rise_s * 1e12) }} | {{ "%.0f" % (clock.fall_s * 1e12) }} |
+{%- endfor %}
+
+## 15 Switching sequence
+
+The logical rows fill the matrix centre-out. Logical row 0 sits next to the centre, and each later pair of rows takes the two places one step further out, one either side, so that a linear gradient of the unit current is cancelled pair by pair. The side that a pair fills first alternates. The columns follow the same sequence. The table below gives the physical position of each logical row and column among the active ones, counted from the bottom and from the left.
+
+| logical index | row position | column position |
+|---|---|---|
+{%- for row in sequence.rows %}
+| {{ loop.index0 }} | {{ row }} | {{ sequence.columns[loop.index0] }} |
+{%- endfor %}
+
+Each row line reaches its two rows through the fan-out in the row decoder strip.

@@ -34,13 +34,14 @@ The table below lists the make targets. Each writes only under build/, which is 
 | pelgrom | the Pelgrom fit from 200-device mismatch runs (build/pelgrom) |
 | record | the design record build/design/dac6.json, from the tables, the fit and operating points of the drawn devices |
 | build/design/bias_generator.json | the record with the bias line capacitors, sized from the extracted current core |
+| decoders | the record build/design/decoders.json with the decoder strips, line drivers, clock buffer and hold delay buffers, sized for the inputs of the extracted unit cell |
 | netlist | schematic netlists of the cells (build/netlist) |
 | layout | Magic scripts and GDS of the cells (build/layout, build/gds) |
 | extract | extracted netlists from signoff (build/extracted) |
 | bench | the benches of the current core, unit cell, bias generator and loads, and their reports in doc/ |
-| doc | the sizing datasheet doc/sizing.md, rendered from the record |
+| doc | the sizing datasheet doc/sizing.md, rendered from the bias generator's and the decoders' records |
 
-Every view is a file that make remakes only when the design record or its own generator has changed, so the stages of .ci/run build each view once. A cell alone is drawn with `python3 -m woolly_cells.layout build/design/dac6.json CELL`, and the same form of woolly_cells.netlist writes its schematic.
+Every view is a file that make remakes only when the design record or its own generator has changed, so the stages of .ci/run build each view once. A cell alone is drawn with `python3 -m woolly_cells.layout build/design/dac6.json CELL`, and the same form of woolly_cells.netlist writes its schematic. The bias generator is drawn from build/design/bias_generator.json and the two decoder strips from build/design/decoders.json.
 
 ## 4 Repository
 
@@ -48,7 +49,7 @@ The folders below hold the project.
 
 | folder | contents |
 |---|---|
-| woolly_cells/ | the tool: runner, tables, Pelgrom fit, drawn-device correction, sizing, netlist writer |
+| woolly_cells/ | the tool: runner, tables, Pelgrom fit, drawn-device correction, sizing, decoder sizing, matrix switching sequence, netlist writer |
 | woolly_cells/benches/ | the benches: shared waveform readers and report helpers, one module for each cell, and one for each of the unit cell's transition, closing and truth benches |
 | woolly_cells/layout/ | the layout writer: shared geometry and the Magic runner, and one module for each cell |
 | woolly_cells/templates/ | Jinja2 templates of schematics, decks and the sizing datasheet |

@@ -220,3 +220,100 @@ The switch, the cascode and RB of sections 1 to 5 hold the bound with this latch
 
 The unit cell bench report measures the same figures on the extracted cell.
 
+## 12 Decoders and line drivers
+
+Each strip decodes its bits into the thermometer lines T1 to T7 with one NAND2 or NOR2 a line at each bit above the lowest. Adding a bit m above the lines t of the lower bits gives m + t below the middle, m itself in the middle and m t above it. From positive lines the gates make the complements, !(m + t) = NOR2(m, t) and !(m t) = NAND2(m, t), and from complemented lines the positive ones, m + t = NAND2(!m, !t) and m t = NOR2(!m, !t), so the polarity changes from level to level and no line waits on an inverter. The middle line of the top level is the top bit itself, so T4 is the delayed B2 or B5 followed by its line driver alone. Every B input first passes its hold delay buffer of section 13.
+
+Every gate is sized from the same two conditions as the cell logic. Each input drives one nfet and one pfet, and each stack is balanced by the width ratio of section 10 times its count of devices in series. The table below gives the gates of least size.
+
+| gate | nfet W (um) | pfet W (um) | L (um) |
+|---|---|---|---|
+| inverter | 0.42 | 1.23 | 0.15 |
+| nand2 | 0.84 | 1.23 | 0.15 |
+| nor2 | 0.42 | 2.46 | 0.15 |
+
+A line driver is a chain of inverters from a gate of least size to the line. Its load is the inputs of the extracted unit cells on the line and the wire outside them. A ramp on each input of the extracted unit cell, with SEL switching so that the Miller charge is counted, gives the capacitance of each input as its charge over the supply. The table below gives them.
+
+| corner | ROW (fF) | ROW_NEXT (fF) | COLUMN (fF) | CLK (fF) |
+|---|---|---|---|---|
+| tt | 4.88 | 5.22 | 5.99 | 5.38 |
+| ss | 4.87 | 5.22 | 5.99 | 5.37 |
+| ff | 4.91 | 5.26 | 6.02 | 5.43 |
+
+A row line drives ROW in one row and ROW_NEXT in the row below it, 8 cells each, and a column line drives COLUMN in 8 cells. The wire outside the cells is estimated at 0.10 fF per um over 153 um for a row line (up the row strip between its two rows and across the dummy columns), 19 um for a column line and 265 um for the clock. The table below gives the loads.
+
+| corner | row line (fF) | column line (fF) | clock (fF) |
+|---|---|---|---|
+| tt | 96.1 | 49.8 | 370.7 |
+| ss | 96.1 | 49.8 | 370.0 |
+| ff | 96.7 | 50.1 | 374.0 |
+
+Each chain takes the fewest inverters of the parity that gives a positive line whose taper stays within 6, sized for the largest load over the corners. A row line takes 4 inverters at a taper of 2.66, and a column line 2 at 5.10. Wide inverters are drawn with fingers of at most 1.0 um for the nfet and 2.5 um for the pfet.
+
+## 13 Clock buffer and hold delay buffers
+
+The clock buffer drives CLK of every latch through an even chain of inverters. Its insertion delay must stay within 300 ps at ss, and the tool asks 85 % of it of the schematic strip, which leaves the rest to the strip's own wiring. Each option below runs the column strip through every code at ss with the clock load on CLK_LATCH, and the first that fits is taken.
+
+| stages | first stage, times the least inverter | insertion at ss (ps) |
+|---|---|---|
+| 2 | 4 | 272 |
+| 4 | 4 | 264 |
+| 2 | 8 | 206 |
+| 4 | 8 | 232 |
+| 2 | 16 | 159 |
+| 4 | 16 | 205 |
+
+The buffer takes 2 stages with a first stage 8 times the least inverter.
+
+The latches close on the CLK edge that launches B, so the shortest path from a B pin to a line must outlast the clock insertion delay at ff, with 100 ps to spare. The latch's closing time is negative at every corner, but it depends on the slope of SEL, so the hold target takes no credit for it. Each B input passes two inverters, the first of them long. The table below gives the lengths tried at ff, both strips run through every code.
+
+| first inverter L (um) | shortest path (ps) | needed (ps) |
+|---|---|---|
+| 0.15 | 165 | 226 |
+| 0.25 | 171 | 226 |
+| 0.5 | 195 | 226 |
+| 1.0 | 231 | 226 |
+| 2.0 | 286 | 226 |
+
+The delay buffers take L = 1.0 um. The table below gives the schematic strips with these sizes at every corner. The paths run from the 50 % point of a B change to the 50 % point of the line.
+
+| corner | row shortest (ps) | row longest (ps) | column shortest (ps) | column longest (ps) | clock insertion (ps) |
+|---|---|---|---|---|---|
+| tt | 374 | 639 | 337 | 600 | 158 |
+| ss | 597 | 929 | 551 | 873 | 206 |
+| ff | 260 | 457 | 231 | 431 | 126 |
+
+## 14 Predicted edges
+
+The tool predicts the 10-90 % rise and fall of every gate output as A C / (K W / L), with A of section 9, K at the device's own length, and W that of the stack's devices over their count in series. C is the inputs that the node drives, its line load, 1 fF of channel wire, and the drains of the gate itself, with the node inside a stack for an edge through that stack. The drain load per um of device width comes from the inverter bench of section 9 run at a second load, since A was fitted with the bench's load alone and holds the fit inverter's own drains. The table below gives it.
+
+| corner | drain load (fF per um) |
+|---|---|
+| tt | 0.538 |
+| ss | 0.544 |
+| ff | 0.563 |
+
+The table below gives the predicted edges of the lines and of CLK_LATCH. The test suite holds every decoder output, line driver and clock stage to ngspice on the extracted strips within 30 % at every corner.
+
+| corner | row line rise (ps) | row line fall (ps) | column line rise (ps) | column line fall (ps) | CLK_LATCH rise (ps) | CLK_LATCH fall (ps) |
+|---|---|---|---|---|---|---|
+| tt | 58 | 58 | 104 | 104 | 99 | 99 |
+| ss | 72 | 99 | 130 | 178 | 124 | 170 |
+| ff | 49 | 39 | 88 | 71 | 84 | 68 |
+
+## 15 Switching sequence
+
+The logical rows fill the matrix centre-out. Logical row 0 sits next to the centre, and each later pair of rows takes the two places one step further out, one either side, so that a linear gradient of the unit current is cancelled pair by pair. The side that a pair fills first alternates. The columns follow the same sequence. The table below gives the physical position of each logical row and column among the active ones, counted from the bottom and from the left.
+
+| logical index | row position | column position |
+|---|---|---|
+| 0 | 3 | 3 |
+| 1 | 4 | 4 |
+| 2 | 5 | 5 |
+| 3 | 2 | 2 |
+| 4 | 1 | 1 |
+| 5 | 6 | 6 |
+| 6 | 7 | 7 |
+| 7 | 0 | 0 |
+
+Each row line reaches its two rows through the fan-out in the row decoder strip.
