@@ -6,22 +6,11 @@ from woolly_cells import DesignError, matrix
 from woolly_cells.decoders import CLOCK_INPUT, CLOCK_OUTPUT
 from woolly_cells.layout.shared import M3_SPACE
 from woolly_cells.layout.strip import (
-    RUN, STUB, SUPPLY_TRUNK, TRUNK, VIA2, Box, Row, Strip, fill, gates, grid, pack)
+    STUB, SUPPLY_TRUNK, TRUNK, VIA2, WELL_MARGIN, Box, Row, Strip, fill, gates, grid, pack, slices)
 from woolly_cells.layout.unit_cell import COLUMN_X, UnitFloorplan
 
 SUPPLY_X    = {"VSSA": 300, "VSSD": 1200, "VDDD": 2300}    # trunk centres from each side edge
 HEIGHT_AIM  = 25_000     # nm, the strip height that the lower rows are balanced for
-
-
-def drivers(members, line):
-    """The driver chain of a line, first stage first."""
-    chain, net = [], line
-    while True:
-        found = [gate for gate in members if gate.output == net]
-        if not found or (chain and found[0].role != chain[0].role):
-            return chain
-        chain.insert(0, found[0])
-        net = found[0].inputs[0]
 
 
 def column_decoder(plan):
@@ -42,29 +31,25 @@ def column_decoder(plan):
     pin_x = dict((name, x) for name, x in pins if name in lines)
 
     # placement
-    top_row, feeders, used = [], [], set()
+    chains, rest = slices(members, lines)
+    top_row, feeders = [], []
     for line in sorted(lines, key=lambda name: pin_x[name]):
-        chain = drivers(members, line)
-        if not chain:
-            raise DesignError(f"no gate of the column decoder drives {line}")
+        chain = chains[line]
+        if chain[0].role == "logic":
+            feeders.append((chain.pop(0), pin_x[line]))
         span = sum(gate.width for gate in chain)
         top_row.append((chain[0], pin_x[line] - span // 2 + chain[0].width // 2))
         top_row += [(gate, None) for gate in chain[1:]]
-        used.update(gate.name for gate in chain)
-        source = [gate for gate in members if gate.output == chain[0].inputs[0]]
-        if source and source[0].role == "logic" and source[0].name not in used:
-            feeders.append((source[0], pin_x[line]))
-            used.add(source[0].name)
-    clock = [gate for gate in members if gate.role == "clock"][::-1]
-    rest = clock + [gate for gate in members if gate.name not in used and gate.role != "clock"]
+    clock = [gate for gate in rest if gate.role == "clock"][::-1]
+    rest = clock + [gate for gate in rest if gate.role != "clock"]
     room = HEIGHT_AIM - Row.height([gate for gate, _ in top_row])
     if feeders:
         room -= Row.height([gate for gate, _ in feeders])
     count = max(1, room // Row.height(rest)) if rest else 0
-    rows = [pack([(gate, None) for gate in row], 0, width) for row in (fill(rest, 0, width, count) if rest else [])]
+    rows = [pack([(gate, None) for gate in row], 0, width - WELL_MARGIN) for row in (fill(rest, 0, width - WELL_MARGIN, count) if rest else [])]
     if feeders:
-        rows.append(pack(feeders, 0, width))
-    rows.append(pack(top_row, 0, width))
+        rows.append(pack(feeders, 0, width - WELL_MARGIN))
+    rows.append(pack(top_row, 0, width - WELL_MARGIN))
     height = grid(sum(Row.height([gate for gate, _ in row]) for row in rows))
 
     strip = Strip(entry["cell"], width, height)

@@ -6,7 +6,8 @@ from woolly_cells import DesignError, matrix
 from woolly_cells.layout.current_core import Floorplan
 from woolly_cells.layout.shared import M3_SPACE
 from woolly_cells.layout.strip import (
-    RUN, RUN_END, STUB, SUPPLY_TRUNK, TRUNK, VIA2, Box, Row, Strip, Trunk, down, fill, gates, grid)
+    RUN, RUN_END, STUB, SUPPLY_TRUNK, TRUNK, VIA2, WELL_MARGIN, Box, Row, Strip, Trunk, down, fill, gates, grid, pack,
+    slices)
 from woolly_cells.layout.unit_cell import UnitFloorplan
 
 WIDTH_AIM    = 25_000     # nm, the strip width that the gate rows are packed for
@@ -40,18 +41,18 @@ def row_decoder(plan):
         raise DesignError(f"the row pins carry {', '.join(sorted(set(stubs)))} besides the lines, not one VDDD "
                           f"and one VSSD")
 
-    # rows
-    zone = 2 * TRUNK_PITCH + len(lines) * TRUNK_PITCH + EDGE_SPACE + TRUNK_PITCH
-    rows = fill(members, 0, max(WIDTH_AIM - zone, max(gate.width for gate in members)))
-    packed, lefts = [], []
-    for row in rows:
-        left, placed = 0, []
-        for gate in row:
-            placed.append((gate, left))
-            left += gate.width
-        packed.append(placed)
-        lefts.append(left)
-    end = grid(max(lefts))
+    # rows: one a line with its feeder and driver chain, ordered by the
+    # line's pins, and the shared logic in the middle
+    chains, rest = slices(members, lines)
+    middle = {line: sum(y for name, y in pins if name == line) / 2 for line in lines}
+    ordered = [chains[line] for line in sorted(lines, key=lambda name: middle[name])]
+    zone = (len(lines) + 3) * TRUNK_PITCH + EDGE_SPACE
+    room = max(WIDTH_AIM - zone, max(gate.width for gate in members))
+    shared = fill(rest, 0, room) if rest else []
+    half = len(ordered) // 2
+    rows = ordered[:half] + shared + ordered[half:]
+    packed = [pack([(gate, None) for gate in row], 0, room) for row in rows]
+    end = grid(max(left + gate.width for placed in packed for gate, left in placed) + WELL_MARGIN)
     needed = sum(Row.height(row) for row in rows)
     if needed > top:
         raise DesignError(f"the row decoder's {len(rows)} gate rows need {needed / 1000:g} um, more than the "

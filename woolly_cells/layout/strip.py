@@ -43,6 +43,7 @@ TRUNK         = 400           # m3 trunk width
 SUPPLY_TRUNK  = 800
 TRUNK_STEP    = 50            # search step for a free trunk place
 STUB          = 600           # length of a labelled pin stub
+WELL_MARGIN   = 200           # last slice to the rail ends, which take in the generator's well round its pfets
 TRUNK_END     = 100           # trunk past the band of tracks, for the m3 enclosure of the end via 2
 
 
@@ -212,6 +213,32 @@ class Gate:
 
 def column(drawing, x, y0, y1):
     drawing.paint("m1", x - COLUMN_METAL, y0, x + COLUMN_METAL, y1)
+
+
+def drivers(members, line):
+    """The driver chain of a line, first stage first, and the logic gate that feeds it, or None."""
+    chain, net = [], line
+    while True:
+        found = [gate for gate in members if gate.output == net]
+        if not found or (chain and found[0].role != chain[0].role):
+            break
+        chain.insert(0, found[0])
+        net = found[0].inputs[0]
+    if not chain:
+        raise DesignError(f"no gate drives {line}")
+    return chain, (found[0] if found and found[0].role == "logic" else None)
+
+
+def slices(members, lines):
+    """{line: [feeder and driver gates]} with each gate in one slice at most, and the gates left over."""
+    found, used = {}, set()
+    for line in lines:
+        chain, feeder = drivers(members, line)
+        if feeder is not None and feeder.name not in used:
+            chain.insert(0, feeder)
+        found[line] = chain
+        used.update(gate.name for gate in chain)
+    return found, [gate for gate in members if gate.name not in used]
 
 
 def gates(record, side):
