@@ -37,7 +37,7 @@ def fake_magic(folder, body):
 
 @pytest.mark.parametrize("cell", ["current_core", "dummy_cell"])
 def test_every_port_is_labelled_on_metal_of_the_top_cell(cell, provisional, tmp_path):
-    shapes, labels = painted(layout.scripts(provisional, tmp_path)[cell])
+    shapes, labels = painted(layout.scripts(provisional, tmp_path, cells=[cell])[cell])
     assert sorted(text for text, _, _ in labels) == sorted(ports(cell, provisional))
     for text, layer, box in labels:
         assert layer in METALS, text
@@ -46,7 +46,7 @@ def test_every_port_is_labelled_on_metal_of_the_top_cell(cell, provisional, tmp_
 
 def test_outputs_and_bias_lines_are_metal_3_straps_over_the_cell(provisional, tmp_path):
     plan = layout.Floorplan(provisional)
-    shapes, labels = painted(layout.scripts(provisional, tmp_path)["current_core"])
+    shapes, labels = painted(layout.scripts(provisional, tmp_path, cells=["current_core"])["current_core"])
     for text, layer, box in labels:
         if text in ("OUTP", "OUTN", "VB_SRC", "VB_CAS"):
             strap = next(shape for shape in shapes["m3"] if inside(box, shape))
@@ -65,7 +65,7 @@ def test_drains_lie_on_the_side_edges_of_the_abutment_box(provisional, tmp_path)
 def test_fingers_are_one_generated_device(provisional, tmp_path):
     record = copy.deepcopy(provisional)
     record["devices"]["source"].update(w=2.0, l=2.0, fingers=2)
-    script = layout.scripts(record, tmp_path)["current_core"]
+    script = layout.scripts(record, tmp_path, cells=["current_core"])["current_core"]
     assert re.search(r"device sky130_fd_pr__nfet_01v8 XSRC \{w 2 l 2 nf 2 ", script)
     assert len(re.findall(r"^    device ", script, re.M)) == 4
 
@@ -118,11 +118,11 @@ def test_a_complaint_on_stderr_is_an_error(provisional, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(fake_magic(tmp_path, "echo 'Unrecognized layer: foo' >&2")))
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
     with pytest.raises(DesignError, match="Unrecognized layer"):
-        layout.write(provisional, tmp_path / "layout", tmp_path / "gds")
+        layout.write(provisional, tmp_path / "layout", tmp_path / "gds", cells=["current_core"])
 
 
 def test_a_run_that_writes_no_gds_is_an_error(provisional, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(fake_magic(tmp_path, "exit 0")))
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
     with pytest.raises(DesignError, match="stopped before the end"):
-        layout.write(provisional, tmp_path / "layout", tmp_path / "gds")
+        layout.write(provisional, tmp_path / "layout", tmp_path / "gds", cells=["current_core"])

@@ -5,7 +5,7 @@
 import sys
 
 from woolly_cells import record as design_record
-from woolly_cells.layout import Floorplan, UnitFloorplan, write
+from woolly_cells.layout import CELLS, Floorplan, UnitFloorplan, write
 
 path  = sys.argv[1] if len(sys.argv) > 1 else design_record.RECORD
 cells = sys.argv[2:]
@@ -19,3 +19,7 @@ if not cells or "current_core" in cells:
 if not cells or "unit_cell" in cells:
     unit = UnitFloorplan(record)
     print(f"unit cell {unit.width / 1000:g} x {unit.top / 1000:g} um")
+for cell in ("row_decoder", "column_decoder"):
+    if not cells or cell in cells:
+        outline = CELLS[cell](Floorplan(record)).outline
+        print(f"{cell.replace('_', ' ')} strip {outline.x1 / 1000:g} x {outline.y1 / 1000:g} um")
