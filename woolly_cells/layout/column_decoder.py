@@ -46,7 +46,8 @@ def column_decoder(plan):
     if feeders:
         room -= Row.height([gate for gate, _ in feeders])
     count = max(1, room // Row.height(rest)) if rest else 0
-    rows = [pack([(gate, None) for gate in row], 0, width - WELL_MARGIN) for row in (fill(rest, 0, width - WELL_MARGIN, count) if rest else [])]
+    lower = fill(rest, 0, width - WELL_MARGIN, count) if rest else []
+    rows = [pack([(gate, None) for gate in row], 0, width - WELL_MARGIN) for row in lower]
     if feeders:
         rows.append(pack(feeders, 0, width - WELL_MARGIN))
     rows.append(pack(top_row, 0, width - WELL_MARGIN))

@@ -27,6 +27,7 @@ WELL_TOP      = 750
 ROW_TOP       = 880           # n-well 130 inside the row top, where the next row has its p-tap
 TAP_INSET     = 200           # tap contacts and rail vias inside the rail ends
 NSD_INSET     = 180           # n-tap inside the n-well ends
+RAIL_REACH    = 120           # source columns into their rail
 METAL_SPACE   = 140           # m1 and m2
 TRACK_EDGE    = 160           # nfet bottom to the first track, and last track to the pfet top
 TRACK_PITCH   = 420
@@ -180,7 +181,7 @@ class Gate:
             terminals.append(Terminal(net, ((x, nb + TRACK_EDGE, row.pfet_top - TRACK_EDGE),)))
 
         # sources and output
-        rails = (row.vssd[1] - 120, row.vddd[0] + 120)
+        rails = (row.vssd[1] - RAIL_REACH, row.vddd[0] + RAIL_REACH)
         if self.kind == "inverter":
             outputs = columns[1::2]
             for x in columns[0::2]:
