@@ -23,7 +23,7 @@ BENCHER   := woolly_cells/benches/__init__.py woolly_cells/benches/shared.py
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS   := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-BENCH     := $(addprefix build/bench/,current_core.json bias_generator.json loads.json unit_cell.json)
+BENCH     := $(addprefix build/bench/,current_core.json bias_generator.json loads.json unit_cell.json decoders.json)
 
 export PYTHONHASHSEED := 0
 
@@ -115,6 +115,12 @@ build/bench/unit_cell.json: build/extracted/unit_cell.spice $(wildcard woolly_ce
                             $(NETLISTER) $(RECORD) $(wildcard woolly_cells/templates/unit_cell*.j2) \
                             woolly_cells/templates/current_core.spice.j2
 	$(PYTHON) -m woolly_cells.benches.unit_cell
+
+build/bench/decoders.json: $(addprefix build/extracted/,row_decoder.spice column_decoder.spice) \
+                           build/bench/unit_cell.json woolly_cells/benches/decoders.py \
+                           woolly_cells/benches/decoder_strip.py $(BENCHER) $(DECODERS) \
+                           woolly_cells/templates/decoder_bench.sp.j2 woolly_cells/templates/decoder_strip.spice.j2
+	$(PYTHON) -m woolly_cells.benches.decoders
 
 netlist: $(NETLISTS)
 
