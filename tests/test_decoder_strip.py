@@ -165,7 +165,6 @@ def test_line_that_never_switches_reads_wrong_at_every_code_above_it():
     assert {row["code"] for row in wrong} == {3, 4, 5, 6, 7}
 
 
-@pytest.mark.xfail(strict=True, reason="truth reads the lines with np.interp and does not refuse a NaN")
 def test_truth_refuses_a_wave_with_nan():
     waves = strip_waves()
     waves["c2"][len(waves["time"]) // 3] = math.nan
@@ -288,7 +287,6 @@ def test_edges_refuse_a_wave_with_nan():
         decoder_strip.edges(waves, "c7", VDD)
 
 
-@pytest.mark.xfail(strict=True, reason="the readers take a missing wave as a KeyError, not a DesignError")
 @pytest.mark.parametrize("reader", ["truth", "path_delays", "insertion", "edges"])
 def test_readers_refuse_a_run_without_the_wave(reader):
     waves = strip_waves()

@@ -166,16 +166,12 @@ def test_shared_inverter_is_made_once():
     assert len(strip.gates) == 1
 
 
-MISSING_CHECK = pytest.mark.xfail(strict=True, reason="structure does not check that the segmentation bits "
-                                                      "are present and whole counts")
-
-
 @pytest.mark.parametrize("segmentation", [
     pytest.param({"row_bits": 0, "column_bits": 3},    id="none"),
     pytest.param({"row_bits": 3, "column_bits": -1},   id="negative"),
-    pytest.param({"row_bits": 2.5, "column_bits": 3},  id="fraction", marks=MISSING_CHECK),
-    pytest.param({"row_bits": True, "column_bits": 3}, id="boolean",  marks=MISSING_CHECK),
-    pytest.param({"column_bits": 3},                   id="missing",  marks=MISSING_CHECK),
+    pytest.param({"row_bits": 2.5, "column_bits": 3},  id="fraction"),
+    pytest.param({"row_bits": True, "column_bits": 3}, id="boolean"),
+    pytest.param({"column_bits": 3},                   id="missing"),
 ])
 def test_structure_refuses_a_garbled_segmentation(segmentation):
     with pytest.raises(DesignError):
@@ -229,7 +225,6 @@ def test_stage_count_refuses_a_load_ratio_that_is_not_positive(ratio):
         decoders.stage_count(ratio, 0)
 
 
-@pytest.mark.xfail(strict=True, reason="stage_count takes a parity of 2 and returns 3 stages")
 def test_stage_count_refuses_a_parity_other_than_even_or_odd():
     with pytest.raises(DesignError):
         decoders.stage_count(10.0, 2)
@@ -289,8 +284,6 @@ def test_unknown_gate_kind_is_refused():
         decoders.gate_devices("nand3", 1.0, RATIO)
 
 
-@pytest.mark.xfail(strict=True, reason="gate_devices does not check the pfet width ratio: 0 and -1 give "
-                                       "least-width pfets and NaN raises ValueError")
 @pytest.mark.parametrize("ratio", [0.0, -1.0, math.nan])
 def test_gate_devices_refuse_a_width_ratio_that_is_not_positive(ratio):
     with pytest.raises(DesignError):
@@ -365,8 +358,6 @@ def test_recorded_loads_follow_from_the_recorded_inputs():
         assert found[corner] == near(loads, rel=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="line_loads takes a missing cell input as a KeyError and a NaN one "
-                                       "into the loads without a check")
 @pytest.mark.parametrize("change", ["missing", "nan"])
 def test_line_loads_refuse_a_missing_or_garbled_cell_input(change):
     cell = dict(CELL)

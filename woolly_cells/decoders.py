@@ -108,6 +108,8 @@ def thermometer(strip, bits):
 
 def stage_count(ratio, parity, taper_max=TAPER_MAX):
     """Fewest inverters of the given parity (0 even, 1 odd) whose taper stays within taper_max."""
+    if parity not in (0, 1) or isinstance(parity, bool):
+        raise DesignError(f"a driver parity of {parity!r}; it is 0 for even and 1 for odd")
     if not np.isfinite(ratio) or ratio <= 0:
         raise DesignError(f"a driver load ratio of {ratio}")
     count = max(1, math.ceil(math.log(max(ratio, 1.0)) / math.log(taper_max) - 1e-9))
@@ -118,9 +120,23 @@ def stage_count(ratio, parity, taper_max=TAPER_MAX):
     return count
 
 
+def segmentation(record):
+    """Row and column bit counts of a record, each a whole count of one or more."""
+    found = record.get("segmentation")
+    if not isinstance(found, dict):
+        raise DesignError("design record lacks segmentation")
+    counts = []
+    for key in ("row_bits", "column_bits"):
+        value = found.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise DesignError(f"segmentation.{key} = {value!r} is not a count of bits")
+        counts.append(value)
+    return counts
+
+
 def structure(record):
     """Row and column strips as gates without sizes, from the segmentation."""
-    rows, columns = record["segmentation"]["row_bits"], record["segmentation"]["column_bits"]
+    rows, columns = segmentation(record)
     found = {}
     for side, first, count, letter in (("row", columns, rows, "R"), ("column", 0, columns, "C")):
         strip = Strip(f"{side}_decoder")
@@ -155,6 +171,8 @@ def gate_devices(kind, scale, ratio, length=logic.LOGIC_LENGTH):
         raise DesignError(f"no gate of kind {kind}")
     if not np.isfinite(scale) or scale < 1:
         raise DesignError(f"a gate scale of {scale}")
+    if not np.isfinite(ratio) or ratio <= 0:
+        raise DesignError(f"a pfet to nfet width ratio of {ratio}")
     nfets, pfets = SERIES[kind]
     width = logic.LEAST_WIDTH * scale
     widths = {"nfet": nfets * width, "pfet": pfets * ratio * width}
@@ -316,6 +334,10 @@ def line_loads(record, inputs, wires):
     rows, columns = record["matrix"]["rows"], record["matrix"]["columns"]
     found = {}
     for name, cell in inputs.items():
+        for key in ("row", "row_next", "column", "clk"):
+            value = cell.get(key)
+            if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+                raise DesignError(f"the cell input {key} at {name} is {value!r}, not a capacitance")
         found[name] = {"row":    columns * (cell["row"] + cell["row_next"]) + WIRE_CAP * wires["row"],
                        "column": rows * cell["column"] + WIRE_CAP * wires["column"],
                        "clock":  rows * columns * cell["clk"] + WIRE_CAP * wires["clock"]}

@@ -87,14 +87,22 @@ def job(strip, netlist_path, corner, loads, folder, internal=(), slot=SLOT):
 
 # ---- figures ---------------------------------------------------------------
 
+def wave(waves, name):
+    """One wave of a run with its time axis, checked as every reader here needs it."""
+    for key in ("time", name):
+        if key not in waves:
+            raise DesignError(f"the strip run wrote no {key}")
+    return trace(waves["time"], waves[name])
+
+
 def truth(waves, strip, vdd, slot=SLOT):
     """Codes whose lines do not read the thermometer value at the end of their slot."""
     sequence = codes(len(strip["bits"]))
-    time = waves["time"]
+    lines = {line: wave(waves, line.lower()) for line in strip["lines"]}
     wrong = []
     for index, code in enumerate(sequence):
         at = (index + 1) * slot - EDGE
-        read = [logic(float(np.interp(at, time, waves[line.lower()])), vdd) for line in strip["lines"]]
+        read = [logic(float(np.interp(at, *lines[line])), vdd) for line in strip["lines"]]
         if read != thermometer(code, len(strip["lines"])):
             wrong.append({"slot": index, "code": code, "read": read})
     return wrong
@@ -103,14 +111,14 @@ def truth(waves, strip, vdd, slot=SLOT):
 def path_delays(waves, strip, vdd, slot=SLOT):
     """Delay from the B change at 50 % to each line change at 50 %, for every line that changes."""
     sequence = codes(len(strip["bits"]))
-    time = waves["time"]
+    lines = {line: wave(waves, line.lower()) for line in strip["lines"]}
     delays = []
     for (at, code), before in zip(changes(sequence, slot), sequence):
         old, new = thermometer(before, len(strip["lines"])), thermometer(code, len(strip["lines"]))
         for line, was, now in zip(strip["lines"], old, new):
             if was == now:
                 continue
-            crossed = edge_time(time, waves[line.lower()], vdd / 2, now == 1, at, at + slot)
+            crossed = edge_time(*lines[line], vdd / 2, now == 1, at, at + slot)
             delays.append({"line": line, "from": before, "to": code, "rising": now == 1, "delay_s": crossed - at})
     if not delays:
         raise DesignError(f"{strip['cell']}: no line changed in the run")
@@ -119,7 +127,7 @@ def path_delays(waves, strip, vdd, slot=SLOT):
 
 def insertion(waves, vdd, slot=SLOT):
     """CLK to CLK_LATCH at 50 %, rising and falling, the longest of every edge in the run."""
-    time, clock, latch = trace(waves["time"], waves["clk"], waves["clk_latch"])
+    (time, clock), (_, latch) = wave(waves, "clk"), wave(waves, "clk_latch")
     found = {"rising": 0.0, "falling": 0.0}
     count = int(round((time[-1] - EDGE) / slot))
     for index in range(1, count):
@@ -135,17 +143,18 @@ def insertion(waves, vdd, slot=SLOT):
 
 def edges(waves, node, vdd, slot=SLOT):
     """Longest 10-90 % rise and fall of one node over the run."""
-    time, wave = trace(waves["time"], waves[node])
+    time, values = wave(waves, node)
     found = {"rise_s": 0.0, "fall_s": 0.0}
     count = int(round((time[-1] - EDGE) / slot))
     for index in range(1, count):
         start, stop = index * slot - EDGE, min((index + 1) * slot, time[-1])
-        high, low = wave[(time >= start) & (time <= stop)].max(), wave[(time >= start) & (time <= stop)].min()
+        inside = values[(time >= start) & (time <= stop)]
+        high, low = inside.max(), inside.min()
         if high - low < 0.8 * vdd:
             continue
         for key, rising in (("rise_s", True), ("fall_s", False)):
             try:
-                value = transition_time(time, wave, 0.0, vdd, rising, start, stop)
+                value = transition_time(time, values, 0.0, vdd, rising, start, stop)
             except DesignError:
                 continue
             found[key] = max(found[key], value)

@@ -66,9 +66,3 @@ A test case that fails stays in the suite, marked as an expected failure with st
 |---|---|
 | tests/test_tables.py::test_pfet_lookup_agrees_with_an_operating_point[short_strong] | the tables hold the model's own gm, and a short pfet in strong inversion has a terminal gm about 5 % lower through its series resistance |
 | tests/test_bench_unit_cell_truth.py::test_extracted_truth_table_holds[ss-1e-09] | with CLK low, the latch outputs of the extracted unit cell take about 1.4 ns after an input edge to settle within 10 % of the rails at ss, so slots of 1 ns are too short there. The bench uses slots of half a clock period. |
-| tests/test_decoders.py::test_structure_refuses_a_garbled_segmentation[fraction, boolean, missing] | the decoder structure takes the segmentation's bit counts unchecked: 2.5 bits raises TypeError, True is taken as one bit and a missing count raises KeyError |
-| tests/test_decoders.py::test_stage_count_refuses_a_parity_other_than_even_or_odd | stage_count takes a parity of 2 and returns 3 stages |
-| tests/test_decoders.py::test_gate_devices_refuse_a_width_ratio_that_is_not_positive | a pfet width ratio of 0 or -1 gives least-width pfets, and NaN raises ValueError |
-| tests/test_decoders.py::test_line_loads_refuse_a_missing_or_garbled_cell_input | a missing cell input raises KeyError and a NaN one gives NaN loads |
-| tests/test_decoder_strip.py::test_truth_refuses_a_wave_with_nan | truth reads the lines with np.interp at the slot ends, so a NaN anywhere else passes |
-| tests/test_decoder_strip.py::test_readers_refuse_a_run_without_the_wave | truth, path_delays, insertion and edges raise KeyError, not DesignError, for a wave that the run lacks |
