@@ -24,9 +24,10 @@ def lines(design, built, pairs, added=0.0, decaps=None, corner="ss"):
 
 def test_wiring_reads_the_pairs_of_the_cell():
     pairs = decoupling.wiring(CASES / "extracted_core_coupling.spice")
-    assert pairs[("OUTP", "VB_SRC")] == pytest.approx(3e-16)
-    assert pairs[("VB_CAS", "VB_SRC")] == pytest.approx(1.5e-15)
-    assert decoupling.line_wiring(pairs, "VB_SRC") == pytest.approx(3e-16 + 2e-15)
+    # approx() alone would pass any femtofarad value through its absolute floor of 1e-12
+    assert pairs[("OUTP", "VB_SRC")] == pytest.approx(3e-16, rel=1e-6, abs=0)
+    assert pairs[("VB_CAS", "VB_SRC")] == pytest.approx(1.5e-15, rel=1e-6, abs=0)
+    assert decoupling.line_wiring(pairs, "VB_SRC") == pytest.approx(3e-16 + 2e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("case", ["extracted_core_garbled.spice", "extracted_core_no_subckt.spice",
