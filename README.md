@@ -51,7 +51,7 @@ The folders below hold the project.
 |---|---|
 | woolly_cells/ | the tool: runner, tables, Pelgrom fit, drawn-device correction, sizing, decoder sizing, matrix switching sequence, netlist writer |
 | woolly_cells/benches/ | the benches: shared waveform readers and report helpers, one module for each cell, and one for each of the unit cell's transition, closing and truth benches |
-| woolly_cells/layout/ | the layout writer: shared geometry and the Magic runner, and one module for each cell |
+| woolly_cells/layout/ | the layout writer: shared geometry and the Magic runner, the gate rows and routing of the decoder strips, and one module for each cell |
 | woolly_cells/templates/ | Jinja2 templates of schematics, decks and the sizing datasheet |
 | signoff/ | dac6.toml, the locked limits copied from the specification, and the pending list |
 | doc/ | sizing datasheet, bench reports, design review table and CI times |
