@@ -390,12 +390,13 @@ PREDICTED_LOADS   = {"tt": {"row": 100e-15, "column": 50e-15, "clock": 300e-15},
                      "ss": {"row": 900e-15, "column": 900e-15, "clock": 900e-15}}
 PREDICTED_FACTORS = {"tt": {"a_n": 2.0, "a_p": 2.4}, "ss": {"a_n": 9.0, "a_p": 9.0}}
 PREDICTED_DRAINS  = {"tt": 0.5e-15, "ss": 9e-15}
+NO_SLOPE          = {"tt": 0.0, "ss": 0.0}
 
 
-def predicted(gates, lines=("R1",)):
+def predicted(gates, lines=("R1",), shares=NO_SLOPE, wiring=None, input_edge=None):
     strips = {"row": {"gates": gates, "lines": list(lines)}}
     return decoders.predict(strips, PREDICTED_LOADS, PREDICTED_FACTORS, PREDICTED_TABLES, [SS, TT],
-                            PREDICTED_DRAINS)["row"]
+                            PREDICTED_DRAINS, shares, wiring, input_edge)["row"]
 
 
 def test_inverter_edges_against_a_hand_calculation():
@@ -441,6 +442,100 @@ def test_stacked_edges_take_the_stack_node_and_the_series_width():
     assert found["rise_s"] == near(2.4 * freed * load / (200e-6 * 0.15 * 1.22 / 0.15), rel=1e-12)
     assert found["fall_s"] == near(2.0 * freed * (load + 0.5e-15 * 2 * 0.84)
                                             / (400e-6 * 0.15 * (0.84 / 2) / 0.15), rel=1e-12)
+
+
+def test_slower_input_edge_of_the_opposite_sense_adds_its_share():
+    first  = gate("inverter", "DRIVE_R1_1", ["T1_3"], "DRIVE_R1_1", (0.42, 1), (1.22, 1))
+    second = gate("inverter", "DRIVE_R1_2", ["DRIVE_R1_1"], "R1", (0.6, 2), (1.8, 2))
+    shares = {"tt": 0.2, "ss": 0.1}
+    sharp = predicted([first, second])
+    found = predicted([first, second], shares=shares, input_edge=50e-12)
+
+    # The first stage sees the pin's edge; the second the first's own edges, a rise for its fall
+    assert found["DRIVE_R1_1"]["tt"]["rise_s"] == near(sharp["DRIVE_R1_1"]["tt"]["rise_s"] + 0.2 * 50e-12, rel=1e-12)
+    assert found["R1"]["tt"]["rise_s"] == near(sharp["R1"]["tt"]["rise_s"]
+                                               + 0.2 * found["DRIVE_R1_1"]["tt"]["fall_s"], rel=1e-12)
+    assert found["R1"]["tt"]["fall_s"] == near(sharp["R1"]["tt"]["fall_s"]
+                                               + 0.2 * found["DRIVE_R1_1"]["tt"]["rise_s"], rel=1e-12)
+
+
+def test_slower_of_two_inputs_is_taken_in_both_orders():
+    slow = gate("inverter", "SLOW", ["B0"], "SLOW", (0.42, 1), (1.22, 1))
+    fast = gate("inverter", "FAST", ["B1"], "FAST", (4.2, 1), (1.22 * 2, 1))
+    for inputs in (["SLOW", "FAST"], ["FAST", "SLOW"]):
+        nand = gate("nand2", "LEVEL2_1", inputs, "R1", (0.84, 1), (1.22, 1))
+        found = predicted([slow, fast, nand], shares={"tt": 0.5, "ss": 0.5})
+        sharp = predicted([slow, fast, nand])
+        assert found["R1"]["tt"]["rise_s"] == near(sharp["R1"]["tt"]["rise_s"]
+                                                   + 0.5 * found["SLOW"]["tt"]["fall_s"], rel=1e-12)
+
+
+def test_extracted_wiring_replaces_the_estimate():
+    first = gate("inverter", "DRIVE_R1_1", ["T1_3"], "DRIVE_R1_1", (0.42, 1), (1.22, 1))
+    found = predicted([first], wiring={"row": {"drive_r1_1": 7e-15}})["DRIVE_R1_1"]["tt"]
+    assert found["load_f"] == near(7e-15 + 0.5e-15 * 1.64, rel=1e-12)
+    unwired = predicted([first], wiring={"row": {}})["DRIVE_R1_1"]["tt"]
+    assert unwired["load_f"] == near(0.5e-15 * 1.64, rel=1e-12)
+
+
+# ---- slope share -----------------------------------------------------------
+
+def test_slope_share_is_the_mean_of_both_edges():
+    fast = {"rise_time": 100e-12, "fall_time": 80e-12}
+    late = {"rise_time": 140e-12, "fall_time": 100e-12}
+    assert decoders.slope_share(fast, late, 400e-12) == near((40e-12 + 20e-12) / 2 / 400e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("late", [{"rise_time": 100e-12, "fall_time": 100e-12},
+                                  {"rise_time": 90e-12, "fall_time": 100e-12},
+                                  {"rise_time": math.nan, "fall_time": 100e-12},
+                                  {"fall_time": 100e-12}],
+                         ids=["no change", "faster", "nan", "missing"])
+def test_slope_share_refuses_a_run_that_does_not_slow(late):
+    with pytest.raises(DesignError):
+        decoders.slope_share({"rise_time": 100e-12, "fall_time": 80e-12}, late, 400e-12)
+
+
+# ---- extracted wiring and loads beyond the strip ---------------------------
+
+def test_node_wiring_sums_every_capacitor_on_a_net(tmp_path):
+    path = tmp_path / "strip.spice"
+    path.write_text(".subckt row_decoder B3 R1 VDDD\nX0 R1 b3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                    "C0 B3 R1 1e-15\nC1 R1 VDDD 2e-15\nC2 t1_3 VDDD 0.5e-15\n.ends row_decoder\n")
+    found = decoders.node_wiring(path, "row_decoder")
+    assert found["r1"] == near(3e-15, rel=1e-12)
+    assert found["b3"] == near(1e-15, rel=1e-12)
+    assert found["vddd"] == near(2.5e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", [".subckt row_decoder R1\nC0 R1 0 garbled\n.ends\n",
+                                  ".subckt other R1\nC0 R1 0 1e-15\n.ends\n",
+                                  ".subckt row_decoder R1\n.ends\n"], ids=["garbled", "no cell", "no wiring"])
+def test_node_wiring_refuses_a_bad_netlist(tmp_path, text):
+    path = tmp_path / "strip.spice"
+    path.write_text(text)
+    with pytest.raises(DesignError):
+        decoders.node_wiring(path, "row_decoder")
+
+
+def test_node_wiring_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(DesignError):
+        decoders.node_wiring(tmp_path / "none.spice", "row_decoder")
+
+
+def test_loads_beyond_the_strip_drop_the_wire_inside():
+    loads = {"tt": {"row": 100e-15, "column": 50e-15, "clock": 300e-15}}
+    wires = {"inside": {"row": 120.0, "column": 0.0, "clock": 0.0}}
+    found = decoders.beyond(loads, wires)["tt"]
+    assert found["row"] == near(100e-15 - decoders.WIRE_CAP * 120.0, rel=1e-12)
+    assert found["column"] == 50e-15 and found["clock"] == 300e-15
+
+
+@pytest.mark.parametrize("wires", [{}, {"inside": {"row": 2000.0, "column": 0.0, "clock": 0.0}}],
+                         ids=["no inside part", "more wire than load"])
+def test_loads_beyond_the_strip_refuse_a_bad_estimate(wires):
+    with pytest.raises(DesignError):
+        decoders.beyond({"tt": {"row": 100e-15, "column": 50e-15, "clock": 300e-15}}, wires)
 
 
 # ---- drain load ------------------------------------------------------------

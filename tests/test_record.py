@@ -2,7 +2,7 @@
 # test_record.py: the built design record holds its targets
 # ----------------------------------------------------------------------------
 
-from woolly_cells import decoupling, netlist, record, sizing, spice
+from woolly_cells import decoders, decoupling, netlist, record, sizing, spice
 
 
 def test_record_has_every_corner(design):
@@ -34,10 +34,12 @@ def test_load_rises_at_the_slow_hot_corner(design):
 
 
 def test_schematic_carries_the_record_sizes(tmp_path):
-    design = record.load(decoupling.RECORD)
+    design = dict(record.load(decoupling.RECORD), decoders=record.load(decoders.RECORD)["decoders"])
     text = {path.stem: path.read_text() for path in netlist.write(design, tmp_path)}
     source = design["devices"]["source"]
     assert f"w={source['w']} l={source['l']}" in text["current_core"].replace("  ", " ")
     assert text["dummy_cell"].count("VSSA VSSA VSSA VSSA") == 4
     capacitor = design["decoupling"]["VB_SRC"]
     assert f"w={round(capacitor['w'] * capacitor['fingers'], 4)} l={capacitor['l']} nf={capacitor['fingers']}" in text["bias_generator"]
+    delay = design["decoders"]["row"]["gates"][0]
+    assert delay["name"].startswith("DELAY_") and f"l={delay['nfet']['l']} " in text["row_decoder"]

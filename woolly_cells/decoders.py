@@ -322,7 +322,25 @@ def wiring(record):
     across = 2 * ring * unit.width / 1000
     return {"row":    height + across + GUARD_GAP,
             "column": GUARD_GAP + ring * core.height / 1000,
-            "clock":  height + GUARD_GAP + rows * across}
+            "clock":  height + GUARD_GAP + rows * across,
+            "inside": {"row": height, "column": 0.0, "clock": 0.0}}
+
+
+def beyond(loads, wires):
+    """The loads less the part of their wire that lies inside the strips, {corner: {line: F}}.
+
+    A bench of an extracted strip carries the strip's own wiring already, so
+    it loads the lines with the rest only.
+    """
+    inside = wires.get("inside")
+    if not isinstance(inside, dict):
+        raise DesignError("the wiring estimate does not say which part lies inside the strips")
+    found = {}
+    for name, each in loads.items():
+        found[name] = {key: value - WIRE_CAP * inside[key] for key, value in each.items()}
+        if any(not value > 0 for value in found[name].values()):
+            raise DesignError(f"a load beyond the strip at {name} is not positive: {found[name]}")
+    return found
 
 
 def line_loads(record, inputs, wires):
@@ -455,15 +473,70 @@ def stack_width(gate, device):
     return 2 * total_width(gate[device]) if count > 1 else 0.0
 
 
-def predict(strips, loads, factors, tables, corners, drains):
+def slopes(corners, light=10e-12, slow=500e-12):
+    """Share of an input edge that reaches the output edge, {corner: s}, from one inverter at two input ramps.
+
+    With t = t0 + s tin, where t0 is the edge from a fast ramp, the fit
+    inverter run with a slow ramp gives s, the mean of its rise and fall.
+    tin is the 10-90 % time of the ramp.
+    """
+    def deck(corner, ramp):
+        return spice.render("inverter_slope.sp.j2", header=spice.header(corner), vdd=corner.vdd, ramp=ramp,
+                            load=logic.FIT_LOAD, nfet=logic.device(logic.NFET, logic.FIT_WIDTHS["nfet"], logic.LOGIC_LENGTH),
+                            pfet=logic.device(logic.PFET, logic.FIT_WIDTHS["pfet"], logic.LOGIC_LENGTH))
+
+    jobs = [(deck(corner, ramp), spice.RUNS / "sizing" / "slope" / f"{corner.name}_{index}", ["rise_time", "fall_time"])
+            for corner in corners for index, ramp in enumerate((light, slow))]
+    results = iter(spice.run_many(jobs))
+    found = {}
+    for corner in corners:
+        fast, late = next(results).figures, next(results).figures
+        found[corner.name] = slope_share(fast, late, 0.8 * (slow - light), corner.name)
+    return found
+
+
+def slope_share(fast, late, edge, corner_name="the corner"):
+    values = []
+    for key in ("rise_time", "fall_time"):
+        first, second = fast.get(key), late.get(key)
+        if first is None or second is None or not np.isfinite(first) or not np.isfinite(second):
+            raise DesignError(f"the slope bench at {corner_name} gave no {key}")
+        if not second > first > 0:
+            raise DesignError(f"the slope bench at {corner_name}: a slower input did not slow the {key} "
+                              f"({first:.3e} s, then {second:.3e} s)")
+        values.append((second - first) / edge)
+    return float(np.mean(values))
+
+
+def node_wiring(path, cell):
+    """{net: F} of the wiring capacitance on each net of an extracted strip, names in lower case."""
+    from woolly_cells import decoupling
+
+    found = {}
+    for pair, value in decoupling.wiring(path, cell, lines=()).items():
+        for net in pair:
+            found[net.lower()] = found.get(net.lower(), 0.0) + value
+    if not found:
+        raise DesignError(f"{path} holds no wiring capacitance in {cell}")
+    return found
+
+
+def predict(strips, loads, factors, tables, corners, drains, shares, wiring=None, input_edge=None):
     """Predicted 10-90 % rise and fall of every gate output, {side: {node: {corner: {rise_s, fall_s}}}}.
 
-    Each edge is A C / (K W / L): A of the process factors freed of the fit
-    inverter's own drain load, K at the device's own length, W that of the
-    stack's devices over their count in series, and C the inputs that the
-    node drives, its line load, the channel wire and the gate's own drains,
-    with the node inside a stack for an edge through that stack.
+    Each edge is first A C / (K W / L): A of the process factors freed of the
+    fit inverter's own drain load, K at the device's own length, W that of
+    the stack's devices over their count in series, and C the inputs that
+    the node drives, its load beyond the strip, its wire and the gate's own
+    drains, with the node inside a stack for an edge through that stack. The
+    wire is NODE_WIRING before layout and the extracted one after, given as
+    wiring[side]. Then s times the slower input edge of the opposite sense
+    adds to it, in signal order from the B pins and CLK, whose edges are
+    input_edge.
     """
+    from woolly_cells.benches.shared import EDGE
+
+    input_edge = 0.8 * EDGE if input_edge is None else input_edge
     fit_width = logic.FIT_WIDTHS["nfet"] + logic.FIT_WIDTHS["pfet"]
     found = {}
     for side, strip in strips.items():
@@ -474,7 +547,8 @@ def predict(strips, loads, factors, tables, corners, drains):
             rows = {}
             for corner in corners:
                 name = corner.name
-                load = NODE_WIRING + drains[name] * drain_width(gate)
+                wire = NODE_WIRING if wiring is None else wiring[side].get(gate["output"].lower(), 0.0)
+                load = wire + drains[name] * drain_width(gate)
                 load += sum(input_capacitance(other, tables, name, corner.vdd)
                             for other in strip["gates"] if gate["output"] in other["inputs"])
                 if gate["output"] in strip["lines"]:
@@ -485,15 +559,39 @@ def predict(strips, loads, factors, tables, corners, drains):
                 freed = logic.FIT_LOAD / (logic.FIT_LOAD + drains[name] * fit_width)
                 k_n = logic.drive(tables[("nfet_01v8", name)], nfet["l"], corner.vdd)
                 k_p = logic.drive(tables[("pfet_01v8", name)], pfet["l"], corner.vdd)
-                rise = load + drains[name] * stack_width(gate, "pfet")
-                fall = load + drains[name] * stack_width(gate, "nfet")
-                rows[name] = {
-                    "rise_s": logic.edge(each["a_p"] * freed, k_p, total_width(pfet) / pfets, pfet["l"], rise),
-                    "fall_s": logic.edge(each["a_n"] * freed, k_n, total_width(nfet) / nfets, nfet["l"], fall),
-                    "load_f": load}
+                rise = logic.edge(each["a_p"] * freed, k_p, total_width(pfet) / pfets, pfet["l"],
+                                  load + drains[name] * stack_width(gate, "pfet"))
+                fall = logic.edge(each["a_n"] * freed, k_n, total_width(nfet) / nfets, nfet["l"],
+                                  load + drains[name] * stack_width(gate, "nfet"))
+                # Every gate here inverts: a falling input raises the output, a rising one lowers it.
+                falling = max(outputs[node][name]["fall_s"] if node in outputs else input_edge
+                              for node in gate["inputs"])
+                rising = max(outputs[node][name]["rise_s"] if node in outputs else input_edge
+                             for node in gate["inputs"])
+                rows[name] = {"rise_s": rise + shares[name] * falling, "fall_s": fall + shares[name] * rising,
+                              "step_rise_s": rise, "step_fall_s": fall, "load_f": load}
             outputs[gate["output"]] = rows
         found[side] = outputs
     return found
+
+
+def extracted_prediction(record, paths, corners=None, table_set=None):
+    """Predicted edges of extracted strips, {side: {node: {corner: ...}}}, from their own wiring.
+
+    paths holds the extracted netlist of each strip; each line then carries
+    its load beyond the strip.
+    """
+    from woolly_cells import tables as gm_id_tables
+
+    corners = corners or spice.corners()
+    table_set = table_set or gm_id_tables.ensure()
+    strips = record["decoders"]
+    for key in ("beyond", "drain_load", "slope_share"):
+        if key not in strips:
+            raise DesignError(f"the decoders record lacks {key}; run make decoders")
+    wiring = {side: node_wiring(path, strips[side]["cell"]) for side, path in paths.items()}
+    return predict({side: strips[side] for side in paths}, strips["beyond"], record["process"]["factors"],
+                   table_set, corners, strips["drain_load"], strips["slope_share"], wiring)
 
 
 # ---- design ----------------------------------------------------------------
@@ -513,13 +611,14 @@ def design(record, corners=None, table_set=None):
         for name, figures in rows.items():
             if figures["wrong"]:
                 raise DesignError(f"the {side} strip reads wrong at {name}: {figures['wrong'][:2]}")
-    drains = self_loads(corners)
-    predicted = predict(strips, loads, record["process"]["factors"], table_set, corners, drains)
+    drains, shares = self_loads(corners), slopes(corners)
+    predicted = predict(strips, loads, record["process"]["factors"], table_set, corners, drains, shares)
     for side, strip in strips.items():
         strip["predicted"] = predicted[side]
     return dict(record, decoders={
         **strips,
-        "cell_inputs": inputs, "drain_load": drains, "wiring_um": wires, "wire_cap": WIRE_CAP, "loads": loads, "choice": choice,
+        "cell_inputs": inputs, "drain_load": drains, "slope_share": shares, "wiring_um": wires,
+        "beyond": beyond(loads, wires), "wire_cap": WIRE_CAP, "loads": loads, "choice": choice,
         "tried": tried, "schematic": {side: {name: {key: value for key, value in figures.items() if key != "edges"}
                                              for name, figures in rows.items()} for side, rows in final.items()},
         "targets": {"insertion_max": INSERTION_MAX, "insertion_share": INSERTION_SHARE,

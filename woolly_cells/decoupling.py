@@ -35,7 +35,7 @@ CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 # ---- extracted coupling ----------------------------------------------------
 
-def wiring(path=EXTRACTED, cell="current_core"):
+def wiring(path=EXTRACTED, cell="current_core", lines=LINES):
     """{(net, net): farads} of the wiring capacitors of one extracted cell, names sorted in each pair."""
     path = Path(path)
     if not path.is_file():
@@ -59,7 +59,7 @@ def wiring(path=EXTRACTED, cell="current_core"):
             pairs[key] = pairs.get(key, 0.0) + value
     if not found:
         raise DesignError(f"{path} holds no subcircuit {cell}")
-    missing = [line for line in LINES if not any(line in pair for pair in pairs)]
+    missing = [line for line in lines if not any(line in pair for pair in pairs)]
     if missing:
         raise DesignError(f"{path} gives no wiring capacitance on {', '.join(missing)}")
     return pairs

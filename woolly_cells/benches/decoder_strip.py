@@ -199,18 +199,23 @@ def internal_nodes(strip):
     return [node for node in compared_nodes(strip) if node not in strip["ports"]]
 
 
-def prediction_misses(strip, figures, corner_name, agreement=AGREEMENT):
-    """Edges whose prediction lies more than the agreement away from the run, with the ratio of each."""
+def prediction_misses(predicted, strip, figures, corner_name, agreement=AGREEMENT):
+    """Edges whose prediction lies more than the agreement away from the run, with the ratio of each.
+
+    predicted[node][corner] holds rise_s and fall_s.
+    """
     missed = []
     for node in compared_nodes(strip):
         if node not in figures["edges"]:
             raise DesignError(f"{strip['cell']}: the run holds no edges of {node}")
-        predicted = strip["predicted"][node][corner_name]
+        if node not in predicted or corner_name not in predicted[node]:
+            raise DesignError(f"{strip['cell']}: no prediction of {node} at {corner_name}")
+        predicted_node = predicted[node][corner_name]
         for key in ("rise_s", "fall_s"):
             measured = figures["edges"][node][key]
-            ratio = predicted[key] / measured
+            ratio = predicted_node[key] / measured
             if not np.isfinite(ratio) or abs(ratio - 1) > agreement:
-                missed.append({"node": node, "edge": key, "predicted_s": predicted[key], "measured_s": measured,
+                missed.append({"node": node, "edge": key, "predicted_s": predicted_node[key], "measured_s": measured,
                                "ratio": ratio})
     return missed
 

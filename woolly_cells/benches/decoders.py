@@ -43,11 +43,15 @@ def measure(record):
     missing = [str(path) for path in sets["extracted"].values() if not path.is_file()]
     if missing:
         raise DesignError(f"no extracted strip at {', '.join(missing)}; run make extract")
+    predictions = {"schematic": {side: strips[side]["predicted"] for side in SIDES},
+                   "extracted": decoders.extracted_prediction(record, sets["extracted"], corners)}
     jobs, plan = [], []
     for label, paths in sets.items():
+        # The extracted strips carry their own wiring, so their lines take the load beyond them.
+        chosen = strips["loads"] if label == "schematic" else strips["beyond"]
         for side in SIDES:
             for corner in corners:
-                loads = {"line": strips["loads"][corner.name][side], "clock": strips["loads"][corner.name]["clock"]}
+                loads = {"line": chosen[corner.name][side], "clock": chosen[corner.name]["clock"]}
                 jobs.append(job(strips[side], paths[side], corner, loads,
                                 spice.RUNS / "bench" / "decoders" / label / side, internal_nodes(strips[side])))
                 plan.append((label, side, corner))
@@ -57,8 +61,9 @@ def measure(record):
     found = {label: {side: {} for side in SIDES} for label in sets}
     for (label, side, corner), result in zip(plan, results):
         row = figures(result, strips[side], corner, internal_nodes(strips[side]))
-        row["misses"] = prediction_misses(strips[side], row, corner.name)
-        row["ratios"] = [strips[side]["predicted"][node][corner.name][key] / row["edges"][node][key]
+        predicted = predictions[label][side]
+        row["misses"] = prediction_misses(predicted, strips[side], row, corner.name)
+        row["ratios"] = [predicted[node][corner.name][key] / row["edges"][node][key]
                          for node in compared_nodes(strips[side]) for key in ("rise_s", "fall_s")]
         found[label][side][corner.name] = row
     return {"corners": [corner.name for corner in corners], "sets": found, "runs": len(jobs), "seconds": seconds,
@@ -122,7 +127,8 @@ def report(record, result, path=REPORT):
         f"{SLOT * 1e9:g} ns, half a clock period at 100 MS/s, with edges of {EDGE * 1e12:.0f} ps. On the column",
         "strip CLK rises with every odd change of the code and falls with every even one. Every line and",
         "CLK_LATCH carry the record's load of the matrix as one capacitor, which the sizing datasheet",
-        f"(section 12) gives. The figures come from the run {run}.")
+        "(section 12) gives. An extracted strip carries its own wiring, so its row lines take that load less",
+        f"the estimated wire inside the strip. The figures come from the run {run}.")
     lines += paragraph("The runs cover the schematic strips and the extracted ones (build/extracted/row_decoder.spice",
                        "and build/extracted/column_decoder.spice), whose wiring inside the strip is extracted.")
 
@@ -171,8 +177,11 @@ def report(record, result, path=REPORT):
     lines += ["## 4 Edges against their prediction", ""]
     lines += paragraph(
         "Each decoder output, line driver and clock stage has a predicted 10-90 % rise and fall (sizing",
-        "datasheet, section 14). The run takes the longest of each over the codes. The table gives, for each",
-        f"strip and corner, the range of predicted over measured and the edges outside {AGREEMENT * 100:.0f} %.")
+        "datasheet, section 14). The run takes the longest of each over the codes. The schematic strips are",
+        "held to the prediction made before layout, with its estimate of the wire on each node, and the",
+        "extracted strips to the one made from their extracted wiring. The table gives, for each strip and",
+        f"corner, the range of predicted over measured and the edges outside {AGREEMENT * 100:.0f} %. The",
+        "schematic strips carry no wire and no drain areas, so the estimate before layout runs long there.")
     lines += ["| netlist | strip | corner | edges | least ratio | greatest ratio | outside |",
               "|---|---|---|---|---|---|---|"]
     for label, sides in result["sets"].items():

@@ -296,7 +296,7 @@ The clock buffer drives CLK of every latch through an even chain of inverters. I
 
 The buffer takes {{ dec.choice.clock_stages }} stages with a first stage {{ "%.0f" % dec.choice.clock_first }} times the least inverter.
 
-The latches close on the CLK edge that launches B, so the shortest path from a B pin to a line must outlast the clock insertion delay at {{ dec.targets.fast }}, with {{ "%.0f" % (dec.targets.hold_margin * 1e12) }} ps to spare. The latch's closing time is negative at every corner, but it depends on the slope of SEL, so the hold target takes no credit for it. Each B input passes two inverters, the first of them long. The table below gives the lengths tried at {{ dec.targets.fast }}, both strips run through every code.
+The latches close on the CLK edge that launches B, so the shortest path from a B pin to a line must outlast the clock insertion delay at {{ dec.targets.fast }}, with {{ "%.0f" % (dec.targets.hold_margin * 1e12) }} ps to spare. The unit cell bench report gives the latch's closing time, which is negative at every corner, but it depends on the slope of SEL, so the hold target takes no credit for it. Each B input passes two inverters, the first of them long. The table below gives the lengths tried at {{ dec.targets.fast }}, both strips run through every code.
 
 | first inverter L (um) | shortest path (ps) | needed (ps) |
 |---|---|---|
@@ -315,15 +315,17 @@ The delay buffers take L = {{ dec.choice.delay_length }} um. The table below giv
 
 ## 14 Predicted edges
 
-The tool predicts the 10-90 % rise and fall of every gate output as A C / (K W / L), with A of section 9, K at the device's own length, and W that of the stack's devices over their count in series. C is the inputs that the node drives, its line load, {{ "%.0f" % (dec.targets.node_wiring * 1e15) }} fF of channel wire, and the drains of the gate itself, with the node inside a stack for an edge through that stack. The drain load per um of device width comes from the inverter bench of section 9 run at a second load, since A was fitted with the bench's load alone and holds the fit inverter's own drains. The table below gives it.
+The tool predicts the 10-90 % rise and fall of every gate output in two steps. The first is the edge for a sharp input, A C / (K W / L), with A of section 9, K at the device's own length, and W that of the stack's devices over their count in series. C is the inputs that the node drives, its line load, the wire, and the drains of the gate itself, with the node inside a stack for an edge through that stack. The second adds s times the slower edge of the gate's inputs in the opposite sense, in signal order from the B pins and CLK, whose edges are those of the bench. Before layout the wire is {{ "%.0f" % (dec.targets.node_wiring * 1e15) }} fF a node. For the extracted strips it is each net's wiring capacitance in the extracted netlist, and each line then carries its load beyond the strip.
 
-| corner | drain load (fF per um) |
-|---|---|
+Two process figures enter beside A and K, and both come from the inverter bench of section 9 run once more. A was fitted with the bench's load alone, so it holds the fit inverter's own drains: a second load gives the drain load per um of device width. An input ramp of 10 ps and one of 500 ps give s. The table below gives both.
+
+| corner | drain load (fF per um) | slope share s |
+|---|---|---|
 {%- for name, value in dec.drain_load.items() %}
-| {{ name }} | {{ "%.3f" % (value * 1e15) }} |
+| {{ name }} | {{ "%.3f" % (value * 1e15) }} | {{ "%.3f" % dec.slope_share[name] }} |
 {%- endfor %}
 
-The table below gives the predicted edges of the lines and of CLK_LATCH. The test suite holds every decoder output, line driver and clock stage to ngspice on the extracted strips within 30 % at every corner.
+The table below gives the edges of the lines and of CLK_LATCH predicted before layout. The test suite compares the prediction for the extracted strips with ngspice on them for every decoder output, line driver and clock stage at every corner, against an agreement of 30 %. The decoder bench report gives the agreement and names the edges that miss it.
 
 | corner | row line rise (ps) | row line fall (ps) | column line rise (ps) | column line fall (ps) | CLK_LATCH rise (ps) | CLK_LATCH fall (ps) |
 |---|---|---|---|---|---|---|

@@ -265,7 +265,7 @@ The clock buffer drives CLK of every latch through an even chain of inverters. I
 
 The buffer takes 2 stages with a first stage 8 times the least inverter.
 
-The latches close on the CLK edge that launches B, so the shortest path from a B pin to a line must outlast the clock insertion delay at ff, with 100 ps to spare. The latch's closing time is negative at every corner, but it depends on the slope of SEL, so the hold target takes no credit for it. Each B input passes two inverters, the first of them long. The table below gives the lengths tried at ff, both strips run through every code.
+The latches close on the CLK edge that launches B, so the shortest path from a B pin to a line must outlast the clock insertion delay at ff, with 100 ps to spare. The unit cell bench report gives the latch's closing time, which is negative at every corner, but it depends on the slope of SEL, so the hold target takes no credit for it. Each B input passes two inverters, the first of them long. The table below gives the lengths tried at ff, both strips run through every code.
 
 | first inverter L (um) | shortest path (ps) | needed (ps) |
 |---|---|---|
@@ -285,21 +285,23 @@ The delay buffers take L = 1.0 um. The table below gives the schematic strips wi
 
 ## 14 Predicted edges
 
-The tool predicts the 10-90 % rise and fall of every gate output as A C / (K W / L), with A of section 9, K at the device's own length, and W that of the stack's devices over their count in series. C is the inputs that the node drives, its line load, 1 fF of channel wire, and the drains of the gate itself, with the node inside a stack for an edge through that stack. The drain load per um of device width comes from the inverter bench of section 9 run at a second load, since A was fitted with the bench's load alone and holds the fit inverter's own drains. The table below gives it.
+The tool predicts the 10-90 % rise and fall of every gate output in two steps. The first is the edge for a sharp input, A C / (K W / L), with A of section 9, K at the device's own length, and W that of the stack's devices over their count in series. C is the inputs that the node drives, its line load, the wire, and the drains of the gate itself, with the node inside a stack for an edge through that stack. The second adds s times the slower edge of the gate's inputs in the opposite sense, in signal order from the B pins and CLK, whose edges are those of the bench. Before layout the wire is 1 fF a node. For the extracted strips it is each net's wiring capacitance in the extracted netlist, and each line then carries its load beyond the strip.
 
-| corner | drain load (fF per um) |
-|---|---|
-| tt | 0.538 |
-| ss | 0.544 |
-| ff | 0.563 |
+Two process figures enter beside A and K, and both come from the inverter bench of section 9 run once more. A was fitted with the bench's load alone, so it holds the fit inverter's own drains: a second load gives the drain load per um of device width. An input ramp of 10 ps and one of 500 ps give s. The table below gives both.
 
-The table below gives the predicted edges of the lines and of CLK_LATCH. The test suite holds every decoder output, line driver and clock stage to ngspice on the extracted strips within 30 % at every corner.
+| corner | drain load (fF per um) | slope share s |
+|---|---|---|
+| tt | 0.538 | 0.129 |
+| ss | 0.544 | 0.089 |
+| ff | 0.563 | 0.169 |
+
+The table below gives the edges of the lines and of CLK_LATCH predicted before layout. The test suite holds the prediction for the extracted strips to ngspice on them within 30 % for every decoder output, line driver and clock stage at every corner, and the decoder bench report gives the agreement.
 
 | corner | row line rise (ps) | row line fall (ps) | column line rise (ps) | column line fall (ps) | CLK_LATCH rise (ps) | CLK_LATCH fall (ps) |
 |---|---|---|---|---|---|---|
-| tt | 58 | 58 | 104 | 104 | 99 | 99 |
-| ss | 72 | 99 | 130 | 178 | 124 | 170 |
-| ff | 49 | 39 | 88 | 71 | 84 | 68 |
+| tt | 67 | 67 | 120 | 120 | 114 | 114 |
+| ss | 82 | 106 | 148 | 191 | 140 | 181 |
+| ff | 58 | 49 | 103 | 89 | 98 | 84 |
 
 ## 15 Switching sequence
 
