@@ -3,10 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
-
-from pathlib import Path
 
 from woolly_cells import BUILD, DesignError, logic, run_stamp, spice
 
@@ -32,7 +31,7 @@ CLOCK_OPTIONS   = ((2, 4.0), (4, 4.0), (2, 8.0), (4, 8.0), (2, 16.0), (4, 16.0))
 WIRE_CAP        = 0.1e-15   # F per um of a line on metal 2 or 3 between its neighbours
 GUARD_GAP       = 10.0      # um from a strip's edge across the guard rings to the matrix
 
-# ---- cell inputs -----------------------------------------------------------
+# ---- cell input bench ------------------------------------------------------
 
 # Each measured edge switches the cell's SEL, so the charge holds the Miller
 # part as well; ROW is measured with ROW_NEXT high for that reason.
