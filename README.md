@@ -38,7 +38,7 @@ The table below lists the make targets. Each writes only under build/, which is 
 | netlist | schematic netlists of the cells (build/netlist) |
 | layout | Magic scripts and GDS of the cells (build/layout, build/gds) |
 | extract | extracted netlists from signoff (build/extracted) |
-| bench | the benches of the current core, unit cell, bias generator and loads, and their reports in doc/ |
+| bench | the benches of the current core, unit cell, bias generator, loads and decoder strips, and their reports in doc/ |
 | doc | the sizing datasheet doc/sizing.md, rendered from the bias generator's and the decoders' records |
 
 Every view is a file that make remakes only when the design record or its own generator has changed, so the stages of .ci/run build each view once. A cell alone is drawn with `python3 -m woolly_cells.layout build/design/dac6.json CELL`, and the same form of woolly_cells.netlist writes its schematic. The bias generator is drawn from build/design/bias_generator.json and the two decoder strips from build/design/decoders.json.
