@@ -87,11 +87,11 @@ def predicted(decoded, built):
 # A slow input edge stretches the output more than the slope model's share where the
 # gate's own edge is short against it, and less where two inputs race.
 EDGE_MISSES = {
-    ("row", "ss"):    "DRIVE_R4_1 rises in 199 ps against 128 ps predicted; its input comes from the long delay stage",
-    ("row", "ff"):    "T3_3 rises in 84 ps against 110 ps predicted",
-    ("column", "tt"): "T1_3 falls in 90 ps against 134 ps predicted",
-    ("column", "ss"): "T1_3 falls in 141 ps against 184 ps predicted",
-    ("column", "ff"): "T1_3 falls in 65 ps against 113 ps and T7_3 rises in 98 ps against 141 ps predicted",
+    ("row", "ss"):    "DRIVE_R4_1 rise predicted at 0.65 times the run; its input comes from the long delay stage",
+    ("row", "ff"):    "T3_3 rise predicted at 1.31 times the run",
+    ("column", "tt"): "T1_3 fall predicted at 1.48 times the run",
+    ("column", "ss"): "T1_3 fall predicted at 1.30 times the run",
+    ("column", "ff"): "T1_3 fall predicted at 1.74 times and T7_3 rise at 1.43 times the run",
 }
 
 

@@ -346,3 +346,78 @@ def test_line_rise_agrees_with_ngspice(measured):
 def test_strip_run_reads_right(measured):
     strip, corner, result = measured
     assert decoder_strip.truth(result.data(decoder_strip.DATA), strip, corner.vdd) == []
+
+
+# ---- judgement -------------------------------------------------------------
+
+JUDGED = {"sources": ["T1_2", "B1_DELAY2"], "ports": ["B0", "C1", "VDDD"],
+          "gates": [{"output": "C1", "role": "driver"}, {"output": "DRIVE_C1_1", "role": "driver"},
+                    {"output": "B0_DELAY1", "role": "delay"}], "cell": "column_decoder"}
+MEASURED = 100e-12
+
+
+def judged_run(**ratios):
+    """A run whose every compared edge takes MEASURED, and predictions at the given ratios, 1 elsewhere."""
+    nodes = decoder_strip.compared_nodes(JUDGED)
+    figures = {"edges": {node: {"rise_s": MEASURED, "fall_s": MEASURED} for node in nodes}}
+    predicted = {node: {"tt": {"rise_s": MEASURED * ratios.get(node, 1.0), "fall_s": MEASURED}} for node in nodes}
+    return predicted, figures
+
+
+def test_compared_nodes_are_the_sources_and_the_driver_outputs():
+    assert decoder_strip.compared_nodes(JUDGED) == ["T1_2", "B1_DELAY2", "C1", "DRIVE_C1_1"]
+    assert decoder_strip.internal_nodes(JUDGED) == ["T1_2", "B1_DELAY2", "DRIVE_C1_1"]
+
+
+@pytest.mark.parametrize("ratio, misses", [(1.2999, 0), (1.3001, 1), (0.7001, 0), (0.6999, 1)])
+def test_prediction_just_inside_and_just_past_the_agreement(ratio, misses):
+    predicted, figures = judged_run(C1=ratio)
+    found = decoder_strip.prediction_misses(predicted, JUDGED, figures, "tt")
+    assert len(found) == misses
+    if misses:
+        assert found[0]["node"] == "C1" and found[0]["edge"] == "rise_s"
+        assert found[0]["ratio"] == near(ratio)
+
+
+def test_a_measured_edge_that_is_not_a_number_is_a_miss():
+    predicted, figures = judged_run()
+    figures["edges"]["T1_2"]["fall_s"] = math.nan
+    assert [each["node"] for each in decoder_strip.prediction_misses(predicted, JUDGED, figures, "tt")] == ["T1_2"]
+
+
+@pytest.mark.parametrize("drop", ["run", "prediction", "corner"])
+def test_prediction_check_without_its_data_fails(drop):
+    predicted, figures = judged_run()
+    if drop == "run":
+        del figures["edges"]["C1"]
+    elif drop == "prediction":
+        del predicted["C1"]
+    with pytest.raises(DesignError):
+        decoder_strip.prediction_misses(predicted, JUDGED, figures, "ss" if drop == "corner" else "tt")
+
+
+@pytest.mark.parametrize("closing, margin", [(-300e-12, 100e-12), (0.0, 100e-12), (40e-12, 60e-12)])
+def test_hold_margin_credits_no_negative_closing_time(closing, margin):
+    assert decoder_strip.hold_margin(250e-12, 150e-12, closing) == near(margin)
+
+
+def test_hold_margin_just_either_side_of_zero():
+    assert decoder_strip.hold_margin(150.1e-12, 150e-12, -1e-10) > 0
+    assert decoder_strip.hold_margin(149.9e-12, 150e-12, -1e-10) < 0
+
+
+@pytest.mark.parametrize("values", [(math.nan, 1e-10, 0.0), (2e-10, math.inf, 0.0), (2e-10, 1e-10, math.nan)])
+def test_hold_margin_refuses_a_value_that_is_not_a_number(values):
+    with pytest.raises(DesignError):
+        decoder_strip.hold_margin(*values)
+
+
+def test_setup_margin_just_either_side_of_the_half_period():
+    assert decoder_strip.setup_margin(SLOT - 500e-12 - 0.1e-12, 500e-12) > 0
+    assert decoder_strip.setup_margin(SLOT - 500e-12 + 0.1e-12, 500e-12) < 0
+
+
+@pytest.mark.parametrize("values", [(math.nan, 5e-10), (1e-9, math.nan), (-1e-12, 5e-10), (1e-9, -1e-12)])
+def test_setup_margin_refuses_a_bad_value(values):
+    with pytest.raises(DesignError):
+        decoder_strip.setup_margin(*values)

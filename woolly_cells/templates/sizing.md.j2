@@ -255,6 +255,8 @@ The unit cell bench report measures the same figures on the extracted cell.
 
 ## 12 Decoders and line drivers
 
+Sections 12 to 15 are written from the decoders' record, made by {{ dec.run }}.
+
 Each strip decodes its bits into the thermometer lines T1 to T{{ dec.row.lines | length }} with one NAND2 or NOR2 a line at each bit above the lowest. Adding a bit m above the lines t of the lower bits gives m + t below the middle, m itself in the middle and m t above it. From positive lines the gates make the complements, !(m + t) = NOR2(m, t) and !(m t) = NAND2(m, t), and from complemented lines the positive ones, m + t = NAND2(!m, !t) and m t = NOR2(!m, !t), so the polarity changes from level to level and no line waits on an inverter. The middle line of the top level is the top bit itself, so T4 is the delayed B2 or B5 followed by its line driver alone. Every B input first passes its hold delay buffer of section 13.
 
 Every gate is sized from the same two conditions as the cell logic. Each input drives one nfet and one pfet, and each stack is balanced by the width ratio of section 10 times its count of devices in series. The table below gives the gates of least size.

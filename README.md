@@ -60,14 +60,14 @@ The folders below hold the project.
 
 ## 5 Known misses
 
-A test case that fails stays in the suite, marked as an expected failure with strict=True, so that CI reports it as a miss and fails once it starts to pass. The cases below are listed misses.
+A test case that fails stays in the suite, marked as an expected failure with strict=True, so that CI reports it as a miss and fails once it starts to pass. The cases below are listed misses. The decoder strip ratios are those of the decoder bench report, which names its run.
 
 | test | what misses |
 |---|---|
 | tests/test_tables.py::test_pfet_lookup_agrees_with_an_operating_point[short_strong] | the tables hold the model's own gm, and a short pfet in strong inversion has a terminal gm about 5 % lower through its series resistance |
 | tests/test_bench_unit_cell_truth.py::test_extracted_truth_table_holds[ss-1e-09] | with CLK low, the latch outputs of the extracted unit cell take about 1.4 ns after an input edge to settle within 10 % of the rails at ss, so slots of 1 ns are too short there. The bench uses slots of half a clock period. |
-| tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[row-ss] | DRIVE_R4_1 rises in 199 ps against 128 ps predicted. Its input comes from the long delay stage, and a slow input stretches the edge more than the slope share of the inverter bench where the gate's own edge is short against it |
-| tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[row-ff] | T3_3 rises in 84 ps against 110 ps predicted |
-| tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[column-tt] | T1_3 falls in 90 ps against 134 ps predicted. The prediction takes the slower input's edge, while the faster input can end the race |
-| tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[column-ss] | T1_3 falls in 141 ps against 184 ps predicted |
-| tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[column-ff] | T1_3 falls in 65 ps against 113 ps, and T7_3 rises in 98 ps against 141 ps predicted |
+| tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[row-ss] | the rise of DRIVE_R4_1 is predicted at 0.65 times the run. Its input comes from the long delay stage, and a slow input stretches the edge more than the slope share of the inverter bench where the gate's own edge is short against it |
+| tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[row-ff] | the rise of T3_3 is predicted at 1.31 times the run |
+| tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[column-tt] | the fall of T1_3 is predicted at 1.48 times the run. The prediction takes the slower input's edge, while the faster input can end the race |
+| tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[column-ss] | the fall of T1_3 is predicted at 1.30 times the run |
+| tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[column-ff] | the fall of T1_3 is predicted at 1.74 times and the rise of T7_3 at 1.43 times the run |
