@@ -1,6 +1,6 @@
 # dac6 cell sizing
 
-This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-23 at commit 0ad6ab9. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
+This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-23 at commit bf018a2 with local changes. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
 
 ## 1 Design
 
@@ -116,7 +116,7 @@ In the first layout of the current core, the output straps ran 0.74 um from the 
 
 The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the 63 cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, the conductances scaled by the ratios of section 6, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at 4 ns.
 
-Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The figures of this section come from the decoupling step, `make build/design/bias_generator.json` on 2026-12-23 at commit 0ad6ab9. The table below gives the lines at ss with the capacitors drawn.
+Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The figures of this section come from the decoupling step, `make build/design/bias_generator.json` on 2026-12-23 at commit 1af6811. The table below gives the lines at ss with the capacitors drawn.
 
 | line | gate load (pF) | wiring (pF) | capacitor (pF) | fingers x W / L (um) | kick (fC) |
 |---|---|---|---|---|---|
@@ -222,6 +222,8 @@ The unit cell bench report measures the same figures on the extracted cell.
 
 ## 12 Decoders and line drivers
 
+Sections 12 to 15 are written from the decoders' record, made by `make decoders` on 2026-12-23 at commit becb38a.
+
 Each strip decodes its bits into the thermometer lines T1 to T7 with one NAND2 or NOR2 a line at each bit above the lowest. Adding a bit m above the lines t of the lower bits gives m + t below the middle, m itself in the middle and m t above it. From positive lines the gates make the complements, !(m + t) = NOR2(m, t) and !(m t) = NAND2(m, t), and from complemented lines the positive ones, m + t = NAND2(!m, !t) and m t = NOR2(!m, !t), so the polarity changes from level to level and no line waits on an inverter. The middle line of the top level is the top bit itself, so T4 is the delayed B2 or B5 followed by its line driver alone. Every B input first passes its hold delay buffer of section 13.
 
 Every gate is sized from the same two conditions as the cell logic. Each input drives one nfet and one pfet, and each stack is balanced by the width ratio of section 10 times its count of devices in series. The table below gives the gates of least size.
@@ -295,7 +297,7 @@ Two process figures enter beside A and K, and both come from the inverter bench 
 | ss | 0.544 | 0.089 |
 | ff | 0.563 | 0.169 |
 
-The table below gives the edges of the lines and of CLK_LATCH predicted before layout. The test suite holds the prediction for the extracted strips to ngspice on them within 30 % for every decoder output, line driver and clock stage at every corner, and the decoder bench report gives the agreement.
+The table below gives the edges of the lines and of CLK_LATCH predicted before layout. The test suite compares the prediction for the extracted strips with ngspice on them for every decoder output, line driver and clock stage at every corner, against an agreement of 30 %. The decoder bench report gives the agreement and names the edges that miss it.
 
 | corner | row line rise (ps) | row line fall (ps) | column line rise (ps) | column line fall (ps) | CLK_LATCH rise (ps) | CLK_LATCH fall (ps) |
 |---|---|---|---|---|---|---|
