@@ -8,7 +8,8 @@ LIMITS    := signoff/dac6.limits.toml
 RECORD    := build/design/dac6.json
 DERIVED   := build/design/bias_generator.json
 DECODERS  := build/design/decoders.json
-CELLS     := current_core unit_cell dummy_cell bias_generator loads row_decoder column_decoder
+CELLS     := current_core unit_cell unit_cell_off dummy_cell bias_generator loads row_decoder column_decoder dac6
+SUBCELLS  := $(filter-out current_core dac6,$(CELLS))
 STAMP     := build/.installed
 SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py sizing.py drawn.py record.py \
                                     logic.py netlist.py benches/__init__.py benches/shared.py \
@@ -17,7 +18,7 @@ SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py
                                                  drawn_devices.sp.j2 inverter_bench.sp.j2 current_core.spice.j2 \
                                                  unit_cell.spice.j2 unit_cell_bench.sp.j2 unit_cell_sources.sp.j2)
 NETLISTER := woolly_cells/netlist.py woolly_cells/record.py
-LAYOUTER  := $(wildcard woolly_cells/layout/*.py) woolly_cells/record.py
+LAYOUTER  := $(filter-out woolly_cells/layout/dac6.py,$(wildcard woolly_cells/layout/*.py)) woolly_cells/record.py
 BENCHER   := woolly_cells/benches/__init__.py woolly_cells/benches/shared.py
 
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
@@ -65,6 +66,9 @@ build/netlist/%.spice: woolly_cells/templates/%.spice.j2 $(NETLISTER) $(RECORD)
 build/gds/%.gds: $(LAYOUTER) $(RECORD)
 	$(PYTHON) -m woolly_cells.layout $(RECORD) $*
 
+build/netlist/unit_cell_off.spice: woolly_cells/templates/unit_cell.spice.j2 $(NETLISTER) $(RECORD)
+	$(PYTHON) -m woolly_cells.netlist $(RECORD) unit_cell_off
+
 # The bias generator's capacitors are sized from the extracted current core,
 # so it is drawn from the record that the decoupling step extends.
 $(DERIVED): $(RECORD) build/extracted/current_core.spice woolly_cells/decoupling.py woolly_cells/drawn.py
@@ -92,6 +96,15 @@ build/netlist/row_decoder.spice build/netlist/column_decoder.spice: build/netlis
 
 build/gds/row_decoder.gds build/gds/column_decoder.gds: build/gds/%.gds: $(LAYOUTER) woolly_cells/matrix.py $(DECODERS)
 	$(PYTHON) -m woolly_cells.layout $(DECODERS) $*
+
+# The top places the drawn subcells and takes its sizes from all three records.
+build/netlist/dac6.spice: woolly_cells/templates/dac6.spice.j2 $(NETLISTER) woolly_cells/matrix.py \
+                          $(SUBCELLS:%=build/netlist/%.spice) $(DERIVED) $(DECODERS)
+	$(PYTHON) -m woolly_cells.netlist $(DERIVED) $(DECODERS) dac6
+
+build/gds/dac6.gds: woolly_cells/layout/dac6.py $(LAYOUTER) woolly_cells/matrix.py $(SUBCELLS:%=build/gds/%.gds) \
+                    $(DERIVED) $(DECODERS)
+	$(PYTHON) -m woolly_cells.layout $(DERIVED) $(DECODERS) dac6
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(CONFIG) $(LIMITS)
 	signoff extract $(CONFIG) $*

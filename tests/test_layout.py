@@ -58,8 +58,24 @@ def test_drains_lie_on_the_side_edges_of_the_abutment_box(provisional, tmp_path)
     left, right = plan.switches(plan.width)
     assert left.column(0) == 0 and right.column(right.fingers) == plan.width
     assert plan.width <= layout.PITCH
-    for script in layout.scripts(provisional, tmp_path, cells=["current_core", "dummy_cell"]).values():
-        assert f"    boundary 0.000 0.000 {plan.width / 1000:.3f} {plan.height / 1000:.3f}\n" in script
+    script = layout.scripts(provisional, tmp_path, cells=["current_core"])["current_core"]
+    assert f"    boundary 0.000 0.000 {plan.width / 1000:.3f} {plan.height / 1000:.3f}\n" in script
+
+
+def test_the_dummy_takes_the_unit_cells_width_and_the_cores_height(provisional, tmp_path):
+    unit = layout.UnitFloorplan(provisional)
+    script = layout.scripts(provisional, tmp_path, cells=["dummy_cell"])["dummy_cell"]
+    assert f"    boundary 0.000 0.000 {unit.width / 1000:.3f} {unit.height / 1000:.3f}\n" in script
+    assert unit.width > layout.Floorplan(provisional).width
+
+
+def test_the_dummys_straps_and_shields_lie_where_the_unit_cells_do(provisional, tmp_path):
+    scripts = layout.scripts(provisional, tmp_path, cells=["unit_cell", "dummy_cell"])
+    strips = []
+    for cell in ("unit_cell", "dummy_cell"):
+        shapes, _ = painted(scripts[cell])
+        strips.append(sorted({(shape[0], shape[2]) for shape in shapes["m3"] if shape[1] == 0}))
+    assert strips[0] == strips[1]
 
 
 def test_fingers_are_one_generated_device(provisional, tmp_path):

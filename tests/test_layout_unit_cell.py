@@ -235,9 +235,16 @@ def test_magic_draws_the_devices_where_the_script_expects_them(provisional, tmp_
 def test_other_cells_do_not_need_the_control_entries(provisional, tmp_path):
     record = copy.deepcopy(provisional)
     del record["control"]
-    cells = ["current_core", "dummy_cell", "bias_generator", "loads"]
+    cells = ["current_core", "bias_generator", "loads"]
     assert set(layout.scripts(record, tmp_path, cells=cells)) == set(cells)
     netlist.render("current_core", record)
+
+
+def test_the_dummy_needs_the_control_entries_for_the_unit_cells_width(provisional, tmp_path):
+    record = copy.deepcopy(provisional)
+    del record["control"]
+    with pytest.raises(DesignError, match="lacks control"):
+        layout.scripts(record, tmp_path, cells=["dummy_cell"])
 
 
 # ---- refusals --------------------------------------------------------------

@@ -37,6 +37,72 @@ def sequence(record):
     return {"rows": centre_out(matrix["rows"]), "columns": centre_out(matrix["columns"])}
 
 
+# ---- cells -----------------------------------------------------------------
+
+def row_line(record, logical):
+    """Net of row line logical: VDDD below the first, VSSD past the last."""
+    rows = record["matrix"]["rows"]
+    if logical == 0:
+        return "VDDD"
+    return "VSSD" if logical == rows else f"R{logical}"
+
+
+def column_line(logical):
+    return "VSSD" if logical == 0 else f"C{logical}"
+
+
+def placements(record):
+    """Every cell of the matrix and its dummy ring, bottom row first.
+
+    Each is a dict: name, cell, row and column (physical, from the bottom
+    left, the ring included), mirrored (odd columns, so that neighbours
+    share their switch drains), flipped (the ring's rows below the matrix,
+    so that their tap strips meet the first active row's) and nets
+    {port: net}. Logical row j and
+    column i is XCELL_j_i; the last row's column 0 computes SEL = 0 and is
+    drawn as unit_cell_off. A dummy's strap takes the net that it continues:
+    an edge strap shared with an active column, or the column's lines in a
+    dummy row. Every other dummy strap is tied to VSSA.
+    """
+    matrix = record["matrix"]
+    rows, columns, ring = matrix["rows"], matrix["columns"], matrix["dummy_ring"]
+    physical_rows, physical_columns = centre_out(rows), centre_out(columns)
+    logical_row = {position + ring: logical for logical, position in enumerate(physical_rows)}
+    logical_column = {position + ring: logical for logical, position in enumerate(physical_columns)}
+
+    def edge(column, side):
+        """Net of the strap on one side edge of a column: OUTP or OUTN where an active column uses it."""
+        mirrored = column % 2 == 1
+        net = "OUTN" if (side == "right") != mirrored else "OUTP"
+        neighbour = column + (1 if side == "right" else -1)
+        return net if column in logical_column or neighbour in logical_column else "VSSA"
+
+    cells = []
+    for row in range(rows + 2 * ring):
+        for column in range(columns + 2 * ring):
+            mirrored = column % 2 == 1
+            left, right = edge(column, "left"), edge(column, "right")
+            outputs = {"OUTP": left if not mirrored else right, "OUTN": right if not mirrored else left}
+            if row in logical_row and column in logical_column:
+                j, i = logical_row[row], logical_column[column]
+                off = j == rows - 1 and i == 0
+                nets = {"ROW": row_line(record, j), "ROW_NEXT": row_line(record, j + 1),
+                        "COLUMN": column_line(i), "CLK": "CLK_LATCH", **outputs, "VB_CAS": "IBIAS",
+                        "VB_SRC": "VB_SRC", "VDDD": "VDDD", "VSSD": "VSSD", "VSSA": "VSSA"}
+                cells.append({"name": f"XCELL_{j}_{i}", "cell": "unit_cell_off" if off else "unit_cell",
+                              "row": row, "column": column, "mirrored": mirrored, "flipped": False,
+                              "nets": nets})
+                continue
+            if column in logical_column:
+                nets = {**outputs, "COLUMN": column_line(logical_column[column]), "VB_CAS": "IBIAS",
+                        "VB_SRC": "VB_SRC", "VSSA": "VSSA"}
+            else:
+                nets = {**outputs, "COLUMN": "VSSA", "VB_CAS": "VSSA", "VB_SRC": "VSSA", "VSSA": "VSSA"}
+            cells.append({"name": f"XDUMMY_{row}_{column}", "cell": "dummy_cell", "row": row,
+                          "column": column, "mirrored": mirrored, "flipped": row < ring, "nets": nets})
+    return cells
+
+
 # ---- line positions --------------------------------------------------------
 
 def row_pins(record, unit, dummy_height):

@@ -152,6 +152,21 @@ def load(path=RECORD):
     return check(record)
 
 
+def merged(paths):
+    """One record from several that grew from the same design record, each adding its own keys."""
+    if not paths:
+        raise DesignError("no design record was named")
+    record = load(paths[0])
+    for path in paths[1:]:
+        other = load(path)
+        for key, value in other.items():
+            if key in record and record[key] != value:
+                raise DesignError(f"design records {paths[0]} and {path} differ in {key}, so they come "
+                                  f"from different sizing runs")
+            record[key] = value
+    return record
+
+
 def save(record, path=RECORD):
     check(record)
     path = Path(path)

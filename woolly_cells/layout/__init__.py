@@ -2,12 +2,14 @@
 # layout: Magic layouts of the dac6 cells
 # ----------------------------------------------------------------------------
 
+import functools
 from pathlib import Path
 
 from woolly_cells import DesignError
 from woolly_cells.layout.bias_generator import bias_generator
 from woolly_cells.layout.column_decoder import column_decoder
 from woolly_cells.layout.current_core import Floorplan, current_core
+from woolly_cells.layout.dac6 import dac6
 from woolly_cells.layout.dummy_cell import dummy_cell
 from woolly_cells.layout.loads import loads
 from woolly_cells.layout.row_decoder import row_decoder
@@ -16,9 +18,10 @@ from woolly_cells.layout.unit_cell import UnitFloorplan, unit_cell
 
 __all__ = ["CELLS", "GDS", "PITCH", "SCRIPTS", "Floorplan", "UnitFloorplan", "scripts", "write"]
 
-CELLS = {"current_core": current_core, "unit_cell": unit_cell, "dummy_cell": dummy_cell,
-         "bias_generator": bias_generator, "loads": loads, "row_decoder": row_decoder,
-         "column_decoder": column_decoder}
+CELLS = {"current_core": current_core, "unit_cell": unit_cell,
+         "unit_cell_off": functools.partial(unit_cell, cell="unit_cell_off", source_gate="VSSA"),
+         "dummy_cell": dummy_cell, "bias_generator": bias_generator, "loads": loads, "row_decoder": row_decoder,
+         "column_decoder": column_decoder, "dac6": dac6}
 
 
 def chosen(cells):

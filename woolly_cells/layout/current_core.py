@@ -142,12 +142,17 @@ def on_net(device, nets, net):
 
 # ---- cell ------------------------------------------------------------------
 
-def current_core(plan, cell="current_core", top=None):
+def current_core(plan, cell="current_core", top=None, source_gate="VB_SRC"):
     """The core on its own, or as the lower part of a taller cell.
 
     top is the height of that cell: the column straps and shields run up to
-    it, while the switch gate pins still end at the core's top edge.
+    it, while the switch gate pins still end at the core's top edge. With
+    source_gate VSSA the source's bias stack runs under the VB_SRC strap to
+    the shield left of it, so the cell carries no current while its straps
+    still pass the column's lines through.
     """
+    if source_gate not in ("VB_SRC", "VSSA"):
+        raise DesignError(f"{cell}: the source gate goes to VB_SRC or VSSA, not {source_gate}")
     width, height = plan.width, plan.height
     top = height if top is None else top
     drawing = Drawing(cell, Box(0, 0, width, top))
@@ -166,7 +171,10 @@ def current_core(plan, cell="current_core", top=None):
     gate_bar(drawing, cascode, centred_bar(cascode), above=False, reach=pad)
     contacts = (source.top + CONTACT_MIDDLE, cascode.bottom - CONTACT_MIDDLE)
     for name, x, y in zip(("VB_SRC", "VB_CAS"), plan.straps(width), contacts):
-        bias_stack(drawing, pad, y, x)
+        target = x
+        if name == "VB_SRC" and source_gate == "VSSA":
+            target = max(shield_x for shield_x in plan.shields(width) if shield_x < x)
+        bias_stack(drawing, pad, y, target)
         drawing.label(name, "m3", strap(drawing, x, top))
     for x in plan.shields(width):
         shield(drawing, x, top)

@@ -5,22 +5,26 @@
 from woolly_cells.layout.current_core import DUMMY_INSET
 from woolly_cells.layout.shared import (
     COLUMN_METAL, Box, Drawing, centred_bar, gate_bar, shield, strap, switch_bar, tap_strip)
+from woolly_cells.layout.unit_cell import COLUMN_X, UnitFloorplan
 
-DUMMY_KEEP = 420    # dummy metal 1 plate to the side edges, for the wide metal spacing
+DUMMY_KEEP   = 420    # dummy metal 1 plate to the side edges, for the wide metal spacing
+PLATE_BOTTOM = 575    # plate above the rail's metal 1 by the wide spacing (m1.3b)
 
 
 def dummy_cell(plan):
-    """The core's devices on its footprint, every terminal on VSSA through one metal 1 plate.
+    """The core's devices at the unit cell's width, every terminal on VSSA through one metal 1 plate.
 
     The switches sit DUMMY_INSET in from the side edges, so that a core beside
-    the dummy keeps its drain column to itself. The column's metal 3 straps run
-    through unconnected, so a dummy row carries them past the matrix edge and
-    edge cells see the same metal as inner ones.
+    the dummy keeps its drain column to itself. The unit cell's metal 3
+    straps and shields run through at its positions, unconnected, so that a
+    dummy row carries the column lines past the matrix edge and edge cells
+    see the same metal as inner ones.
     """
-    width, height = plan.width, plan.height
+    unit = UnitFloorplan(plan.record)
+    width, height = unit.width, unit.height
     drawing = Drawing("dummy_cell", Box(0, 0, width, height))
-    source, cascode = plan.source(width), plan.cascode(width)
-    left, right = plan.switches(width, DUMMY_INSET)
+    source, cascode = unit.source(width), unit.cascode(width)
+    left, right = unit.switches(width, DUMMY_INSET)
     drawing.devices += [source, cascode, left, right]
 
     drawing.label("VSSA", "m2", tap_strip(drawing, width))
@@ -29,16 +33,19 @@ def dummy_cell(plan):
     for device, bar, above in bars:
         cut = gate_bar(drawing, device, bar, above)
         drawing.paint("mcon", cut.x0, cut.y0, cut.x1, cut.y1)
-    drawing.paint("m1", DUMMY_KEEP, 0, width - DUMMY_KEEP, height - 20)
+    drawing.paint("m1", DUMMY_KEEP, PLATE_BOTTOM, width - DUMMY_KEEP, height - 20)
 
-    # The plate is wide metal: a column beside it, or the rail under it, would
-    # leave a notch under the wide spacing, so the rows are filled solid.
+    # The plate is wide metal: a column beside it would leave a notch under
+    # the wide spacing, so the rows are filled solid. It stops short of the
+    # rail, because a row flipped onto the rail joins the next cell's rail to
+    # it, and that cell's columns sit closer than the wide spacing.
     for device, low in ((source, 0), (cascode, cascode.bottom)):
         drawing.paint("m1", device.column(0) - COLUMN_METAL, low, device.column(device.fingers) + COLUMN_METAL, device.top)
 
     # column straps
-    for name, x in (("OUTP", 0), ("OUTN", width), *zip(("VB_SRC", "VB_CAS"), plan.straps(width))):
+    straps = (("OUTP", 0), ("OUTN", width), ("COLUMN", COLUMN_X), *zip(("VB_SRC", "VB_CAS"), unit.straps(width)))
+    for name, x in straps:
         drawing.label(name, "m3", strap(drawing, x, height))
-    for x in plan.shields(width):
+    for x in unit.shields(width):
         shield(drawing, x, height)
     return drawing

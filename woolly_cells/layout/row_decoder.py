@@ -67,7 +67,9 @@ def row_decoder(plan):
     strip = Strip(entry["cell"], width, top)
     strip.place(down((top - needed) // 2), packed)
     strip.rails(0, end)
-    supplies = {net: strip.supply(net, x, TRUNK if net == "VSSA" else SUPPLY_TRUNK) for net, x in SUPPLY_X.items()}
+    # The supply trunks run down to the bottom edge, where the block feeds them.
+    supplies = {net: strip.supply(net, x, TRUNK if net == "VSSA" else SUPPLY_TRUNK, low=0)
+                for net, x in SUPPLY_X.items()}
     strip.label("VSSA", "m3", supplies["VSSA"].box)
 
     # lines: one trunk from the driver's row to both pins

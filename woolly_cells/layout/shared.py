@@ -186,14 +186,20 @@ def dimensions(device, where, model=MODEL):
 # ---- drawing ---------------------------------------------------------------
 
 class Drawing:
-    """Transistors, painted shapes and labels of one cell, in nm."""
+    """Transistors, placed cells, painted shapes and labels of one cell, in nm."""
 
     def __init__(self, cell, outline=None):
-        self.cell    = cell
-        self.outline = outline
-        self.devices = []
-        self.shapes  = []
-        self.labels  = []
+        self.cell      = cell
+        self.outline   = outline
+        self.devices   = []
+        self.instances = []
+        self.shapes    = []
+        self.labels    = []
+
+    def place(self, cell, name, x, y, mirrored=False, flipped=False):
+        """A drawn cell with its origin at (x, y); mirrored flips it left for right and flipped top for bottom."""
+        orientation = {(False, False): "n", (True, False): "h", (False, True): "v", (True, True): "180"}
+        self.instances.append((cell, name, x, y, orientation[mirrored, flipped]))
 
     def paint(self, layer, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
@@ -212,12 +218,21 @@ class Drawing:
         outline = self.outline
         lines = [f"# {self.cell}: written by woolly_cells.layout from {source}", "",
                  PROCEDURES, "",
-                 "if {[catch {",
-                 f"    cellname create {self.cell}",
-                 f"    load {self.cell}",
-                 f"    boundary {outline.tcl()}"]
+                 "if {[catch {"]
+        # The drawn cells share generated devices, whose names follow their
+        # parameters, so a second copy of one is skipped.
+        if self.instances:
+            lines.append("    gds noduplicates true")
+            folder = Path(gds).parent
+            for cell in dict.fromkeys(cell for cell, *_ in self.instances):
+                lines.append(f"    gds read {{{folder / (cell + '.gds')}}}")
+        lines += [f"    cellname create {self.cell}",
+                  f"    load {self.cell}",
+                  f"    boundary {outline.tcl()}"]
         lines += [f"    device {device.model} {device.name} {{{device.parameters()}}} {device.outline.tcl()}"
                   for device in self.devices]
+        lines += [f"    instance {cell} {name} {x / 1000:.3f} {y / 1000:.3f} {orientation}"
+                  for cell, name, x, y, orientation in self.instances]
         lines += [f"    shape {layer:<4} {box.tcl()}" for layer, box in self.shapes]
         lines += [f"    pin {text} {layer} {box.tcl()}" for text, layer, box in self.labels]
         lines += ["    select top cell",
@@ -245,6 +260,16 @@ proc device {{model name parameters x0 y0 x1 y1}} {{
             error "the generator drew $name at $drawn, not at $x0 $y0 $x1 $y1"
         }}
     }}
+    select clear
+}}
+
+proc instance {{cell name x y orientation}} {{
+    if {{$orientation eq "n"}} {{
+        getcell $cell child 0 0 parent ${{x}}um ${{y}}um
+    }} else {{
+        getcell $cell $orientation child 0 0 parent ${{x}}um ${{y}}um
+    }}
+    identify $name
     select clear
 }}
 

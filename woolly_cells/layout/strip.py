@@ -440,9 +440,10 @@ class Strip:
                 middle = (y0 + y1) // 2
                 drawing.paint("via1", start + TAP_INSET, middle - VIA1, end - TAP_INSET, middle + VIA1)
 
-    def supply(self, net, x, width=SUPPLY_TRUNK):
-        """An m3 supply trunk over every row, with vias onto its rails."""
-        low, high = self.rows[0].bottom, self.rows[-1].top
+    def supply(self, net, x, width=SUPPLY_TRUNK, low=None):
+        """An m3 supply trunk over every row, with vias onto its rails; low stretches it down to an edge."""
+        low = self.rows[0].bottom if low is None else min(low, self.rows[0].bottom)
+        high = self.rows[-1].top
         trunk = Trunk(net, x, low, high, width=width)
         self.add("m3", trunk.box, net)
         for row in self.rows:

@@ -230,13 +230,14 @@ def line(drawing, name, width, y):
 
 # ---- cell ------------------------------------------------------------------
 
-def unit_cell(plan):
+def unit_cell(plan, cell="unit_cell", source_gate="VB_SRC"):
+    """The switching logic and latch above a current core; source_gate VSSA draws the cell that is never selected."""
     unit = UnitFloorplan(plan.record, plan.width)
     width, core_top, top = unit.width, unit.height, unit.top
     first, second, third = unit.levels
 
     # current core
-    drawing = current_core(unit, "unit_cell", top)
+    drawing = current_core(unit, cell, top, source_gate)
     pins = {text: box for text, _, box in drawing.labels}
     drawing.labels = [label for label in drawing.labels if label[0] not in INTERNAL]
     devices = unit.logic()

@@ -4,7 +4,7 @@
 * Rendered by woolly_cells.netlist from the design record {{ record.run }}.
 * w is the total over nf fingers, as Magic extracts it; the record holds one finger.
 
-.subckt dummy_cell OUTP OUTN VB_CAS VB_SRC VSSA
+.subckt dummy_cell OUTP OUTN COLUMN VB_CAS VB_SRC VSSA
 {%- set s = record.devices %}
 XSWP VSSA VSSA VSSA VSSA {{ s.switch.model }}  w={{ (s.switch.w * s.switch.fingers) | round(4) }} l={{ s.switch.l }} nf={{ s.switch.fingers }}
 XSWN VSSA VSSA VSSA VSSA {{ s.switch.model }}  w={{ (s.switch.w * s.switch.fingers) | round(4) }} l={{ s.switch.l }} nf={{ s.switch.fingers }}

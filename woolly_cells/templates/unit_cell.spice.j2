@@ -1,11 +1,17 @@
+{%- set cell = cell | default("unit_cell") %}
+{%- set source_gate = source_gate | default("VB_SRC") -%}
 * ----------------------------------------------------------------------------
-* unit_cell.spice: matrix switching logic, latch and current core
+* {{ cell }}.spice: matrix switching logic, latch and current core
 * ----------------------------------------------------------------------------
 * Rendered by woolly_cells.netlist from the design record {{ record.run }}.
 * SELB = not (ROW and (ROW_NEXT or COLUMN)). GATEP is written high through
 * SELB and GATEN through SEL while CLK is low. Every nfet body is on VSSA.
+{%- if source_gate == "VSSA" %}
+* The source gate is on VSSA, so the cell carries no current. VB_SRC only
+* passes through on its strap.
+{%- endif %}
 
-.subckt unit_cell ROW ROW_NEXT COLUMN CLK OUTP OUTN VB_CAS VB_SRC VDDD VSSD VSSA
+.subckt {{ cell }} ROW ROW_NEXT COLUMN CLK OUTP OUTN VB_CAS VB_SRC VDDD VSSD VSSA
 {%- set c = record.control %}
 {%- macro size(device) -%}
 {{ device.model }} w={{ (device.w * device.fingers) | round(4) }} l={{ device.l }} nf={{ device.fingers }}
@@ -32,5 +38,5 @@ XDOWN_P         GATEP      GATEN    VSSD       VSSA {{ size(c.hold_down) }}
 XDOWN_N         GATEN      GATEP    VSSD       VSSA {{ size(c.hold_down) }}
 
 * current core
-XCORE OUTP OUTN GATEP GATEN VB_CAS VB_SRC VSSA current_core
-.ends unit_cell
+XCORE OUTP OUTN GATEP GATEN VB_CAS {{ source_gate }} VSSA current_core
+.ends {{ cell }}
