@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_matrix.py: switching sequence and line positions of the matrix
+# test_matrix.py: switching sequence, line positions and gradient error of the matrix
 # ----------------------------------------------------------------------------
 
 from collections import Counter
@@ -130,3 +130,90 @@ def test_column_line_just_inside_the_cell_is_taken(column_x):
 def test_column_line_outside_the_cell_is_refused(column_x):
     with pytest.raises(DesignError, match="outside a cell"):
         matrix.column_pins(arranged(8, 8), WIDTH, column_x)
+
+
+# ---- gradient error --------------------------------------------------------
+
+def test_gradient_on_two_by_two_matches_the_hand_sums():
+    square = arranged(2, 2)
+    assert matrix.gradient_profile(square, "rows") == pytest.approx([0, 2 / 601, -2 / 601, 0], rel=1e-9, abs=1e-15)
+    assert matrix.gradient_profile(square, "columns") == pytest.approx([0, -2 / 599, -4 / 599, 0], rel=1e-9, abs=1e-15)
+
+
+def test_gradient_directions_differ_where_the_decoding_differs():
+    assert matrix.gradient_inl(arranged(2, 2), "rows") == pytest.approx(2 / 601, rel=1e-9)
+    assert matrix.gradient_inl(arranged(2, 2), "columns") == pytest.approx(4 / 599, rel=1e-9)
+    assert matrix.gradient_inl(arranged(8, 8), "rows") == pytest.approx(498 / 88201, rel=1e-9)
+    assert matrix.gradient_inl(arranged(8, 8), "columns") == pytest.approx(448 / 12601, rel=1e-9)
+
+
+def test_gradient_follows_the_switching_sequence():
+    profile = matrix.gradient_profile(arranged(4, 2), "columns")
+    assert profile == pytest.approx([value / 4203 for value in (0, -10, -20, -16, -12, 6, 24, 0)], rel=1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("direction", ["rows", "columns"])
+def test_centre_out_order_beats_the_logical_order(direction):
+    centre_out = matrix.gradient_inl(arranged(8, 8), direction)
+    logical = matrix.gradient_inl(arranged(8, 8), direction, positions=range(8))
+    assert logical > 1.5 * centre_out
+
+
+@pytest.mark.parametrize("direction", ["rows", "columns"])
+def test_gradient_error_is_linear_in_the_gradient(direction):
+    square = arranged(8, 8)
+    tiny = matrix.gradient_inl(square, direction, 1e-12)
+    assert 0 < tiny < 1e-11
+    assert tiny / 1e-12 == pytest.approx(matrix.gradient_inl(square, direction, 1e-6) / 1e-6, rel=1e-5)
+    assert matrix.gradient_inl(square, direction, 2e-6) == pytest.approx(2 * matrix.gradient_inl(square, direction, 1e-6), rel=1e-5)
+    assert matrix.gradient_inl(square, direction, 0.02) == pytest.approx(2 * matrix.gradient_inl(square, direction, 0.01), rel=1e-3)
+
+
+def test_gradient_takes_the_worst_code_when_it_is_positive():
+    profile = matrix.gradient_profile(arranged(4, 2), "columns")
+    assert min(profile) == pytest.approx(-20 / 4203, rel=1e-9)
+    assert matrix.gradient_inl(arranged(4, 2), "columns") == pytest.approx(24 / 4203, rel=1e-9)
+
+
+def test_gradient_takes_the_worst_code_when_it_is_negative():
+    mirrored = [2, 1, 0, 3]
+    profile = matrix.gradient_profile(arranged(4, 2), "columns", positions=mirrored)
+    assert max(profile) == pytest.approx(20 / 4197, rel=1e-9)
+    assert matrix.gradient_inl(arranged(4, 2), "columns", positions=mirrored) == pytest.approx(24 / 4197, rel=1e-9)
+
+
+@pytest.mark.parametrize("gradient", [1e-12, 1.999])
+def test_gradient_just_inside_its_limits_is_taken(gradient):
+    assert matrix.gradient_inl(arranged(8, 8), "rows", gradient) > 0
+
+
+@pytest.mark.parametrize("gradient", [0, -0.01, 2, float("nan"), float("inf"), True, "0.01", None])
+def test_gradient_outside_its_limits_is_refused(gradient):
+    with pytest.raises(DesignError, match="gradient of"):
+        matrix.gradient_inl(arranged(8, 8), "rows", gradient)
+
+
+@pytest.mark.parametrize("direction", ["row", "Columns", "", None, 0])
+def test_gradient_refuses_an_unknown_direction(direction):
+    with pytest.raises(DesignError, match="gradient direction"):
+        matrix.gradient_inl(arranged(8, 8), direction)
+
+
+@pytest.mark.parametrize("record", [{}, {"matrix": {"rows": 8}}, {"matrix": {"columns": 8}}, {"matrix": None}, None])
+def test_gradient_refuses_a_record_without_the_matrix(record):
+    with pytest.raises(DesignError, match="no matrix rows and columns"):
+        matrix.gradient_inl(record, "rows")
+
+
+def test_gradient_needs_two_lines_to_run_across():
+    assert matrix.gradient_inl(arranged(2, 2), "rows") == pytest.approx(2 / 601, rel=1e-9)
+    with pytest.raises(DesignError, match="at least two columns"):
+        matrix.gradient_inl(arranged(8, 1), "rows")
+    with pytest.raises(DesignError, match="no switching sequence"):
+        matrix.gradient_inl(arranged(0, 8), "rows")
+
+
+@pytest.mark.parametrize("positions", [[0, 1, 2], [0, 1, 2, 2], [0, 1, 2, 3, 4], [0.0, 1.0, 2.0, 3.0], 4, [None] * 4])
+def test_gradient_refuses_positions_that_are_not_an_order(positions):
+    with pytest.raises(DesignError, match="not an order of 4 rows"):
+        matrix.gradient_inl(arranged(4, 2), "columns", positions=positions)

@@ -1,8 +1,12 @@
 # ----------------------------------------------------------------------------
-# matrix.py: switching sequence and line positions of the cell matrix
+# matrix.py: switching sequence, line positions and gradient error of the cell matrix
 # ----------------------------------------------------------------------------
 
+import math
+
 from woolly_cells import DesignError
+
+ACROSS = {"rows": "columns", "columns": "rows"}    # the lines that a gradient runs across
 
 # ---- switching sequence ----------------------------------------------------
 
@@ -76,3 +80,87 @@ def column_pins(record, width, column_x):
         left = physical * width
         pins.append((names[logical], left + (width - column_x if physical % 2 else column_x)))
     return sorted(pins, key=lambda pin: pin[1])
+
+
+# ---- gradient error --------------------------------------------------------
+
+def gradient_profile(record, direction, gradient=0.01, positions=None):
+    """End-point INL in LSB at every code, from 0 to rows x columns - 1, of a linear gradient.
+
+    Cell (j, i) is logical row j, logical column i. Code k = columns r + c,
+    with r the row bits and c the column bits, turns on every cell of the rows
+    j < r and the cells (r, i) with 1 <= i <= c. Cell (j, i) with i >= 1 thus
+    turns on at code columns j + i and cell (j, 0) at columns j + columns.
+    The cell in column 0 of the last row never turns on and carries no
+    current. Its SEL = R(j) (R(j+1) + C0) is 0, since the line past the top
+    row and C0 are both VSSD.
+
+    A gradient "rows" runs along the rows, so the unit current changes from
+    column to column, and a gradient "columns" runs along the columns, so it
+    changes from row to row. The other direction carries none. The unit
+    current of a cell on the active line at physical position p, of n, is
+    I0 (1 + gradient (p - (n - 1) / 2) / (n - 1)), so the first and last lines
+    differ by gradient. positions gives the physical position of each logical
+    line across which the gradient runs, the columns for "rows" and the rows
+    for "columns". By default it is the switching sequence of centre_out.
+
+    out(k) is the sum of the currents of the cells on at code k. With
+    top = rows x columns - 1, which is 2**bits - 1 for sides that are powers
+    of two, the end-point LSB is LSB_end = (out(top) - out(0)) / top and
+    INL(k) = (out(k) - out(0) - k LSB_end) / LSB_end.
+    """
+    try:
+        rows, columns = record["matrix"]["rows"], record["matrix"]["columns"]
+    except (KeyError, TypeError):
+        raise DesignError("the record gives no matrix rows and columns for a gradient") from None
+    if direction not in ACROSS:
+        raise DesignError(f"a gradient direction of {direction!r}; it runs along the \"rows\" or the \"columns\"")
+    if (isinstance(gradient, bool) or not isinstance(gradient, (int, float))
+            or not math.isfinite(gradient) or not 0 < gradient < 2):
+        raise DesignError(f"a gradient of {gradient!r}; it lies above 0 and below 2, at which the first line carries no current")
+
+    default = sequence(record)[ACROSS[direction]]
+    count = len(default)
+    if count < 2:
+        raise DesignError(f"a gradient along the {direction} needs at least two {ACROSS[direction]} to run across")
+    if positions is None:
+        positions = default
+    try:
+        positions = list(positions)
+        placed = (all(isinstance(position, int) and not isinstance(position, bool) for position in positions)
+                  and sorted(positions) == list(range(count)))
+    except TypeError:
+        placed = False
+    if not placed:
+        raise DesignError(f"positions {positions!r} are not an order of {count} {ACROSS[direction]}")
+
+    # Unit current of each logical line, less I0
+    offset = [gradient * (position - (count - 1) / 2) / (count - 1) for position in positions]
+
+    # Current that each code adds
+    codes = rows * columns
+    added = [0.0] * codes
+    for row in range(rows):
+        for column in range(columns):
+            code = columns * row + (column or columns)
+            if code < codes:
+                added[code] += offset[column] if direction == "rows" else offset[row]
+
+    # Every code k from 1 on adds one unit, so out(k) = k I0 + error(k) and
+    # out(0) = 0. The error is summed apart from the units to keep its digits
+    # for a small gradient.
+    error, total = [], 0.0
+    for step in added:
+        total += step
+        error.append(total)
+
+    top = codes - 1
+    lsb = 1 + error[top] / top
+    return [(error[code] - code * error[top] / top) / lsb for code in range(codes)]
+
+def gradient_inl(record, direction, gradient=0.01, positions=None):
+    """Largest absolute end-point INL in LSB over all codes of a linear gradient.
+
+    The gradient, its direction and the positions are those of gradient_profile.
+    """
+    return max(abs(value) for value in gradient_profile(record, direction, gradient, positions))
