@@ -4,7 +4,7 @@
 
 import pytest
 
-from woolly_cells import DesignError, decoders, decoupling, document, record
+from woolly_cells import DesignError, decoders, decoupling, document, matrix, record
 
 
 @pytest.fixture(scope="module")
@@ -26,3 +26,14 @@ def test_datasheet_without_the_decoders_fails(combined, tmp_path):
     bare = {key: value for key, value in combined.items() if key != "decoders"}
     with pytest.raises(DesignError, match="no decoders"):
         document.write(bare, tmp_path / "sizing.md")
+
+
+def test_datasheet_gives_the_gradient_error_of_both_orders(combined, tmp_path):
+    text = document.write(combined, tmp_path / "sizing.md").read_text()
+    assert "for g = 1 % in each direction" in text
+    lines = matrix.sequence(combined)
+    for direction, across in matrix.ACROSS.items():
+        sequence = matrix.gradient_inl(combined, direction, 0.01)
+        logical = matrix.gradient_inl(combined, direction, 0.01, range(len(lines[across])))
+        assert sequence < logical
+        assert f"| along the {direction}, {across[:-1]} to {across[:-1]} | {sequence:.4f} | {logical:.4f} |" in text

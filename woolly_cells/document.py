@@ -6,14 +6,27 @@ import sys
 
 from woolly_cells import ROOT, DesignError, decoders, decoupling, matrix, record as design_record, spice
 
-SIZING = ROOT / "doc" / "sizing.md"
+SIZING   = ROOT / "doc" / "sizing.md"
+GRADIENT = 0.01    # linear gradient of the unit current across the active matrix
+
+
+def gradient_errors(record):
+    """Largest INL in LSB that GRADIENT leaves in each direction, with the switching sequence and in logical order."""
+    lines = matrix.sequence(record)
+    errors = {}
+    for direction, across in matrix.ACROSS.items():
+        logical = range(len(lines[across]))
+        errors[direction] = {"sequence": matrix.gradient_inl(record, direction, GRADIENT),
+                             "logical":  matrix.gradient_inl(record, direction, GRADIENT, logical)}
+    return errors
 
 
 def write(record, path=SIZING):
     path.parent.mkdir(parents=True, exist_ok=True)
     if "decoders" not in record:
         raise DesignError("the record holds no decoders; the datasheet is written from both records")
-    path.write_text(spice.render("sizing.md.j2", record=record, sequence=matrix.sequence(record)))
+    path.write_text(spice.render("sizing.md.j2", record=record, sequence=matrix.sequence(record),
+                                 gradient=GRADIENT, gradient_inl=gradient_errors(record)))
     return path
 
 

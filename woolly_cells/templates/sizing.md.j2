@@ -347,5 +347,13 @@ The logical rows fill the matrix centre-out. Logical row 0 sits next to the cent
 {%- for row in sequence.rows %}
 | {{ loop.index0 }} | {{ row }} | {{ sequence.columns[loop.index0] }} |
 {%- endfor %}
+{%- set top = record.matrix.rows * record.matrix.columns - 1 %}
 
 Each row line reaches its two rows through the fan-out in the row decoder strip.
+
+A linear gradient of the unit current leaves an INL that the tool computes for this sequence. Code k = {{ record.matrix.columns }} r + c, with r the row bits and c the column bits, turns on every cell of the logical rows below r and the cells of logical row r in logical columns 1 to c. The cell in column 0 of the last row never turns on. A gradient g runs along the rows, from column to column, or along the columns, from row to row. The unit current in the active column or row at physical position p of n is I0 (1 + g (p - (n - 1) / 2) / (n - 1)), so the first and the last differ by g. The INL of code k is its output less k end-point LSB, counted in that LSB, where the end-point LSB is the output of code {{ top }} over {{ top }}. The table below gives the largest INL over the codes for g = {{ "%.0f" % (gradient * 100) }} % in each direction, with this sequence and, for comparison, with the rows and columns in logical order.
+
+| gradient | this sequence (LSB) | logical order (LSB) |
+|---|---|---|
+| along the rows, column to column | {{ "%.4f" % gradient_inl.rows.sequence }} | {{ "%.4f" % gradient_inl.rows.logical }} |
+| along the columns, row to row | {{ "%.4f" % gradient_inl.columns.sequence }} | {{ "%.4f" % gradient_inl.columns.logical }} |

@@ -321,3 +321,10 @@ The logical rows fill the matrix centre-out. Logical row 0 sits next to the cent
 | 7 | 0 | 0 |
 
 Each row line reaches its two rows through the fan-out in the row decoder strip.
+
+A linear gradient of the unit current leaves an INL that the tool computes for this sequence. Code k = 8 r + c, with r the row bits and c the column bits, turns on every cell of the logical rows below r and the cells of logical row r in logical columns 1 to c. The cell in column 0 of the last row never turns on. A gradient g runs along the rows, from column to column, or along the columns, from row to row. The unit current in the active column or row at physical position p of n is I0 (1 + g (p - (n - 1) / 2) / (n - 1)), so the first and the last differ by g. The INL of code k is its output less k end-point LSB, counted in that LSB, where the end-point LSB is the output of code 63 over 63. The table below gives the largest INL over the codes for g = 1 % in each direction, with this sequence and, for comparison, with the rows and columns in logical order.
+
+| gradient | this sequence (LSB) | logical order (LSB) |
+|---|---|---|
+| along the rows, column to column | 0.0056 | 0.0111 |
+| along the columns, row to row | 0.0356 | 0.0889 |
