@@ -126,8 +126,18 @@ last column.
          the estimated clock wire, to 0.3 ns at ss.
 
        The sizing datasheet (section 13) gives the clock buffer options that
-       the tool ran and the one it chose. The step bench and the settle
-       prediction are open in ``dac6:spec:settle`` and ``todo:cell:top``.
+       the tool ran and the one it chose.
+
+       In the top layout the outputs leave the matrix on shared drain straps
+       and run on metal 2 buses between VSSA shields, above the bias buses.
+       These pass in CI:
+
+       * ``tests/test_layout_dac6.py::test_odd_columns_are_mirrored_and_the_lower_ring_rows_flipped``
+       * ``tests/test_layout_dac6.py::test_the_buses_keep_the_outputs_between_shields_above_the_bias_lines``
+       * ``tests/test_layout_dac6.py::test_every_mesh_strap_lies_over_a_shield_and_no_output_strap``
+
+       The step bench and the settle prediction are open in
+       ``dac6:spec:settle``.
 
    * - DR4
      - At the design point the single-ended INL due to rL is about 0.001 LSB,
@@ -185,8 +195,13 @@ last column.
        holds the extracted strips to it at ff with the extracted cell's
        closing time, and passes in CI.
 
-       The hold bench from the pins of the whole block is open in
-       ``todo:cell:top``.
+       In the top layout CLK_LATCH runs from the column strip's clock buffer
+       to every row, and the B pins reach only the strips' inputs
+       (``tests/test_layout_dac6.py::test_the_clock_turns_from_the_column_strip_to_its_trunk``
+       and ``tests/test_layout_dac6.py::test_every_pin_is_labelled_on_metal_3_or_4_at_the_block_edge``
+       pass in CI). The hold bench from the pins of the extracted top is not
+       built yet. It lands with the step bench, which is open in
+       ``dac6:spec:settle``.
 
    * - DR7
      - Halving the one unit size in the design record scales all 63 active
@@ -228,8 +243,10 @@ last column.
      - ``bash .ci/run`` prints each stage's time in CI, and section 2 of the
        dac6 CI time record sets the times against the budget.
 
-       The benches and the extraction of the top, which carry most of the
-       time, are open in ``todo:cell:top``.
+       The RC extraction of the top runs in the sign-off stage. Its
+       simulation rate and the time that it projects for every bench and
+       fault are in section 3 of the dac6 CI time record. The benches, which
+       carry most of the time, are open in the specification's rows.
 
    * - DR10
      - VB_SRC sees about 10 kohm against a few pF, so after a full-scale step

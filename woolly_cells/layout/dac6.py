@@ -17,8 +17,13 @@ from woolly_cells.layout.unit_cell import COLUMN_X, RUN, UnitFloorplan
 # ---- floorplan offsets, nm -------------------------------------------------
 
 PIN           = 600      # pin pad depth at the block edge
-PIN_MARGIN    = 1500     # block edge to the row decoder, room for the B pin pads
-BIT_PAD       = 420      # height of a B pin pad, as close as the row decoder's inputs allow
+PIN_MARGIN    = 3000     # block edge to the row decoder, room for the input routes and pads
+BIT_PAD       = 420      # height of an input pin pad
+BIT_PITCH     = 720      # input pads apart, for the metal 3 spacing
+TURN_START    = 400      # row decoder edge to the nearest input turn
+TURN_PITCH    = 500      # input turns apart
+STUB_REACH    = 300      # into the row decoder's input stubs
+M2_SPACE      = 140
 ZONE_SPACE    = 300      # row decoder, trunks and n-well ring apart
 LINE_TRUNK    = 1000     # VDDD and VSSD trunks beside the matrix
 RING_GAP      = 1000     # analog region to the p+ ring, and p+ ring to the n-well ring
@@ -461,16 +466,41 @@ def supplies(drawing, top):
             drawing.paint("via3", x - LINE_TRUNK // 2 + 40, low + 200, x + LINE_TRUNK // 2 - 40, high - 200)
 
 
+def bit_routes(top):
+    """(pin, track y, pad y, turn x) of each row decoder input.
+
+    The inputs may leave the strip on neighbouring tracks, closer than two
+    pads can sit, so each pad moves up just far enough to clear the one
+    below. The lowest route turns farthest from the strip, so that a route
+    that rises never crosses the track or the pad of another.
+    """
+    inputs = sorted((top.matrix_y + centre(label)[1], text) for text, layer, label in top.row_strip.labels
+                    if layer == "m2" and label.x0 < top.row_strip.outline.x1 // 2)
+    if not inputs:
+        raise DesignError("the row decoder has no inputs on its left edge")
+    count = len(inputs)
+    routes, pad = [], None
+    for index, (track, text) in enumerate(inputs):
+        pad = track if pad is None else max(track, pad + BIT_PITCH)
+        turn = top.row_x - TURN_START - (count - 1 - index) * TURN_PITCH
+        if turn - RUN < PIN + 40 + M2_SPACE + RUN:
+            raise DesignError(f"the {count} row decoder inputs need more room left of the strip than "
+                              f"{top.row_x / 1000:g} um")
+        routes.append((text, track, pad, turn))
+    return routes
+
+
 def pins(drawing, top):
     """A labelled pad for every pin of the block on its edge."""
-    # B3 to B5 on the left edge
-    for text, layer, label in top.row_strip.labels:
-        if not (text.startswith("B") and layer == "m2"):
-            continue
-        y = top.matrix_y + centre(label)[1]
-        horizontal(drawing, "m2", y, 0, top.row_x + 300, 2 * RUN)
-        drawing.paint("via2", PIN // 2 - VIA2, y - VIA2, PIN // 2 + VIA2, y + VIA2)
-        edge_pin(drawing, text, "m3", Box(0, y - BIT_PAD // 2, PIN + 40, y + BIT_PAD // 2))
+    # row decoder inputs on the left edge, spread apart on metal 2
+    for text, track, pad, turn in bit_routes(top):
+        strip_edge = top.row_x + STUB_REACH
+        horizontal(drawing, "m2", track, turn - RUN, strip_edge, 2 * RUN)
+        if pad != track:
+            vertical(drawing, "m2", turn, track - RUN, pad + RUN, 2 * RUN)
+        horizontal(drawing, "m2", pad, 0, turn + RUN, 2 * RUN)
+        drawing.paint("via2", PIN // 2 - VIA2, pad - VIA2, PIN // 2 + VIA2, pad + VIA2)
+        edge_pin(drawing, text, "m3", Box(0, pad - BIT_PAD // 2, PIN + 40, pad + BIT_PAD // 2))
 
     # B0 to B2 and CLK on the bottom edge
     for text, layer, label in top.column_strip.labels:

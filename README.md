@@ -35,13 +35,13 @@ The table below lists the make targets. Each writes only under build/, which is 
 | record | the design record build/design/dac6.json, from the tables, the fit and operating points of the drawn devices |
 | build/design/bias_generator.json | the record with the bias line capacitors, sized from the extracted current core |
 | decoders | the record build/design/decoders.json with the decoder strips, line drivers, clock buffer and hold delay buffers, sized for the inputs of the extracted unit cell |
-| netlist | schematic netlists of the cells (build/netlist) |
-| layout | Magic scripts and GDS of the cells (build/layout, build/gds) |
-| extract | extracted netlists from signoff (build/extracted) |
+| netlist | schematic netlists of the cells and of the block (build/netlist) |
+| layout | Magic scripts and GDS of the cells and of the block (build/layout, build/gds) |
+| extract | extracted netlists from signoff (build/extracted), with wire resistance for the block |
 | bench | the benches of the current core, unit cell, bias generator, loads and decoder strips, and their reports in doc/ |
 | doc | the sizing datasheet doc/sizing.md, rendered from the bias generator's and the decoders' records |
 
-Every view is a file that make remakes only when the design record or its own generator has changed, so the stages of .ci/run build each view once. A cell alone is drawn with `python3 -m woolly_cells.layout build/design/dac6.json CELL`, and the same form of woolly_cells.netlist writes its schematic. The bias generator is drawn from build/design/bias_generator.json and the two decoder strips from build/design/decoders.json.
+Every view is a file that make remakes only when the design record or its own generator has changed, so the stages of .ci/run build each view once. A cell alone is drawn with `python3 -m woolly_cells.layout build/design/dac6.json CELL`, and the same form of woolly_cells.netlist writes its schematic. The bias generator is drawn from build/design/bias_generator.json and the two decoder strips from build/design/decoders.json. The block, dac6, takes both: `python3 -m woolly_cells.layout build/design/bias_generator.json build/design/decoders.json dac6` places the drawn GDS of its subcells, so they are drawn first. Cell (7,0) of the matrix, which is never selected, is the cell unit_cell_off, whose source gate is on VSSA.
 
 ## 4 Repository
 
