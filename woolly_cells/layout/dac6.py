@@ -39,6 +39,8 @@ MESH_VIA      = (1000, 3000)    # via 3 onto a cell's shield, from the row botto
 UPPER_REACH   = 1000     # mesh over the bottom tap strips of the upper cells
 LOADS_RING    = 335      # middle of the loads' ring metal 2 above their bottom edge
 LOADS_TIE     = 3000     # loads' side edges to their ring ties
+RAIL_MIDDLE   = 210      # bottom edge to the middle of a cell's tap strip rail
+TIE_APART     = 800      # bias generator ties either side of the pin strap's middle
 SUPPLY_STRAP  = 3000     # VDDD, VSSD and VSSA straps over the column decoder
 STRAP_SPACE   = 1000
 STRAPS_FROM   = 2000     # block bottom to the VDDD strap
@@ -48,7 +50,7 @@ BIAS_INSET    = 1000     # matrix left edge to the bias generator
 VIA1, VIA2, VIA3 = 130, 140, 160    # half sizes
 
 # Buses above the matrix, from the bottom: the bias lines, then the outputs
-# between shields, so that an output step couples into no bias line.
+# between shields, so that no bias strap crosses an output bus.
 BUSES = (("VB_SRC", 400), ("IBIAS", 400), ("SHIELD_LOW", 400), ("OUTN", 800), ("SHIELD_HIGH", 400), ("OUTP", 800))
 
 # Ring layers as (inner, outer) offsets across the ring's width
@@ -306,7 +308,7 @@ def dummy_ties(drawing, top):
         if cell["cell"] != "dummy_cell":
             continue
         _, origin = top.origin(cell)
-        rail = origin - 210 if cell["flipped"] else origin + 210
+        rail = origin - RAIL_MIDDLE if cell["flipped"] else origin + RAIL_MIDDLE
         left = top.matrix_x + cell["column"] * unit.width
         for port, local in ties.items():
             if cell["nets"][port] != "VSSA":
@@ -422,12 +424,13 @@ def mesh(drawing, top):
         stack(drawing, x, top.upper_y + UPPER_REACH // 2)
 
     # VSSA of the upper cells and the pin strap over the bias generator
+    # The bias generator is tied at its bottom tap strip only: a tie at its top
+    # as well would pass part of the matrix current through its own VSSA metal.
     bias = top.bias.outline
     pin_x = top.bias_x + bias.x1 // 2
     vertical(drawing, "m4", pin_x, upper[0], top.height, PIN_STRAP)
-    for y in (top.upper_y + 210, top.upper_y + bias.y1 - 210):
-        for x in (pin_x - 800, pin_x + 800):
-            stack(drawing, x, y, "m2", "m4")
+    for x in (pin_x - TIE_APART, pin_x + TIE_APART):
+        stack(drawing, x, top.upper_y + RAIL_MIDDLE, "m2", "m4")
     stack(drawing, pin_x, tap.y1 - tap_middle)
     for x in (top.loads_x + LOADS_TIE, top.loads_x + top.loads.outline.x1 - LOADS_TIE):
         stack(drawing, x, top.upper_y + LOADS_RING, "m2", "m4")

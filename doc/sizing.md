@@ -328,3 +328,41 @@ A linear gradient of the unit current leaves an INL that the tool computes for t
 |---|---|---|
 | along the rows, column to column | 0.0056 | 0.0111 |
 | along the columns, row to row | 0.0356 | 0.0889 |
+
+## 16 Block layout
+
+The block is drawn whole, 120.19 um wide and 188.87 um tall, which is 22700 um2 within its outline. The matrix of 10 x 10 cells, ring included, takes 80.00 um x 127.42 um. The row decoder strip, 24.59 um wide, lies to its left and the column decoder strip, 23.44 um tall, below it. Odd columns are mirrored so that neighbours share their switch drains and output straps, and the ring's row below the matrix is flipped so that its tap strip meets the first active row's. Cell (7,0) is drawn like the others with its source gate on VSSA.
+
+Two rings close round the matrix, its buses, the bias generator and the loads, so that every digital line crosses them and no analog line does. A p+ tap ring on VSSA, 0.6 um wide with its contacts and metal 1, lies 1.0 um from that region, and an n-well ring on VDDA, 1.6 um wide with its n+ tap, lies 1.0 um outside it. The row lines, CLK_LATCH and the logic supplies cross the rings on metal 2, and the column lines on metal 3.
+
+VSSA is a metal 4 mesh over the matrix: a 1.6 um strap over every column, lying over the VSSA shield between VB_CAS and OUTN, and one over every row, with a via 3 onto the shield of every cell. The mesh joins a metal 4 plate over the buses, which the VSSA pin strap leaves over the bias generator, so that the bias generator's VSSA and the pin share one point. The mesh also ties the p+ ring at both ends of every row strap and below every column strap.
+
+Above the matrix the column straps drop onto metal 2 buses. The table below gives them from the bottom, with their heights. The outputs lie between VSSA shields and above the bias lines, so that the straps of a full-scale output step cross no bias bus.
+
+| bus | height (um) |
+|---|---|
+| VB_SRC | 0.4 |
+| IBIAS | 0.4 |
+| SHIELD_LOW | 0.4 |
+| OUTN | 0.8 |
+| SHIELD_HIGH | 0.4 |
+| OUTP | 0.8 |
+
+The pins lie on the block's edges as the table below gives. The bias generator sits at the upper left of the matrix under the IBIAS and VSSA pins, and the loads at its upper right beside the OUTP and OUTN pins.
+
+| pin | edge | layer |
+|---|---|---|
+| B3 | left | m3 |
+| B4 | left | m3 |
+| B5 | left | m3 |
+| VDDD | left | m4 |
+| VSSD | left | m4 |
+| B0 | bottom | m3 |
+| B1 | bottom | m3 |
+| B2 | bottom | m3 |
+| CLK | bottom | m3 |
+| IBIAS | top | m3 |
+| VDDA | top | m4 |
+| VSSA | top | m4 |
+| OUTN | right | m3 |
+| OUTP | right | m3 |
