@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_matrix.py: switching sequence, line positions and gradient error of the matrix
+# test_matrix.py: matrix switching sequence, cells, line positions and gradient error
 # ----------------------------------------------------------------------------
 
 from collections import Counter
@@ -58,6 +58,214 @@ def test_sequence_refuses_a_count_that_is_not_a_positive_integer(count):
 def test_record_sequence_follows_rows_and_columns():
     found = matrix.sequence(arranged(4, 8))
     assert found == {"rows": matrix.centre_out(4), "columns": matrix.centre_out(8)}
+
+
+# ---- cells -----------------------------------------------------------------
+
+SHAPES  = [(8, 8, 1), (2, 4, 1), (2, 4, 2), (3, 5, 1), (1, 1, 1), (8, 8, 0)]
+STRAPS  = ("OUTP", "OUTN", "COLUMN", "VB_CAS", "VB_SRC")
+FIXED   = {"CLK": "CLK_LATCH", "VB_CAS": "IBIAS", "VB_SRC": "VB_SRC", "VDDD": "VDDD", "VSSD": "VSSD", "VSSA": "VSSA"}
+MISSING = [{}, {"matrix": {"rows": 8, "columns": 8}}, {"matrix": {"rows": 8, "dummy_ring": 1}}]
+
+
+def placed(rows, columns, ring):
+    return matrix.placements(arranged(rows, columns, ring))
+
+
+def row_net(rows, logical):
+    if logical == 0:
+        return "VDDD"
+    return "VSSD" if logical == rows else f"R{logical}"
+
+
+def column_net(logical):
+    return "VSSD" if logical == 0 else f"C{logical}"
+
+
+def edges(cell):
+    """(left, right) nets of a cell's side edges; OUTP lies on the left edge of a cell drawn unmirrored."""
+    left, right = cell["nets"]["OUTP"], cell["nets"]["OUTN"]
+    return (right, left) if cell["mirrored"] else (left, right)
+
+
+def logical(cell):
+    _, row, column = cell["name"].split("_")
+    return int(row), int(column)
+
+
+def test_the_eight_by_eight_matrix_has_its_cells_and_ring():
+    cells = placed(8, 8, 1)
+    assert len(cells) == 100
+    assert Counter(cell["cell"] for cell in cells) == {"unit_cell": 63, "unit_cell_off": 1, "dummy_cell": 36}
+    assert [cell["name"] for cell in cells if cell["cell"] == "unit_cell_off"] == ["XCELL_7_0"]
+    assert len({cell["name"] for cell in cells}) == 100
+
+
+@pytest.mark.parametrize("rows, columns, ring", SHAPES)
+def test_every_place_holds_one_cell_bottom_row_first(rows, columns, ring):
+    cells = placed(rows, columns, ring)
+    high, wide = rows + 2 * ring, columns + 2 * ring
+    places = [(row, column) for row in range(high) for column in range(wide)]
+    assert [(cell["row"], cell["column"]) for cell in cells] == places
+    assert len({cell["name"] for cell in cells}) == high * wide
+    counts = Counter(cell["cell"] for cell in cells)
+    assert counts["unit_cell"] == rows * columns - 1
+    assert counts["unit_cell_off"] == 1
+    assert counts["dummy_cell"] == high * wide - rows * columns
+
+
+@pytest.mark.parametrize("rows, columns, ring", SHAPES)
+def test_odd_columns_are_mirrored_and_only_the_rows_below_are_flipped(rows, columns, ring):
+    for cell in placed(rows, columns, ring):
+        assert cell["mirrored"] == (cell["column"] % 2 == 1), cell["name"]
+        assert cell["flipped"] == (cell["row"] < ring), cell["name"]
+
+
+@pytest.mark.parametrize("rows, columns, ring", SHAPES)
+def test_active_cells_take_their_decoder_lines_at_their_centre_out_place(rows, columns, ring):
+    active = [cell for cell in placed(rows, columns, ring) if cell["cell"] != "dummy_cell"]
+    assert sorted(logical(cell) for cell in active) == [(j, i) for j in range(rows) for i in range(columns)]
+    physical_rows, physical_columns = matrix.centre_out(rows), matrix.centre_out(columns)
+    for cell in active:
+        j, i = logical(cell)
+        assert (cell["row"], cell["column"]) == (ring + physical_rows[j], ring + physical_columns[i])
+        assert cell["nets"]["ROW"] == row_net(rows, j)
+        assert cell["nets"]["ROW_NEXT"] == row_net(rows, j + 1)
+        assert cell["nets"]["COLUMN"] == column_net(i)
+        assert {port: cell["nets"][port] for port in FIXED} == FIXED
+        assert cell["cell"] == ("unit_cell_off" if (j, i) == (rows - 1, 0) else "unit_cell")
+
+
+@pytest.mark.parametrize("rows, columns, ring", SHAPES)
+def test_only_the_off_cell_has_both_its_next_row_and_column_low(rows, columns, ring):
+    # SEL = ROW (ROW_NEXT + COLUMN), so this cell is never selected
+    low = [cell["name"] for cell in placed(rows, columns, ring)
+           if cell["cell"] != "dummy_cell" and cell["nets"]["ROW_NEXT"] == cell["nets"]["COLUMN"] == "VSSD"]
+    assert low == [f"XCELL_{rows - 1}_0"]
+
+
+@pytest.mark.parametrize("rows, columns, ring", SHAPES)
+def test_every_shared_side_edge_carries_one_net(rows, columns, ring):
+    cells = placed(rows, columns, ring)
+    wide = columns + 2 * ring
+    for row in range(rows + 2 * ring):
+        line = cells[row * wide:(row + 1) * wide]
+        for left, right in zip(line, line[1:]):
+            assert edges(left)[1] == edges(right)[0], (left["name"], right["name"])
+        if ring:
+            assert edges(line[0])[0] == edges(line[-1])[1] == "VSSA"
+
+
+@pytest.mark.parametrize("rows, columns, ring", SHAPES)
+def test_active_cells_have_one_output_on_each_side_edge(rows, columns, ring):
+    for cell in placed(rows, columns, ring):
+        if cell["cell"] != "dummy_cell":
+            assert sorted(edges(cell)) == ["OUTN", "OUTP"], cell["name"]
+
+
+@pytest.mark.parametrize("rows, columns, ring", SHAPES)
+def test_dummy_columns_tie_every_strap_to_vssa_but_the_shared_edges(rows, columns, ring):
+    cells = placed(rows, columns, ring)
+    active = range(ring, ring + columns)
+    for cell in cells:
+        column = cell["column"]
+        if column in active:
+            continue
+        assert cell["cell"] == "dummy_cell"
+        assert [cell["nets"][port] for port in ("COLUMN", "VB_CAS", "VB_SRC", "VSSA")] == ["VSSA"] * 4
+        for side, neighbour in enumerate((column - 1, column + 1)):
+            if neighbour in active:
+                assert edges(cell)[side] in ("OUTP", "OUTN"), cell["name"]
+            else:
+                assert edges(cell)[side] == "VSSA", cell["name"]
+
+
+@pytest.mark.parametrize("rows, columns, ring", SHAPES)
+def test_dummy_rows_carry_their_columns_lines(rows, columns, ring):
+    physical = matrix.centre_out(columns)
+    for cell in placed(rows, columns, ring):
+        if cell["cell"] == "dummy_cell" and ring <= cell["column"] < ring + columns:
+            assert not ring <= cell["row"] < ring + rows
+            assert cell["nets"]["COLUMN"] == column_net(physical.index(cell["column"] - ring))
+            assert (cell["nets"]["VB_CAS"], cell["nets"]["VB_SRC"]) == ("IBIAS", "VB_SRC")
+
+
+@pytest.mark.parametrize("rows, columns, ring", SHAPES)
+def test_every_strap_runs_unbroken_up_its_column(rows, columns, ring):
+    cells = placed(rows, columns, ring)
+    for column in range(columns + 2 * ring):
+        stack = [cell for cell in cells if cell["column"] == column]
+        for port in STRAPS:
+            assert len({cell["nets"][port] for cell in stack}) == 1, (column, port)
+
+
+def test_dummies_take_only_the_dummy_cells_ports():
+    for cell in placed(8, 8, 1):
+        if cell["cell"] == "dummy_cell":
+            assert set(cell["nets"]) == {*STRAPS, "VSSA"}
+
+
+def test_a_ring_of_none_leaves_the_matrix_alone():
+    cells = placed(8, 8, 0)
+    assert len(cells) == 64 and all(cell["cell"] != "dummy_cell" for cell in cells)
+
+
+@pytest.mark.parametrize("rows", [1, 2, 8])
+def test_row_lines_at_their_ends(rows):
+    record = arranged(rows, 8)
+    assert matrix.row_line(record, 0) == "VDDD"
+    assert matrix.row_line(record, rows) == "VSSD"
+    assert [matrix.row_line(record, index) for index in range(1, rows)] == [f"R{index}" for index in range(1, rows)]
+
+
+def test_column_lines_at_their_end():
+    assert [matrix.column_line(index) for index in range(3)] == ["VSSD", "C1", "C2"]
+
+
+@pytest.mark.xfail(strict=True, reason="row_line and column_line name lines past the matrix, R-1, R9 or C-1, "
+                                       "instead of refusing them")
+@pytest.mark.parametrize("line", ["row -1", "row 9", "column -1"])
+def test_lines_past_the_matrix_are_refused(line):
+    side, index = line.split()
+    with pytest.raises(DesignError):
+        if side == "row":
+            matrix.row_line(arranged(8, 8), int(index))
+        else:
+            matrix.column_line(int(index))
+
+
+@pytest.mark.parametrize("record", MISSING)
+def test_placements_fail_without_the_matrix_keys(record):
+    with pytest.raises((DesignError, KeyError)):
+        matrix.placements(record)
+
+
+@pytest.mark.xfail(strict=True, reason="placements raises a bare KeyError, or a TypeError for a matrix of None, "
+                                       "where gradient_profile gives a DesignError")
+@pytest.mark.parametrize("record", [*MISSING, {"matrix": None}])
+def test_placements_refuse_a_record_without_the_matrix_by_name(record):
+    with pytest.raises(DesignError, match="matrix"):
+        matrix.placements(record)
+
+
+@pytest.mark.parametrize("rows, columns", [(0, 8), (8, 0), (True, 8), (8, 2.5)])
+def test_placements_refuse_a_side_without_a_sequence(rows, columns):
+    with pytest.raises(DesignError, match="no switching sequence"):
+        placed(rows, columns, 1)
+
+
+@pytest.mark.parametrize("ring", [1.5, "1", None])
+def test_placements_fail_on_a_ring_that_is_not_a_count(ring):
+    with pytest.raises((DesignError, TypeError)):
+        placed(8, 8, ring)
+
+
+@pytest.mark.xfail(strict=True, reason="placements takes a ring of -1, giving 36 cells of a cut matrix, "
+                                       "and a ring of True as 1")
+@pytest.mark.parametrize("ring", [-1, True])
+def test_placements_refuse_a_negative_or_boolean_ring(ring):
+    with pytest.raises(DesignError):
+        placed(8, 8, ring)
 
 
 # ---- row lines -------------------------------------------------------------
