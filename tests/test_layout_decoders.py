@@ -333,3 +333,13 @@ def test_extracted_vssa_is_only_the_substrate(cell):
     found = transistors(cell)
     assert not [device for device in found if "VSSA" in device[:3]]
     assert not [device for device in found if re.fullmatch(r"VSSD|VDDD", device[1])]
+
+
+@pytest.mark.parametrize("cell, rows, columns", [("row_decoder", 4, 8), ("row_decoder", 16, 8),
+                                                 ("column_decoder", 8, 4), ("column_decoder", 8, 16)])
+def test_a_strip_for_another_matrix_is_refused(strips, tmp_path, cell, rows, columns):
+    record = copy.deepcopy(strips)
+    record["matrix"].update(rows=rows, columns=columns)
+    side = SIDES[cell]
+    with pytest.raises(DesignError, match=f"the {side} decoder drives"):
+        script(record, tmp_path, cell)

@@ -222,8 +222,6 @@ def test_column_lines_at_their_end():
     assert [matrix.column_line(index) for index in range(3)] == ["VSSD", "C1", "C2"]
 
 
-@pytest.mark.xfail(strict=True, reason="row_line and column_line name lines past the matrix, R-1, R9 or C-1, "
-                                       "instead of refusing them")
 @pytest.mark.parametrize("line", ["row -1", "row 9", "column -1"])
 def test_lines_past_the_matrix_are_refused(line):
     side, index = line.split()
@@ -240,8 +238,6 @@ def test_placements_fail_without_the_matrix_keys(record):
         matrix.placements(record)
 
 
-@pytest.mark.xfail(strict=True, reason="placements raises a bare KeyError, or a TypeError for a matrix of None, "
-                                       "where gradient_profile gives a DesignError")
 @pytest.mark.parametrize("record", [*MISSING, {"matrix": None}])
 def test_placements_refuse_a_record_without_the_matrix_by_name(record):
     with pytest.raises(DesignError, match="matrix"):
@@ -250,7 +246,7 @@ def test_placements_refuse_a_record_without_the_matrix_by_name(record):
 
 @pytest.mark.parametrize("rows, columns", [(0, 8), (8, 0), (True, 8), (8, 2.5)])
 def test_placements_refuse_a_side_without_a_sequence(rows, columns):
-    with pytest.raises(DesignError, match="no switching sequence"):
+    with pytest.raises(DesignError, match="is not a whole count"):
         placed(rows, columns, 1)
 
 
@@ -260,8 +256,6 @@ def test_placements_fail_on_a_ring_that_is_not_a_count(ring):
         placed(8, 8, ring)
 
 
-@pytest.mark.xfail(strict=True, reason="placements takes a ring of -1, giving 36 cells of a cut matrix, "
-                                       "and a ring of True as 1")
 @pytest.mark.parametrize("ring", [-1, True])
 def test_placements_refuse_a_negative_or_boolean_ring(ring):
     with pytest.raises(DesignError):

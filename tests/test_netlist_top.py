@@ -128,8 +128,6 @@ def test_a_record_without_an_entry_of_the_block_is_refused(design, key):
         netlist.render("dac6", edited(design, (key,)))
 
 
-@pytest.mark.xfail(strict=True, reason="top() renders a matrix that the strips were not sized for, leaving strip "
-                                       "lines without a cell or cell lines without a driver")
 @pytest.mark.parametrize("rows, columns", [(4, 8), (8, 4), (16, 8)])
 def test_a_matrix_that_the_strips_do_not_fit_is_refused(design, rows, columns):
     record = copy.deepcopy(design)
@@ -274,9 +272,7 @@ def placed_instances(text):
     return found
 
 
-@pytest.mark.parametrize("ring", [1, pytest.param(2, marks=pytest.mark.xfail(
-    strict=True, reason="dummy_ties ties only a dummy's OUTP strap, so with a ring of 2 the edge strap "
-                        "between the two dummy columns, OUTN of both, floats where the schematic puts VSSA"))])
+@pytest.mark.parametrize("ring", [1, 2])
 def test_every_dummy_strap_on_vssa_is_tied_in_the_block(provisional, tmp_path, ring):
     record = copy.deepcopy(provisional)
     record["matrix"]["dummy_ring"] = ring

@@ -43,15 +43,33 @@ def sequence(record):
 
 # ---- cells -----------------------------------------------------------------
 
+def shape(record):
+    """(rows, columns, dummy ring) of the record's matrix, each a whole count."""
+    matrix = record.get("matrix") if isinstance(record, dict) else None
+    if not isinstance(matrix, dict):
+        raise DesignError("the design record holds no matrix table")
+    counts = []
+    for key, least in (("rows", 1), ("columns", 1), ("dummy_ring", 0)):
+        value = matrix.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise DesignError(f"matrix.{key} = {value!r} is not a whole count of at least {least}")
+        counts.append(value)
+    return tuple(counts)
+
+
 def row_line(record, logical):
     """Net of row line logical: VDDD below the first, VSSD past the last."""
-    rows = record["matrix"]["rows"]
+    rows, _, _ = shape(record)
+    if isinstance(logical, bool) or not isinstance(logical, int) or not 0 <= logical <= rows:
+        raise DesignError(f"row line {logical!r} lies outside a matrix of {rows} rows")
     if logical == 0:
         return "VDDD"
     return "VSSD" if logical == rows else f"R{logical}"
 
 
 def column_line(logical):
+    if isinstance(logical, bool) or not isinstance(logical, int) or logical < 0:
+        raise DesignError(f"column line {logical!r} is not a column of the matrix")
     return "VSSD" if logical == 0 else f"C{logical}"
 
 
@@ -68,8 +86,7 @@ def placements(record):
     an edge strap shared with an active column, or the column's lines in a
     dummy row. Every other dummy strap is tied to VSSA.
     """
-    matrix = record["matrix"]
-    rows, columns, ring = matrix["rows"], matrix["columns"], matrix["dummy_ring"]
+    rows, columns, ring = shape(record)
     physical_rows, physical_columns = centre_out(rows), centre_out(columns)
     logical_row = {position + ring: logical for logical, position in enumerate(physical_rows)}
     logical_column = {position + ring: logical for logical, position in enumerate(physical_columns)}

@@ -51,6 +51,12 @@ def top(record):
                   design_record.check_decoders):
         check(record)
     pins = {cell: ports(render(cell, record), cell) for cell in SUBCELLS}
+    rows, columns, _ = matrix.shape(record)
+    for side, count in (("row", rows), ("column", columns)):
+        lines = [f"{side[0].upper()}{index}" for index in range(1, count)]
+        if list(record["decoders"][side]["lines"]) != lines:
+            raise DesignError(f"the {side} decoder drives {', '.join(record['decoders'][side]['lines'])}, "
+                              f"but a matrix of {count} {side}s takes {', '.join(lines)}")
     cells = matrix.placements(record)
     for cell in cells:
         missing = [port for port in pins[cell["cell"]] if port not in cell["nets"]]

@@ -26,6 +26,10 @@ def column_decoder(plan):
     width = (columns + 2 * ring) * unit.width
     pins = matrix.column_pins(record, unit.width, COLUMN_X)
     lines = list(entry["lines"])
+    taken = sorted({name for name, _ in pins} - {"VSSD"})
+    if taken != sorted(lines):
+        raise DesignError(f"the column decoder drives {', '.join(lines)}, but the matrix columns take "
+                          f"{', '.join(taken) or 'no line'}")
     if sorted(name for name, _ in pins if name not in lines) != ["VSSD"]:
         raise DesignError("the column pins carry more than the lines and one VSSD tie")
     pin_x = dict((name, x) for name, x in pins if name in lines)

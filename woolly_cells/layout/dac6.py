@@ -302,23 +302,23 @@ def rows(drawing, top):
 def dummy_ties(drawing, top):
     """Ties of the straps of the dummy columns to their own VSSA rail, so that no strap floats."""
     unit = top.unit
-    ties = {"OUTP": None, "COLUMN": COLUMN_X, "VB_SRC": unit.straps(unit.width)[0],
-            "VB_CAS": unit.straps(unit.width)[1]}
+    source, cascode = unit.straps(unit.width)
+    ties = {"OUTP": 0, "OUTN": unit.width, "COLUMN": COLUMN_X, "VB_SRC": source, "VB_CAS": cascode}
+    outer = (top.matrix_x, top.matrix_x + top.matrix_width)
     for cell in top.cells:
         if cell["cell"] != "dummy_cell":
             continue
         _, origin = top.origin(cell)
         rail = origin - RAIL_MIDDLE if cell["flipped"] else origin + RAIL_MIDDLE
-        left = top.matrix_x + cell["column"] * unit.width
         for port, local in ties.items():
             if cell["nets"][port] != "VSSA":
                 continue
-            if port == "OUTP":
-                x = left + unit.width if cell["mirrored"] else left
-                outside = x + (STRAP if cell["mirrored"] else -STRAP)
-                horizontal(drawing, "m2", rail, x, outside, 420)
-            else:
-                x = top.local(cell["column"], local)
+            x = top.local(cell["column"], local)
+
+            # An edge strap on the matrix's outer edge has rail on one side only.
+            if x in outer:
+                outside = x - STRAP if x == outer[0] else x + STRAP
+                horizontal(drawing, "m2", rail, x, outside, 2 * RAIL_MIDDLE)
             drawing.paint("via2", x - VIA2, rail - VIA2, x + VIA2, rail + VIA2)
 
 

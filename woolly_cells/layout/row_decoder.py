@@ -36,6 +36,10 @@ def row_decoder(plan):
     top, unit, core = height(record)
     pins = matrix.row_pins(record, unit, core.height)
     lines = list(entry["lines"])
+    taken = sorted({name for name, _ in pins} - {"VDDD", "VSSD"})
+    if taken != sorted(lines):
+        raise DesignError(f"the row decoder drives {', '.join(lines)}, but the matrix rows take "
+                          f"{', '.join(taken) or 'no line'}")
     stubs = [name for name, _ in pins if name not in lines]
     if sorted(stubs) != ["VDDD", "VSSD"]:
         raise DesignError(f"the row pins carry {', '.join(sorted(set(stubs)))} besides the lines, not one VDDD "
