@@ -206,7 +206,7 @@ def test_clock_and_logic_supplies_reach_every_active_row_from_their_trunks(plan,
     for row in plan.active_rows():
         bottom = plan.matrix_y + plan.row_bottom(row)
         for x, level in ((plan.clock_x, plan.unit.clock), (plan.vssd_x, plan.unit.supply),
-                         (plan.vddd_x, plan.unit.tap + 150)):
+                         (plan.vddd_x, plan.unit.tap + top_layout.TAP_LINE)):
             y = um(bottom + level)
             assert covers(shapes, "m2", um(x), y - 0.1, first, y + 0.1), (row, level)
             assert covers(shapes, "via2", um(x) - 0.1, y - 0.1, um(x) + 0.1, y + 0.1), (row, level)

@@ -40,6 +40,7 @@ UPPER_REACH   = 1000     # mesh over the bottom tap strips of the upper cells
 LOADS_RING    = 335      # middle of the loads' ring metal 2 above their bottom edge
 LOADS_TIE     = 3000     # loads' side edges to their ring ties
 RAIL_MIDDLE   = 210      # bottom edge to the middle of a cell's tap strip rail
+TAP_LINE      = 150      # n-tap bottom to the middle of a unit cell's VDDD line
 TIE_APART     = 800      # bias generator ties either side of the pin strap's middle
 SUPPLY_STRAP  = 3000     # VDDD, VSSD and VSSA straps over the column decoder
 STRAP_SPACE   = 1000
@@ -103,11 +104,9 @@ class TopFloorplan:
         self.unit = UnitFloorplan(record)
         self.row_strip, self.column_strip = row_decoder(plan), column_decoder(plan)
         self.bias, self.loads = bias_generator(plan), loads(plan)
-        self.bias_plan = plan
+        self.core = plan
         self.cells = matrix.placements(record)
-
-        shape = record["matrix"]
-        self.rows, self.columns, self.ring = shape["rows"], shape["columns"], shape["dummy_ring"]
+        self.rows, self.columns, self.ring = matrix.shape(record)
         self.dummy_height = self.unit.height
         self.matrix_width = (self.columns + 2 * self.ring) * self.unit.width
         self.matrix_height = 2 * self.ring * self.dummy_height + self.rows * self.unit.top
@@ -143,9 +142,8 @@ class TopFloorplan:
         upper = max(self.bias.outline.y1, self.loads.outline.y1)
         self.analog = Box(self.matrix_x, self.matrix_y, self.matrix_x + self.matrix_width, self.upper_y + upper)
 
-        ring = rings + RING_GAP
-        self.width = self.analog.x1 + ring - RING_GAP + PIN
-        self.height = self.analog.y1 + ring - RING_GAP + PIN
+        self.width = self.analog.x1 + rings + PIN
+        self.height = self.analog.y1 + rings + PIN
         self.outline = Box(0, 0, self.width, self.height)
 
     # ---- matrix ------------------------------------------------------------
@@ -205,7 +203,7 @@ class TopFloorplan:
         rising = [x for _, x in self.rising()]
         least = self.bias_x + self.bias.outline.x1 + RING_GAP
         right = self.matrix_x + self.matrix_width - self.loads.outline.x1
-        for left in range(grid(right) // GRID * GRID, least - 1, -GRID):
+        for left in range(right // GRID * GRID, least - 1, -GRID):
             xs = self.load_straps(left).values()
             if all(abs(x - other) >= STRAP + M3_SPACE for x in xs for other in rising):
                 return left
@@ -286,16 +284,15 @@ def rows(drawing, top):
         bottom = top.matrix_y + top.row_bottom(row)
         for level in unit.levels[:2]:
             horizontal(drawing, "m2", bottom + level, strip_edge, first, 2 * RUN)
-        for x, y, height in ((top.clock_x, unit.clock, 2 * RUN), (top.vssd_x, unit.supply, 2 * RUN),
-                             (top.vddd_x, unit.tap + 150, 280)):
+        for x, y in ((top.clock_x, unit.clock), (top.vssd_x, unit.supply), (top.vddd_x, unit.tap + TAP_LINE)):
             width = TRUNK if x == top.clock_x else LINE_TRUNK
-            horizontal(drawing, "m2", bottom + y, x - width // 2, first, height)
+            horizontal(drawing, "m2", bottom + y, x - width // 2, first, 2 * RUN)
             drawing.paint("via2", x - VIA2, bottom + y - VIA2, x + VIA2, bottom + y + VIA2)
 
     # trunks beside the matrix, the supplies down to their straps
     highest = top.matrix_y + top.row_bottom(top.ring + top.rows - 1)
     vertical(drawing, "m3", top.clock_x, top.jog_y - ENCLOSE, highest + unit.clock + ENCLOSE, TRUNK)
-    for net, x, y in (("VSSD", top.vssd_x, unit.supply), ("VDDD", top.vddd_x, unit.tap + 150)):
+    for net, x, y in (("VSSD", top.vssd_x, unit.supply), ("VDDD", top.vddd_x, unit.tap + TAP_LINE)):
         vertical(drawing, "m3", x, supply_y(top, net)[0], highest + y + ENCLOSE, LINE_TRUNK)
 
 
@@ -343,7 +340,7 @@ def buses(drawing, top):
     """Bias and output buses over the matrix top, the straps that rise to them, and the upper cells' straps."""
     right_edge = top.width
     rising = top.rising()
-    bias_straps = dict(zip(("VB_SRC", "IBIAS"), (top.bias_x + x for x in top.bias_plan.straps(top.bias_plan.width))))
+    bias_straps = dict(zip(("VB_SRC", "IBIAS"), (top.bias_x + x for x in top.core.straps(top.core.width))))
     loads = top.load_straps(top.loads_x)
     spans = {}
     for net in ("VB_SRC", "IBIAS"):
@@ -520,7 +517,7 @@ def pins(drawing, top):
     bias = top.bias.outline
     pin_x = top.bias_x + bias.x1 // 2
     edge_pin(drawing, "VSSA", "m4", Box(pin_x - PIN_STRAP // 2, top.height - PIN, pin_x + PIN_STRAP // 2, top.height))
-    cascode = top.bias_x + top.bias_plan.straps(top.bias_plan.width)[1]
+    cascode = top.bias_x + top.core.straps(top.core.width)[1]
     vertical(drawing, "m3", cascode, top.upper_y + bias.y1, top.height, STRAP)
     edge_pin(drawing, "IBIAS", "m3", Box(cascode - STRAP // 2, top.height - PIN, cascode + STRAP // 2, top.height))
 
