@@ -322,3 +322,16 @@ def test_too_many_inputs_for_the_room_left_of_the_strip_are_refused(plan, monkey
     monkeypatch.setattr(top_layout, "TURN_PITCH", 2000)
     with pytest.raises(DesignError, match="need more room left of the strip"):
         top_layout.bit_routes(plan)
+
+
+def test_loads_with_no_clear_place_above_the_matrix_are_refused(record, monkeypatch):
+    drawer = top_layout.loads
+
+    def wide(plan):
+        drawing = drawer(plan)
+        drawing.outline = dataclasses.replace(drawing.outline, x1=drawing.outline.x1 + 60_000)
+        return drawing
+
+    monkeypatch.setattr(top_layout, "loads", wide)
+    with pytest.raises(DesignError, match="the loads find no place above the matrix"):
+        top_layout.TopFloorplan(record)

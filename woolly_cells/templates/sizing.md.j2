@@ -362,7 +362,7 @@ A linear gradient of the unit current leaves an INL that the tool computes for t
 
 The block is drawn whole, {{ "%.2f" % block.width }} um wide and {{ "%.2f" % block.height }} um tall, which is {{ "%.0f" % block.area }} um2 within its outline. The matrix of {{ record.matrix.columns + 2 * record.matrix.dummy_ring }} x {{ record.matrix.rows + 2 * record.matrix.dummy_ring }} cells, ring included, takes {{ "%.2f" % block.matrix_width }} um x {{ "%.2f" % block.matrix_height }} um. The row decoder strip, {{ "%.2f" % block.row_strip }} um wide, lies to its left and the column decoder strip, {{ "%.2f" % block.column_strip }} um tall, below it. Odd columns are mirrored so that neighbours share their switch drains and output straps, and the ring's row below the matrix is flipped so that its tap strip meets the first active row's. Cell (7,0) is drawn like the others with its source gate on VSSA.
 
-Two rings close round the matrix, its buses, the bias generator and the loads, so that every digital line crosses them and no analog line does. A p+ tap ring on VSSA, {{ "%.1f" % block.tap_ring }} um wide with its contacts and metal 1, lies {{ "%.1f" % block.ring_gap }} um from that region, and an n-well ring on VDDA, {{ "%.1f" % block.well_ring }} um wide with its n+ tap, lies {{ "%.1f" % block.ring_gap }} um outside it. The row lines, CLK_LATCH and the logic supplies cross the rings on metal 2, and the column lines on metal 3.
+Two rings close round the matrix, its buses, the bias generator and the loads, so that every digital line crosses them and no analog line does. A p+ tap ring on VSSA, {{ "%.1f" % block.tap_ring }} um wide with its contacts and metal 1, lies {{ "%.1f" % block.ring_gap }} um from that region, and an n-well ring on VDDA, {{ "%.1f" % block.well_ring }} um wide with its n+ tap, lies {{ "%.1f" % block.ring_gap }} um outside it. The row lines, CLK_LATCH and the logic supplies cross the rings on metal 2, and the column lines on metal 3. The n-well ring reaches VDDA through one via stack under the VDDA pin strap.
 
 VSSA is a metal 4 mesh over the matrix: a {{ "%.1f" % block.mesh }} um strap over every column, lying over the VSSA shield between VB_CAS and OUTN, and one over every row, with a via 3 onto the shield of every cell. The mesh joins a metal 4 plate over the buses. The VSSA pin strap rises from that plate over the bias generator and ties its bottom tap strip only, so that no matrix current runs through the bias generator's own VSSA metal on its way to the pin. The mesh also ties the p+ ring at both ends of every row strap and below every column strap.
 
