@@ -325,6 +325,13 @@ def test_too_many_inputs_for_the_room_left_of_the_strip_are_refused(plan, monkey
 
 
 def test_loads_with_no_clear_place_above_the_matrix_are_refused(record, monkeypatch):
+    crowded = [("OUTP", x) for x in range(0, 1_000_000, 500)]
+    monkeypatch.setattr(top_layout.TopFloorplan, "rising", lambda self: crowded)
+    with pytest.raises(DesignError, match="the loads find no place above the matrix"):
+        top_layout.TopFloorplan(record)
+
+
+def test_loads_too_wide_for_the_matrix_stand_out_past_it_inside_the_rings(record, monkeypatch):
     drawer = top_layout.loads
 
     def wide(plan):
@@ -333,5 +340,32 @@ def test_loads_with_no_clear_place_above_the_matrix_are_refused(record, monkeypa
         return drawing
 
     monkeypatch.setattr(top_layout, "loads", wide)
-    with pytest.raises(DesignError, match="the loads find no place above the matrix"):
-        top_layout.TopFloorplan(record)
+    plan = top_layout.TopFloorplan(record)
+    tap, _ = top_layout.ring_boxes(plan)
+    assert plan.loads_x + plan.loads.outline.x1 > plan.matrix_x + plan.matrix_width
+    assert plan.loads_x + plan.loads.outline.x1 < tap.x1 and plan.bias_x + plan.bias.outline.x1 < plan.loads_x
+
+
+# ---- other segmentations ---------------------------------------------------
+
+ROUTER_MISS = "the strip router finds no room for a 4-bit decoder's trunks or tracks"
+
+
+@pytest.mark.parametrize("row_bits, column_bits", [
+    (2, 3), (3, 2), (2, 2),
+    pytest.param(4, 3, marks=pytest.mark.xfail(strict=True, raises=DesignError, reason=ROUTER_MISS)),
+    pytest.param(2, 4, marks=pytest.mark.xfail(strict=True, raises=DesignError, reason=ROUTER_MISS)),
+])
+def test_the_block_is_drawn_for_other_segmentations(row_bits, column_bits, tmp_path):
+    base = json.loads((CASES / "record_provisional.json").read_text())
+    base["segmentation"] = {"row_bits": row_bits, "column_bits": column_bits}
+    base["matrix"].update(rows=2 ** row_bits, columns=2 ** column_bits)
+    record = sized(base)
+    text = layout.scripts(record, tmp_path, cells=["dac6"])["dac6"]
+    plan = top_layout.TopFloorplan(record)
+    cells = [cell for cell, *_ in instances(text).values()]
+    assert cells.count("unit_cell") == 2 ** (row_bits + column_bits) - 1
+    assert cells.count("unit_cell_off") == 1
+    tap, _ = top_layout.ring_boxes(plan)
+    loads_right = plan.loads_x + plan.loads.outline.x1
+    assert plan.bias_x + plan.bias.outline.x1 < plan.loads_x and loads_right < tap.x1

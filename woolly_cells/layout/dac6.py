@@ -140,7 +140,8 @@ class TopFloorplan:
         self.bias_x = self.matrix_x + BIAS_INSET
         self.loads_x = self.place_loads()
         upper = max(self.bias.outline.y1, self.loads.outline.y1)
-        self.analog = Box(self.matrix_x, self.matrix_y, self.matrix_x + self.matrix_width, self.upper_y + upper)
+        right = max(self.matrix_x + self.matrix_width, self.loads_x + self.loads.outline.x1)
+        self.analog = Box(self.matrix_x, self.matrix_y, right, self.upper_y + upper)
 
         self.width = self.analog.x1 + rings + PIN
         self.height = self.analog.y1 + rings + PIN
@@ -199,11 +200,18 @@ class TopFloorplan:
                 for box in pin_boxes(self.loads, net, "m3")}
 
     def place_loads(self):
-        """Left edge of the loads: the rightmost place whose output straps clear every rising strap."""
+        """Left edge of the loads, right of the bias generator, whose output straps clear every rising strap.
+
+        The rightmost such place within the matrix width comes first. A matrix
+        too narrow for both upper cells lets the loads stand out past its
+        right edge, and the rings grow round them.
+        """
         rising = [x for _, x in self.rising()]
         least = self.bias_x + self.bias.outline.x1 + RING_GAP
-        right = self.matrix_x + self.matrix_width - self.loads.outline.x1
-        for left in range(right // GRID * GRID, least - 1, -GRID):
+        right = (self.matrix_x + self.matrix_width - self.loads.outline.x1) // GRID * GRID
+        beyond = max(right, grid(least))
+        places = list(range(right, least - 1, -GRID)) + list(range(beyond, beyond + self.matrix_width, GRID))
+        for left in places:
             xs = self.load_straps(left).values()
             if all(abs(x - other) >= STRAP + M3_SPACE for x in xs for other in rising):
                 return left

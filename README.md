@@ -71,3 +71,5 @@ A test case that fails stays in the suite, marked as an expected failure with st
 | tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[column-tt] | the fall of T1_3 is predicted at 1.48 times the run. The prediction takes the slower input's edge, while the faster input can end the race |
 | tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[column-ss] | the fall of T1_3 is predicted at 1.30 times the run |
 | tests/test_bench_decoders.py::test_predicted_edges_agree_with_the_extracted_strip[column-ff] | the fall of T1_3 is predicted at 1.74 times and the rise of T7_3 at 1.43 times the run |
+| tests/test_layout_dac6.py::test_the_block_is_drawn_for_other_segmentations[4-3] | the row decoder strip's router finds no free place for the m3 trunk of a 4-bit decoder's line T2_3, so a block with 4 row bits is not drawn yet |
+| tests/test_layout_dac6.py::test_the_block_is_drawn_for_other_segmentations[2-4] | the column decoder strip's router finds no free m2 track for a delay stage of a 4-bit column decoder, so a block with 4 column bits is not drawn yet |
