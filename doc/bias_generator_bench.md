@@ -4,7 +4,7 @@ This file is written by woolly_cells.benches.bias_generator (`make bench`). Do n
 
 ## 1 Benches
 
-Every bench below runs the extracted bias generator with extracted current cores at tt, ss and ff. IBIAS is an ideal 10 uA source from VDDA into VB_CAS. The figures come from the run `make bench` on 2026-12-23 at commit 0ad6ab9.
+Every bench below runs the extracted bias generator with extracted current cores at tt, ss and ff. IBIAS is an ideal 10 uA source from VDDA into VB_CAS. The figures come from the run `make bench` on 2026-12-23 at commit 8df6257.
 
 ## 2 Operating point
 

@@ -8,7 +8,7 @@ The current core sits with OUTP at the lowest output voltage of its corner, GATE
 at ground and its bias lines at the voltages of the design record, which are those of the drawn
 devices. An operating point gives the unit current and a small-signal analysis at 1 Hz gives the
 output resistance rL of the whole stack. The bench runs on the schematic (build/netlist/current_core.spice)
-and on the extracted cell (build/extracted/current_core.spice). The figures below come from the run `make bench` on 2026-12-23 at commit 0ad6ab9.
+and on the extracted cell (build/extracted/current_core.spice). The figures below come from the run `make bench` on 2026-12-23 at commit 8df6257.
 
 ## 2 Results
 

@@ -4,7 +4,7 @@ This file is written by woolly_cells.benches.decoders (`make bench`). Do not edi
 
 ## 1 Bench
 
-Each run drives one strip at tt, ss and ff with VDDD at the corner's supply and VSSD and VSSA at ground. The B inputs step through the codes 0, 1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0, 7, 0 in slots of 5 ns, half a clock period at 100 MS/s, with edges of 100 ps. On the column strip CLK rises with every odd change of the code and falls with every even one. Every line and CLK_LATCH carry the record's load of the matrix as one capacitor, which the sizing datasheet (section 12) gives. An extracted strip carries its own wiring, so its row lines take that load less the estimated wire inside the strip. The figures come from the run `make bench` on 2026-12-23 at commit becb38a.
+Each run drives one strip at tt, ss and ff with VDDD at the corner's supply and VSSD and VSSA at ground. The B inputs step through the codes 0, 1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0, 7, 0 in slots of 5 ns, half a clock period at 100 MS/s, with edges of 100 ps. On the column strip CLK rises with every odd change of the code and falls with every even one. Every line and CLK_LATCH carry the record's load of the matrix as one capacitor, which the sizing datasheet (section 12) gives. An extracted strip carries its own wiring, so its row lines take that load less the estimated wire inside the strip. The figures come from the run `make bench` on 2026-12-23 at commit 8df6257.
 
 The runs cover the schematic strips and the extracted ones (build/extracted/row_decoder.spice and build/extracted/column_decoder.spice), whose wiring inside the strip is extracted.
 
@@ -77,7 +77,7 @@ The edges of the extracted strips outside the agreement are:
 
 ## 5 Run time
 
-The 12 runs went side by side, one thread each, in 44 s of wall time.
+The 12 runs went side by side, one thread each, in 57 s of wall time.
 
 ## 6 Verdict
 

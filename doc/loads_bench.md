@@ -4,7 +4,7 @@ This file is written by woolly_cells.benches.loads (`make bench`). Do not edit i
 
 ## 1 Bench
 
-Each output of dac6 has one load to VDDA, 2 segments of sky130_fd_pr__res_high_po_5p73 (W = 5.73 um, L = 12.73 um) in parallel. The extracted loads cell sits with VDDA at the corner's supply, VSSA at ground and each output held by a voltage source at VDDA less the full-scale swing of that corner: 63 unit currents of 10 uA times the record's load value. Each load thus carries the full-scale current, and an operating point gives its resistance as its drop over its current. The figures below come from the run `make bench` on 2026-12-23 at commit 0ad6ab9.
+Each output of dac6 has one load to VDDA, 2 segments of sky130_fd_pr__res_high_po_5p73 (W = 5.73 um, L = 12.73 um) in parallel. The extracted loads cell sits with VDDA at the corner's supply, VSSA at ground and each output held by a voltage source at VDDA less the full-scale swing of that corner: 63 unit currents of 10 uA times the record's load value. Each load thus carries the full-scale current, and an operating point gives its resistance as its drop over its current. The figures below come from the run `make bench` on 2026-12-23 at commit 8df6257.
 
 The extraction counts capacitance only, so the resistance of the wires between the pins and the segments is not in these figures.
 

@@ -1,6 +1,6 @@
 # dac6 cell sizing
 
-This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-23 at commit bf018a2 with local changes. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
+This file is written by woolly_cells.document (`make doc`) from the design record made by `make record` on 2026-12-23 at commit 8df6257. Edit the template woolly_cells/templates/sizing.md.j2, not this file.
 
 ## 1 Design
 
@@ -116,7 +116,7 @@ In the first layout of the current core, the output straps ran 0.74 um from the 
 
 The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the 63 cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, the conductances scaled by the ratios of section 6, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at 4 ns.
 
-Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The figures of this section come from the decoupling step, `make build/design/bias_generator.json` on 2026-12-23 at commit 1af6811. The table below gives the lines at ss with the capacitors drawn.
+Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The figures of this section come from the decoupling step, `make build/design/bias_generator.json` on 2026-12-23 at commit 8df6257. The table below gives the lines at ss with the capacitors drawn.
 
 | line | gate load (pF) | wiring (pF) | capacitor (pF) | fingers x W / L (um) | kick (fC) |
 |---|---|---|---|---|---|
@@ -222,7 +222,7 @@ The unit cell bench report measures the same figures on the extracted cell.
 
 ## 12 Decoders and line drivers
 
-Sections 12 to 15 are written from the decoders' record, made by `make decoders` on 2026-12-23 at commit becb38a.
+Sections 12 to 15 are written from the decoders' record, made by `make decoders` on 2026-12-23 at commit 8df6257.
 
 Each strip decodes its bits into the thermometer lines T1 to T7 with one NAND2 or NOR2 a line at each bit above the lowest. Adding a bit m above the lines t of the lower bits gives m + t below the middle, m itself in the middle and m t above it. From positive lines the gates make the complements, !(m + t) = NOR2(m, t) and !(m t) = NAND2(m, t), and from complemented lines the positive ones, m + t = NAND2(!m, !t) and m t = NOR2(!m, !t), so the polarity changes from level to level and no line waits on an inverter. The middle line of the top level is the top bit itself, so T4 is the delayed B2 or B5 followed by its line driver alone. Every B input first passes its hold delay buffer of section 13.
 
@@ -333,11 +333,11 @@ A linear gradient of the unit current leaves an INL that the tool computes for t
 
 The block is drawn whole, 120.19 um wide and 188.87 um tall, which is 22700 um2 within its outline. The matrix of 10 x 10 cells, ring included, takes 80.00 um x 127.42 um. The row decoder strip, 24.59 um wide, lies to its left and the column decoder strip, 23.44 um tall, below it. Odd columns are mirrored so that neighbours share their switch drains and output straps, and the ring's row below the matrix is flipped so that its tap strip meets the first active row's. Cell (7,0) is drawn like the others with its source gate on VSSA.
 
-Two rings close round the matrix, its buses, the bias generator and the loads, so that every digital line crosses them and no analog line does. A p+ tap ring on VSSA, 0.6 um wide with its contacts and metal 1, lies 1.0 um from that region, and an n-well ring on VDDA, 1.6 um wide with its n+ tap, lies 1.0 um outside it. The row lines, CLK_LATCH and the logic supplies cross the rings on metal 2, and the column lines on metal 3.
+Two rings close round the matrix, its buses, the bias generator and the loads, so that every digital line crosses them and no analog line does. A p+ tap ring on VSSA, 0.6 um wide with its contacts and metal 1, lies 1.0 um from that region, and an n-well ring on VDDA, 1.6 um wide with its n+ tap, lies 1.0 um outside it. The row lines, CLK_LATCH and the logic supplies cross the rings on metal 2, and the column lines on metal 3. The n-well ring reaches VDDA through one via stack under the VDDA pin strap.
 
-VSSA is a metal 4 mesh over the matrix: a 1.6 um strap over every column, lying over the VSSA shield between VB_CAS and OUTN, and one over every row, with a via 3 onto the shield of every cell. The mesh joins a metal 4 plate over the buses, which the VSSA pin strap leaves over the bias generator, so that the bias generator's VSSA and the pin share one point. The mesh also ties the p+ ring at both ends of every row strap and below every column strap.
+VSSA is a metal 4 mesh over the matrix: a 1.6 um strap over every column, lying over the VSSA shield between VB_CAS and OUTN, and one over every row, with a via 3 onto the shield of every cell. The mesh joins a metal 4 plate over the buses. The VSSA pin strap rises from that plate over the bias generator and ties its bottom tap strip only, so that no matrix current runs through the bias generator's own VSSA metal on its way to the pin. The mesh also ties the p+ ring at both ends of every row strap and below every column strap.
 
-Above the matrix the column straps drop onto metal 2 buses. The table below gives them from the bottom, with their heights. The outputs lie between VSSA shields and above the bias lines, so that the straps of a full-scale output step cross no bias bus.
+Above the matrix the column straps drop onto metal 2 buses. The table below gives them from the bottom, with their heights. The bias lines lie lowest, so that no bias strap crosses an output bus, and the outputs lie between VSSA shields. Each output strap crosses the bias buses once, where it rises.
 
 | bus | height (um) |
 |---|---|

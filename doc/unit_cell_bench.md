@@ -4,7 +4,7 @@ This file is written by woolly_cells.benches.unit_cell (`make bench`). Do not ed
 
 ## 1 Benches
 
-Each bench drives one unit cell at tt, ss and ff with VDDD at the corner's supply, VSSD and VSSA at ground, OUTP and OUTN held at the corner's lowest output and VB_SRC and VB_CAS at the voltages of the sizing step. The inputs are ideal sources whose edges ramp over 100 ps, 0 to 100 %. The figures below come from the run `make bench` on 2026-12-23 at commit dad7202.
+Each bench drives one unit cell at tt, ss and ff with VDDD at the corner's supply, VSSD and VSSA at ground, OUTP and OUTN held at the corner's lowest output and VB_SRC and VB_CAS at the voltages of the sizing step. The inputs are ideal sources whose edges ramp over 100 ps, 0 to 100 %. The figures below come from the run `make bench` on 2026-12-23 at commit 8df6257.
 
 The benches ran on the schematic (unit_cell with its current_core) and the extracted cell (build/extracted/unit_cell.spice). The CLK edge at the cell's pin is that of the bench, and in the matrix the clock buffer of the column strip sets it.
 
@@ -84,13 +84,13 @@ The table gives the wall time of each bench over its three corners, whose runs g
 
 | netlist | bench | ngspice runs | wall time (s) |
 |---|---|---|---|
-| schematic | transition | 3 | 1.4 |
-| schematic | closing | 60 | 10.3 |
-| schematic | truth | 3 | 2.7 |
-| extracted | transition | 3 | 2.4 |
-| extracted | closing | 60 | 11.6 |
-| extracted | truth | 3 | 2.6 |
-| schematic | second simulation | 1 | 2.1 |
+| schematic | transition | 3 | 1.0 |
+| schematic | closing | 60 | 10.9 |
+| schematic | truth | 3 | 1.8 |
+| extracted | transition | 3 | 1.7 |
+| extracted | closing | 60 | 12.5 |
+| extracted | truth | 3 | 1.7 |
+| schematic | second simulation | 1 | 1.7 |
 
 ## 7 Verdict
 
