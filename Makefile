@@ -30,7 +30,7 @@ export PYTHONHASHSEED := 0
 # A recipe that fails part-way must not leave a view that looks finished.
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables pelgrom record decoders netlist layout extract bench doc test signoff clean
+.PHONY: all install tables pelgrom record decoders netlist layout extract bench doc rate test signoff clean
 
 all: extract
 
@@ -132,6 +132,13 @@ bench: $(BENCH)
 
 doc: $(BENCH) $(DECODERS)
 	$(PYTHON) -m woolly_cells.document $(DERIVED) $(DECODERS)
+
+# ---- rate ------------------------------------------------------------------
+
+# One transient and one DC sweep of the extracted top, timed on this machine.
+# A rate is taken afresh at every call, and no other target depends on it.
+rate:
+	$(PYTHON) -m woolly_cells.benches.top_rate
 
 # ---- checks ----------------------------------------------------------------
 
