@@ -150,7 +150,7 @@ doc: $(BENCH) $(DECODERS)
 
 # One transient and one DC sweep of the extracted top, timed on this machine.
 # A rate is taken afresh at every call, and no other target depends on it.
-rate:
+rate: build/extracted/dac6.spice
 	$(PYTHON) -m woolly_cells.benches.top_rate
 
 # ---- checks ----------------------------------------------------------------
