@@ -245,7 +245,7 @@ last column.
 
        The RC extraction of the top runs in the sign-off stage. Its
        simulation rate and the time that it projects for every bench and
-       fault are in section 3 of the dac6 CI time record. The benches, which
+       fault are in sections 3 to 5 of the dac6 CI time record. The benches, which
        carry most of the time, are open in the specification's rows.
 
    * - DR10

@@ -20,4 +20,50 @@ The table sets each measured stage beside the budget of the stage table, on two 
 | signoff: faults | cascode_spacing_cut redraws the current core, outputs_shorted the loads, each with one check | 8 min | within the 16 s above |
 | total | | 45 min | 434 s |
 
-The benches of the specification and the top's RC extraction are not built yet, so the total says nothing yet about the 45-minute aim. The simulation rate that the transient budget rests on is measured when the top lands.
+The benches of the specification were not built in that run, so its total says nothing about the 45-minute aim. Sections 3 to 5 give the simulation rate of the extracted top and the projection that it gives.
+
+## 3 Simulation rate of the extracted top
+
+The benches of the specification run on the RC-extracted top, so their time rests on its simulation rate. The extracted netlist holds 1,886 devices, 68,829 resistors and 26,218 capacitors, and ngspice solves it as 19,724 equations in a transient. The figures below come from the run `make rate` on 2026-12-23 at commit e6c1148, on one core with no other ngspice run on the machine. That run is one 20 ns transient at tt with the clock at 100 MS/s and the code stepping at every rising edge (0, 63, 32 and on), CLK low for the operating point, and one DC sweep of all 64 codes with CLK low. Both use KLU, with the largest time step at 10 ps. The rate check holds each read code within 3 LSB of its ideal value and the transient within 1 LSB of the sweep, and both held.
+
+The table below sets the measured figures beside the plan's rate, which was taken on a schematic without parasitics.
+
+| figure | measured | plan |
+|---|---|---|
+| netlist loading | 11.2 s | |
+| operating point | 61.8 s | |
+| transient stepping | 51.4 s per ns | 2.6 s per ns |
+| whole transient run | 56.2 s per ns | |
+| DC sweep | 60.1 s per code, 3,848 s for 64 codes | |
+
+## 4 Projection on two cores
+
+The projection below takes each bench's runs from the plan, its simulated time as stated, and the rates of section 3, and halves the CPU time for two cores. A run costs its loading and operating point (73 s) plus its simulated time at the transient rate, and every extra operating point for the LSB costs 62 s. The simulated times are assumptions, because no bench of the specification is built yet: the step bench 31 ns (two full-scale steps of one period each and the 31 to 32 step), the hold bench 12 ns, each ripple bench 200 ns (one settling period and one period of the 10 MHz tone), the power bench 60 ns (6 cycles) and the sfdr bench 330 ns (32 samples and one settling cycle).
+
+| bench or fault | runs | CPU time | on two cores |
+|---|---|---|---|
+| linearity, 3 corners and 40 samples, one sweep each | 43 | 165,900 s | 1,382 min |
+| step | 3 | 5,400 s | 45 min |
+| hold | 3 | 2,100 s | 17 min |
+| ripple_vddd | 3 | 31,500 s | 262 min |
+| ripple_vdda | 3 | 31,500 s | 262 min |
+| power | 3 | 9,500 s | 79 min |
+| sfdr | 1 | 17,000 s | 142 min |
+| unit_source_halved: rebuild, RC extraction and the dnl row again | 43 | about 166,000 s | about 1,385 min |
+| cascode_spacing_cut, outputs_shorted | 2 | 18 s in the clean-clone run at 8df6257 | under 1 min |
+| guard_ring_deleted: the top redrawn and the KLayout script, estimated | 1 | under 1 min | under 1 min |
+
+The total is about 3,500 minutes on two cores, far past the 45-minute aim. The linearity sweeps and the fault that repeats them carry four fifths of it.
+
+## 5 Levers tried
+
+The levers of the plan were tried in order on the same netlist and machine, and each run's reads were compared with the default run at the same instants. No sample, corner or row was dropped. The table below gives what each did. The runs are `python -m woolly_cells.benches.top_rate` with the label named, on 2026-12-23 at commit e6c1148 with local changes to the README only, except klu, which ran at commit 54820d6 with the rate bench not yet committed, and the Sparse deck, which ran ngspice by hand on the same netlist.
+
+| lever | run | rate | effect on the figures |
+|---|---|---|---|
+| KLU in place of ngspice's default Sparse solver | klu, and a deck of the same operating point with Sparse | operating point 57 s with KLU and 49 min with Sparse | none; every other run uses KLU |
+| largest time step 50 ps | step50 | 10.7 s per ns | reads within 5 uV, 0.05 % of the default run at code 32 |
+| largest time step 100 ps | step100 | 6.7 s per ns | reads within 7 uV, 0.13 % of the default run at code 32, under 0.001 LSB |
+| capacitance-only extraction of the top | c_only | 2.5 s per ns at a 10 ps step | full scale 6.6 mV (0.8 LSB) lower at codes 0 and 63, because the wire resistance of the load path is gone, and its DC sweep stops on a singular matrix at a cell's common node |
+
+A largest step of 100 ps brings the transient benches together to about 122 minutes on two cores, still past the aim, and leaves the linearity sweeps as they are. A capacitance-only top cannot carry the linearity rows, which need the VSSA drop, and it does not converge in a DC sweep as extracted. The DC sweep, at one minute a code, is what the linearity work must bring down, and a run of ngspice's DC options on it was still going when this record was written. The projection stays open until the benches exist and CI prints their real times.
