@@ -245,8 +245,9 @@ last column.
 
        The RC extraction of the top runs in the sign-off stage. Its
        simulation rate and the time that it projects for every bench and
-       fault are in sections 3 to 5 of the dac6 CI time record. The benches, which
-       carry most of the time, are open in the specification's rows.
+       fault are in sections 3 to 5 of the dac6 CI time record. The
+       projection is far past 45 minutes. The benches, which carry most of
+       the time, are open in the specification's rows.
 
    * - DR10
      - VB_SRC sees about 10 kohm against a few pF, so after a full-scale step
