@@ -26,9 +26,9 @@ The benches of the specification were not built in that run, so its total says n
 
 The benches of the specification run on the RC-extracted top, so their time rests on its simulation rate. The extracted netlist holds 1,886 devices, 68,829 resistors and 26,218 capacitors, and ngspice solves it as 19,724 equations in a transient. The figures below come from the run `make rate` on 2026-12-23 at commit e6c1148, on one core with no other ngspice run on the machine. That run is one 20 ns transient at tt with the clock at 100 MS/s and the code stepping at every rising edge (0, 63, 32 and on), CLK low for the operating point, and one DC sweep of all 64 codes with CLK low. Both use KLU, with the largest time step at 10 ps. The rate check holds each read code within 3 LSB of its ideal value and the transient within 1 LSB of the sweep, and both held.
 
-The table below sets the measured figures beside the plan's rate, which was taken on a schematic without parasitics.
+The table below sets the measured figures beside the rate that the CI time budget of the design document (dac6: 6-bit current-steering DAC and its sizing tool, section 7.6) took from a schematic without parasitics.
 
-| figure | measured | plan |
+| figure | measured | budget |
 |---|---|---|
 | netlist loading | 11.2 s | |
 | operating point | 61.8 s | |
@@ -38,7 +38,7 @@ The table below sets the measured figures beside the plan's rate, which was take
 
 ## 4 Projection on two cores
 
-The projection below takes each bench's runs from the plan, its simulated time as stated, and the rates of section 3, and halves the CPU time for two cores. A run costs its loading and operating point (73 s) plus its simulated time at the transient rate, and every extra operating point for the LSB costs 62 s. The simulated times are assumptions, because no bench of the specification is built yet: the step bench 31 ns (two full-scale steps of one period each and the 31 to 32 step), the hold bench 12 ns, each ripple bench 200 ns (one settling period and one period of the 10 MHz tone), the power bench 60 ns (6 cycles) and the sfdr bench 330 ns (32 samples and one settling cycle).
+The projection below takes each bench's runs from the same design document (sections 9 and 10), its simulated time as stated, and the rates of section 3, and halves the CPU time for two cores. A run costs its loading and operating point (73 s) plus its simulated time at the transient rate, and every extra operating point for the LSB costs 62 s. The simulated times are assumptions, because no bench of the specification is built yet: the step bench 31 ns (two full-scale steps of one period each and the 31 to 32 step), the hold bench 12 ns, each ripple bench 200 ns (one settling period and one period of the 10 MHz tone), the power bench 60 ns (6 cycles) and the sfdr bench 330 ns (32 samples and one settling cycle).
 
 | bench or fault | runs | CPU time | on two cores |
 |---|---|---|---|
@@ -57,7 +57,7 @@ The total is about 3,500 minutes on two cores, far past the 45-minute aim. The l
 
 ## 5 Levers tried
 
-The levers of the plan were tried in order on the same netlist and machine, and each run's reads were compared with the default run at the same instants. No sample, corner or row was dropped. The table below gives what each did. The runs are `python -m woolly_cells.benches.top_rate` with the label named, on 2026-12-23 at commit e6c1148 with local changes to the README only, except klu, which ran at commit 54820d6 with the rate bench not yet committed, and the Sparse deck, which ran ngspice by hand on the same netlist.
+The levers of the CI time budget were tried on the same netlist and machine, and each run's reads were compared with the default run at the same instants. No sample, corner or row was dropped. The table below gives what each did. The runs are `python -m woolly_cells.benches.top_rate` with the label named, on 2026-12-23 at commit e6c1148 with local changes to the README only, except klu, which ran at commit 54820d6 with the rate bench not yet committed, and the Sparse deck, a plain ngspice run of the same operating point on the same netlist.
 
 | lever | run | rate | effect on the figures |
 |---|---|---|---|
