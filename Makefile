@@ -18,7 +18,8 @@ SIZING    := $(addprefix woolly_cells/,__init__.py spice.py tables.py pelgrom.py
                                                  drawn_devices.sp.j2 inverter_bench.sp.j2 current_core.spice.j2 \
                                                  unit_cell.spice.j2 unit_cell_bench.sp.j2 unit_cell_sources.sp.j2)
 NETLISTER := woolly_cells/netlist.py woolly_cells/record.py
-LAYOUTER  := $(filter-out woolly_cells/layout/dac6.py,$(wildcard woolly_cells/layout/*.py)) woolly_cells/record.py
+LAYOUTER  := $(filter-out woolly_cells/layout/dac6.py,$(wildcard woolly_cells/layout/*.py)) woolly_cells/floorplan.py \
+             woolly_cells/record.py
 BENCHER   := woolly_cells/benches/__init__.py woolly_cells/benches/shared.py
 
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)

@@ -12,6 +12,7 @@ import pytest
 
 from magic_script import inside, painted, ports
 from woolly_cells import DesignError, layout, netlist
+from woolly_cells.floorplan import PITCH, Floorplan, UnitFloorplan
 
 CASES  = Path(__file__).parent / "cases"
 ROOT   = Path(__file__).parent.parent
@@ -45,7 +46,7 @@ def test_every_port_is_labelled_on_metal_of_the_top_cell(cell, provisional, tmp_
 
 
 def test_outputs_and_bias_lines_are_metal_3_straps_over_the_cell(provisional, tmp_path):
-    plan = layout.Floorplan(provisional)
+    plan = Floorplan(provisional)
     shapes, labels = painted(layout.scripts(provisional, tmp_path, cells=["current_core"])["current_core"])
     for text, layer, box in labels:
         if text in ("OUTP", "OUTN", "VB_SRC", "VB_CAS"):
@@ -54,19 +55,19 @@ def test_outputs_and_bias_lines_are_metal_3_straps_over_the_cell(provisional, tm
 
 
 def test_drains_lie_on_the_side_edges_of_the_abutment_box(provisional, tmp_path):
-    plan = layout.Floorplan(provisional)
+    plan = Floorplan(provisional)
     left, right = plan.switches(plan.width)
     assert left.column(0) == 0 and right.column(right.fingers) == plan.width
-    assert plan.width <= layout.PITCH
+    assert plan.width <= PITCH
     script = layout.scripts(provisional, tmp_path, cells=["current_core"])["current_core"]
     assert f"    boundary 0.000 0.000 {plan.width / 1000:.3f} {plan.height / 1000:.3f}\n" in script
 
 
 def test_the_dummy_takes_the_unit_cells_width_and_the_cores_height(provisional, tmp_path):
-    unit = layout.UnitFloorplan(provisional)
+    unit = UnitFloorplan(provisional)
     script = layout.scripts(provisional, tmp_path, cells=["dummy_cell"])["dummy_cell"]
     assert f"    boundary 0.000 0.000 {unit.width / 1000:.3f} {unit.height / 1000:.3f}\n" in script
-    assert unit.width > layout.Floorplan(provisional).width
+    assert unit.width > Floorplan(provisional).width
 
 
 def test_the_dummys_straps_and_shields_lie_where_the_unit_cells_do(provisional, tmp_path):

@@ -13,7 +13,7 @@ import pytest
 from magic_script import boundary, inside, painted, ports
 from test_layout_decoders import sized
 from woolly_cells import DesignError, layout, matrix
-from woolly_cells.layout.unit_cell import COLUMN_X
+from woolly_cells.floorplan import COLUMN_X
 
 top_layout = importlib.import_module("woolly_cells.layout.dac6")
 

@@ -12,7 +12,7 @@ import pytest
 
 from magic_script import boundary, devices, edited, painted, ports
 from woolly_cells import BUILD, DesignError, decoders, layout, matrix
-from woolly_cells.layout.unit_cell import COLUMN_X
+from woolly_cells.floorplan import COLUMN_X, Floorplan, UnitFloorplan
 
 CASES   = Path(__file__).parent / "cases"
 CELLS   = ("row_decoder", "column_decoder")
@@ -88,8 +88,8 @@ def centre(box):
 
 
 def floorplan(record):
-    unit = layout.UnitFloorplan(record)
-    return unit, layout.Floorplan(record, unit.width)
+    unit = UnitFloorplan(record)
+    return unit, Floorplan(record, unit.width)
 
 
 # ---- sizes -----------------------------------------------------------------

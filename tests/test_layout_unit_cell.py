@@ -12,6 +12,7 @@ import pytest
 
 from magic_script import boundary, devices, edited, inside, painted, ports
 from woolly_cells import BUILD, DesignError, layout, netlist
+from woolly_cells.floorplan import PITCH, Floorplan, UnitFloorplan
 
 CASES     = Path(__file__).parent / "cases"
 EXTRACTED = BUILD / "extracted" / "unit_cell.spice"
@@ -119,18 +120,18 @@ def test_cell_fits_the_pitch_on_the_grid(provisional, tmp_path, larger):
     record = changed(provisional, LARGER) if larger else provisional
     x0, y0, x1, y1 = boundary(script(record, tmp_path))
     assert (x0, y0) == (0, 0)
-    assert x1 <= layout.PITCH / 1000 and y1 <= layout.PITCH / 1000
+    assert x1 <= PITCH / 1000 and y1 <= PITCH / 1000
     for value in (x1, y1):
         assert math.isclose(value * 100, round(value * 100), abs_tol=1e-6), value
 
 
 def test_core_is_the_current_core_at_the_cells_width(provisional, tmp_path):
-    unit = layout.UnitFloorplan(provisional)
+    unit = UnitFloorplan(provisional)
     ours = devices(script(provisional, tmp_path))
     core = devices(layout.scripts(provisional, tmp_path, width=unit.width, cells=["current_core"])["current_core"])
     for name, device in core.items():
         assert ours[name] == device, name
-    assert unit.width > layout.Floorplan(provisional).width
+    assert unit.width > Floorplan(provisional).width
 
 
 def test_logic_and_latch_stay_inside_the_outline(provisional, tmp_path):
@@ -312,9 +313,9 @@ def test_pairs_of_unequal_length_are_refused(provisional, tmp_path):
 
 def test_a_cell_just_taller_than_the_pitch_is_refused(provisional, tmp_path):
     # The tallest pfet adds its width to the height one for one.
-    room = layout.PITCH - layout.UnitFloorplan(provisional).top
+    room = PITCH - UnitFloorplan(provisional).top
     widest = round(provisional["control"]["write"]["w"] + room / 1000, 2)
-    assert layout.UnitFloorplan(changed(provisional, {"write": {"w": widest}})).top == layout.PITCH
+    assert UnitFloorplan(changed(provisional, {"write": {"w": widest}})).top == PITCH
     with pytest.raises(DesignError, match="the unit cell needs a height of 15.01 um, more than the 15 um pitch"):
         script(changed(provisional, {"write": {"w": round(widest + 0.01, 2)}}), tmp_path)
 

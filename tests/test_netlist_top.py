@@ -13,6 +13,7 @@ import pytest
 from magic_script import boundary, edited, inside, painted
 from test_layout_decoders import sized
 from woolly_cells import DesignError, layout, matrix, netlist
+from woolly_cells.floorplan import Floorplan, UnitFloorplan
 from woolly_cells.layout.unit_cell import unit_cell
 
 CASES   = Path(__file__).parent / "cases"
@@ -200,7 +201,7 @@ def centre(box):
 
 
 def test_the_off_cell_differs_only_in_the_source_bias_run(provisional, changes):
-    unit = layout.UnitFloorplan(provisional)
+    unit = UnitFloorplan(provisional)
     source = unit.straps(unit.width)[0] / 1000
     pad = unit.pad(unit.width) / 1000
     for lines in changes:
@@ -214,7 +215,7 @@ def test_the_off_cell_differs_only_in_the_source_bias_run(provisional, changes):
 
 
 def test_the_off_cells_source_via_lands_on_a_vssa_shield(provisional, drawn, changes):
-    unit = layout.UnitFloorplan(provisional)
+    unit = UnitFloorplan(provisional)
     shields = [x / 1000 for x in unit.shields(unit.width)]
     source = unit.straps(unit.width)[0] / 1000
     _, via = shape(changes[1][1])
@@ -225,7 +226,7 @@ def test_the_off_cells_source_via_lands_on_a_vssa_shield(provisional, drawn, cha
 
 
 def test_no_via_of_the_off_cell_lies_on_its_vb_src_strap(provisional, drawn):
-    unit = layout.UnitFloorplan(provisional)
+    unit = UnitFloorplan(provisional)
     source = unit.straps(unit.width)[0] / 1000
     for cell, count in (("unit_cell", 1), ("unit_cell_off", 0)):
         shapes, labels = painted(drawn[cell])
@@ -249,7 +250,7 @@ def test_the_longer_run_touches_no_metal_that_the_unit_cells_run_does_not(drawn,
 @pytest.mark.parametrize("gate", ["VSSD", "", None])
 def test_a_source_gate_other_than_vb_src_or_vssa_is_refused(provisional, gate):
     with pytest.raises(DesignError, match="the source gate goes to VB_SRC or VSSA"):
-        unit_cell(layout.Floorplan(provisional), "unit_cell_off", gate)
+        unit_cell(Floorplan(provisional), "unit_cell_off", gate)
 
 
 @pytest.mark.parametrize("cell", ["unit_cell", "unit_cell_off", "dummy_cell"])

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from woolly_cells import BUILD, DesignError, logic, run_stamp, spice
+from woolly_cells.floorplan import Floorplan, UnitFloorplan
 
 KINDS        = ("inverter", "nand2", "nor2")
 SERIES       = {"inverter": (1, 1), "nand2": (2, 1), "nor2": (1, 2)}    # (nfets, pfets) in series
@@ -312,8 +313,6 @@ def wiring(record):
     dummy row; the clock climbs the matrix and crosses the dummy columns in
     every row.
     """
-    from woolly_cells.layout import Floorplan, UnitFloorplan
-
     unit = UnitFloorplan(record)
     core = Floorplan(record, unit.width)
     rows, columns, ring = (record["matrix"][key] for key in ("rows", "columns", "dummy_ring"))

@@ -5,7 +5,7 @@
 import sys
 
 from woolly_cells import ROOT, DesignError, decoders, decoupling, matrix, record as design_record, spice
-from woolly_cells.layout.current_core import Floorplan
+from woolly_cells.floorplan import Floorplan
 from woolly_cells.layout.dac6 import MESH, RING_GAP, TAP_RING, WELL_RING, TopFloorplan, dac6 as draw_block
 
 SIZING   = ROOT / "doc" / "sizing.md"

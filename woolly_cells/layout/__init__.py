@@ -6,15 +6,16 @@ import functools
 from pathlib import Path
 
 from woolly_cells import DesignError
+from woolly_cells.floorplan import PITCH, Floorplan, UnitFloorplan
 from woolly_cells.layout.bias_generator import bias_generator
 from woolly_cells.layout.column_decoder import column_decoder
-from woolly_cells.layout.current_core import Floorplan, current_core
+from woolly_cells.layout.current_core import current_core
 from woolly_cells.layout.dac6 import dac6
 from woolly_cells.layout.dummy_cell import dummy_cell
 from woolly_cells.layout.loads import loads
 from woolly_cells.layout.row_decoder import row_decoder
-from woolly_cells.layout.shared import GDS, PITCH, SCRIPTS, magic_command, run_magic
-from woolly_cells.layout.unit_cell import UnitFloorplan, unit_cell
+from woolly_cells.layout.shared import GDS, SCRIPTS, magic_command, run_magic
+from woolly_cells.layout.unit_cell import unit_cell
 
 __all__ = ["CELLS", "GDS", "PITCH", "SCRIPTS", "Floorplan", "UnitFloorplan", "scripts", "write"]
 

@@ -5,10 +5,11 @@
 import dataclasses
 
 from woolly_cells import DesignError, record as design_record
-from woolly_cells.layout.current_core import COMMON_BUS, MIDDLE_BUS, cascode_nets, on_net, source_nets
+from woolly_cells.floorplan import (
+    BAR_FAR, COLUMN_METAL, COMMON_BUS, CONTACT_MIDDLE, CONTACT_TO_GATE, GRID, MIDDLE_BUS, POLY_SPACE, TAP_TOP, Box,
+    Transistor, cascode_nets, dimensions, on_net, source_nets)
 from woolly_cells.layout.shared import (
-    BAR_FAR, COLUMN_METAL, CONTACT_MIDDLE, CONTACT_TO_GATE, GRID, POLY_SPACE, RESISTOR_TRIM, TAP_TOP, Box, Drawing,
-    Resistor, Transistor, bias_stack, centred_bar, column_metal, dimensions, gate_bar, strap, tap_strip)
+    RESISTOR_TRIM, Drawing, Resistor, bias_stack, centred_bar, column_metal, gate_bar, strap, tap_strip)
 
 RESISTORS = {"sky130_fd_pr__res_xhigh_po_0p35": 350}    # model: its one drawn width, nm
 

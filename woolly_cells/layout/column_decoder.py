@@ -4,10 +4,9 @@
 
 from woolly_cells import DesignError, matrix
 from woolly_cells.decoders import CLOCK_INPUT, CLOCK_OUTPUT
-from woolly_cells.layout.shared import M3_SPACE
+from woolly_cells.floorplan import COLUMN_X, M3_SPACE, UnitFloorplan
 from woolly_cells.layout.strip import (
     STUB, SUPPLY_TRUNK, TRUNK, VIA2, WELL_MARGIN, Box, Row, Strip, fill, gates, grid, pack, slices)
-from woolly_cells.layout.unit_cell import COLUMN_X, UnitFloorplan
 
 SUPPLY_X    = {"VSSA": 300, "VSSD": 1200, "VDDD": 2300}    # trunk centres from each side edge
 HEIGHT_AIM  = 25_000     # nm, the strip height that the lower rows are balanced for

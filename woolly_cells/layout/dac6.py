@@ -4,15 +4,15 @@
 
 from woolly_cells import DesignError, matrix
 from woolly_cells.decoders import CLOCK_OUTPUT
+from woolly_cells.floorplan import COLUMN_X, GRID, M3_SPACE, STRAP, Box, Floorplan, UnitFloorplan
 from woolly_cells.layout import row_decoder as row_strip
 from woolly_cells.layout.bias_generator import bias_generator
 from woolly_cells.layout.column_decoder import SUPPLY_X as COLUMN_SUPPLY_X, column_decoder
-from woolly_cells.layout.current_core import Floorplan
 from woolly_cells.layout.loads import loads
 from woolly_cells.layout.row_decoder import row_decoder
-from woolly_cells.layout.shared import GRID, M3_SPACE, STRAP, Box, Drawing
+from woolly_cells.layout.shared import Drawing
 from woolly_cells.layout.strip import SUPPLY_TRUNK, TRUNK
-from woolly_cells.layout.unit_cell import COLUMN_X, RUN, UnitFloorplan
+from woolly_cells.layout.unit_cell import RUN
 
 # ---- floorplan offsets, nm -------------------------------------------------
 

@@ -2,10 +2,8 @@
 # dummy_cell.py: shorted current core with the column straps
 # ----------------------------------------------------------------------------
 
-from woolly_cells.layout.current_core import DUMMY_INSET
-from woolly_cells.layout.shared import (
-    COLUMN_METAL, Box, Drawing, centred_bar, gate_bar, shield, strap, switch_bar, tap_strip)
-from woolly_cells.layout.unit_cell import COLUMN_X, UnitFloorplan
+from woolly_cells.floorplan import COLUMN_METAL, COLUMN_X, DUMMY_INSET, Box, UnitFloorplan, switch_bar
+from woolly_cells.layout.shared import Drawing, centred_bar, gate_bar, shield, strap, tap_strip
 
 DUMMY_KEEP   = 420    # dummy metal 1 plate to the side edges, for the wide metal spacing
 PLATE_BOTTOM = 575    # plate above the rail's metal 1 by the wide spacing (m1.3b)

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 from woolly_cells import DesignError, record as design_record
-from woolly_cells.layout.shared import GRID, STRAP, Box, Drawing, Resistor
+from woolly_cells.floorplan import GRID, STRAP, Box
+from woolly_cells.layout.shared import Drawing, Resistor
 
 # ---- current density -------------------------------------------------------
 

@@ -3,12 +3,10 @@
 # ----------------------------------------------------------------------------
 
 from woolly_cells import DesignError, matrix
-from woolly_cells.layout.current_core import Floorplan
-from woolly_cells.layout.shared import M3_SPACE
+from woolly_cells.floorplan import M3_SPACE, Floorplan, UnitFloorplan
 from woolly_cells.layout.strip import (
     RUN, RUN_END, STUB, SUPPLY_TRUNK, TRUNK, VIA2, WELL_MARGIN, Box, Row, Strip, Trunk, down, fill, gates, grid, pack,
     slices)
-from woolly_cells.layout.unit_cell import UnitFloorplan
 
 WIDTH_AIM    = 25_000     # nm, the strip width that the gate rows are packed for
 TRUNK_PITCH  = TRUNK + M3_SPACE

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# shared.py: geometry, rule offsets and Magic runner of the cells
+# shared.py: resistor, drawing pieces and Magic runner of the cells
 # ----------------------------------------------------------------------------
 
 import dataclasses
@@ -9,116 +9,20 @@ import subprocess
 from pathlib import Path
 
 from woolly_cells import BUILD, DesignError
+from woolly_cells.floorplan import (
+    BAR_FAR, BAR_LENGTH, BAR_NEAR, COLUMN_METAL, CONTACT_FAR, CONTACT_NEAR, SHIELD, STRAP, TAP_TOP, Box)
 
 SCRIPTS = BUILD / "layout"
 GDS     = BUILD / "gds"
-MODEL   = "sky130_fd_pr__nfet_01v8"
-PFET    = "sky130_fd_pr__pfet_01v8"
-LEAST   = {MODEL: (420, 150), PFET: (420, 150)}    # least w and l in nm
-PITCH   = 15_000     # nm, the widest unit cell that the matrix takes
-GRID    = 10         # nm; sizes on it keep every half size on Magic's 5 nm grid
 DONE    = "layout written:"
 
-# ---- rules and offsets, nm -------------------------------------------------
-
-CONTACT_TO_GATE  = 145    # diffusion contact centre to gate edge, as the generator draws it
-GATE_OVERHANG    = 130    # poly past the diffusion
-WELL_ENCLOSURE   = 180    # n-well past a pfet's diffusion and gate ends, as the generator draws it
-COLUMN_METAL     = 115    # half width of the generator's metal 1 on a contact column
-DIFF_SPACE       = 270
-POLY_SPACE       = 210
-M3_SPACE         = 300
-STRAP            = 400    # metal 3 strap width
-SHIELD           = 400    # metal 3 shield width, enough to enclose its via 2
-
-TAP_TOP          = 270    # p-tap strip height from the bottom edge
-BAR_NEAR         = 75     # diffusion edge to the gate bar
-CONTACT_NEAR     = 190    # diffusion edge to the gate contacts
-CONTACT_FAR      = 360
-CONTACT_MIDDLE   = 275
-BAR_FAR          = 410
-BAR_LENGTH       = 330    # shortest bar: one contact with its poly ends
-GATE_METAL       = 340    # shortest gate pin, for the metal 1 area rule
+# ---- resistor offsets, nm --------------------------------------------------
 
 RESISTOR_HEAD    = 2160   # precision resistor contact head past the body (licon.1c + li.5)
 RESISTOR_TRIM    = 80     # body drawn short at each end, as the generator draws it
 
 
 # ---- geometry --------------------------------------------------------------
-
-@dataclasses.dataclass(frozen=True)
-class Box:
-    x0: int
-    y0: int
-    x1: int
-    y1: int
-
-    def tcl(self):
-        return " ".join(f"{value / 1000:.3f}" for value in (self.x0, self.y0, self.x1, self.y1))
-
-
-@dataclasses.dataclass(frozen=True)
-class Transistor:
-    """One generated nfet or pfet: fingers side by side, gates vertical, diffusion centred on (x, y)."""
-
-    name:    str
-    width:   int
-    length:  int
-    fingers: int
-    x:       int
-    y:       int
-    model:   str = MODEL
-
-    @property
-    def pitch(self):
-        return self.length + 2 * CONTACT_TO_GATE
-
-    def column(self, index):
-        """Centre of contact column index, counted from the left."""
-        return self.x + (2 * index - self.fingers) * self.pitch // 2
-
-    @property
-    def columns(self):
-        return [self.column(index) for index in range(self.fingers + 1)]
-
-    @property
-    def gates(self):
-        """Left edge of the first gate and right edge of the last."""
-        return self.column(0) + CONTACT_TO_GATE, self.column(self.fingers) - CONTACT_TO_GATE
-
-    @property
-    def bottom(self):
-        return self.y - self.width // 2
-
-    @property
-    def top(self):
-        return self.y + self.width // 2
-
-    @property
-    def left(self):
-        return self.column(0) - CONTACT_TO_GATE
-
-    @property
-    def right(self):
-        return self.column(self.fingers) + CONTACT_TO_GATE
-
-    @property
-    def outline(self):
-        """The generated cell's bounding box, which the script holds Magic to.
-
-        The generator draws an n-well around a pfet, and the well sets the box.
-        """
-        well = WELL_ENCLOSURE if self.model == PFET else 0
-        return Box(self.left - well, self.bottom - GATE_OVERHANG - well,
-                   self.right + well, self.top + GATE_OVERHANG + well)
-
-    def parameters(self):
-        # The gates are joined by a poly bar drawn beside the device, so the
-        # generator's own gate contacts are off, and with them the alternating
-        # contacts and wider finger pitch that it uses on short fingers.
-        return (f"w {self.width / 1000:g} l {self.length / 1000:g} nf {self.fingers} guard 0 "
-                f"topc 0 botc 0 viasrc 100 viadrn 100 viagate 0 min_allc 0 min_effl 0")
-
 
 @dataclasses.dataclass(frozen=True)
 class Resistor:
@@ -160,27 +64,6 @@ class Resistor:
     def parameters(self):
         # No guard ring: the cell's own tap strip ties the substrate.
         return f"w {self.width / 1000:g} l {self.length / 1000:g} m 1 nx 1 guard 0"
-
-
-def size(record, name):
-    """(w, l, fingers) of one device in nm, w of one finger."""
-    return dimensions(record["devices"][name], f"devices.{name}")
-
-
-def dimensions(device, where, model=MODEL):
-    """(w, l, fingers) in nm of one transistor entry of the record, drawn as model; where names it in errors."""
-    if device["model"] != model:
-        raise DesignError(f"{where} is a {device['model']}; the layout draws it only as {model}")
-    width, length, fingers = round(device["w"] * 1000), round(device["l"] * 1000), int(device["fingers"])
-    for key, value in (("w", width), ("l", length)):
-        if value % GRID or abs(value - device[key] * 1000) > 1e-6:
-            raise DesignError(f"{where}.{key} = {device[key]} um is not on the {GRID} nm grid, "
-                              f"so its halves would fall off Magic's 5 nm grid")
-    least_width, least_length = LEAST[model]
-    if width < least_width or length < least_length:
-        raise DesignError(f"{where} ({device['w']} / {device['l']} um) is under the {model.split('__')[-1]} least size "
-                          f"of {least_width / 1000:g} / {least_length / 1000:g} um")
-    return width, length, fingers
 
 
 # ---- drawing ---------------------------------------------------------------
@@ -306,14 +189,6 @@ def tap_strip(drawing, width):
     drawing.paint("m1",   0,   0,  width,       295)
     drawing.paint("via1", 200, 35, width - 200, 295)
     return drawing.paint("m2", 0, 0, width, 420)
-
-
-def switch_bar(device, side):
-    """x span of a switch's gate bar, grown from the outer drain inward to hold a contact."""
-    first, last = device.gates
-    if side == "P":
-        return Box(first, 0, max(last, first + BAR_LENGTH), 0)
-    return Box(min(first, last - BAR_LENGTH), 0, last, 0)
 
 
 def centred_bar(device):

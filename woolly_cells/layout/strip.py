@@ -5,9 +5,10 @@
 import dataclasses
 
 from woolly_cells import DesignError, record as design_record
-from woolly_cells.layout.shared import (
-    COLUMN_METAL, CONTACT_TO_GATE, GATE_OVERHANG, GRID, M3_SPACE, MODEL, PFET, WELL_ENCLOSURE, Box, Drawing,
-    Transistor, dimensions)
+from woolly_cells.floorplan import (
+    COLUMN_METAL, CONTACT_TO_GATE, GATE_OVERHANG, GRID, M3_SPACE, MODEL, PFET, WELL_ENCLOSURE, Box, Transistor,
+    dimensions)
+from woolly_cells.layout.shared import Drawing
 
 KINDS    = {"inverter": 1, "nand2": 2, "nor2": 2}
 SUPPLIES = ("VDDD", "VSSD", "VSSA")

@@ -2,38 +2,18 @@
 # unit_cell.py: switching logic and latch above a current core
 # ----------------------------------------------------------------------------
 
-from woolly_cells import DesignError, record as design_record
-from woolly_cells.layout.current_core import STRAP_CLEARANCE, Floorplan, current_core
-from woolly_cells.layout.shared import (
-    COLUMN_METAL, CONTACT_TO_GATE, DIFF_SPACE, GATE_OVERHANG, GRID, M3_SPACE, MODEL, PFET, PITCH, POLY_SPACE,
-    SHIELD, STRAP, WELL_ENCLOSURE, Transistor, column_metal, dimensions, strap, switch_bar)
+from woolly_cells.floorplan import (
+    COLUMN_METAL, COLUMN_X, CONTACT_TO_GATE, GATE_OVERHANG, TAP, VIA2_END, WELL_ENCLOSURE, WELL_TOP, UnitFloorplan)
+from woolly_cells.layout.current_core import current_core
+from woolly_cells.layout.shared import column_metal, strap
 
-KINDS = {
-    "logic_nfet":    MODEL,
-    "logic_pfet":    PFET,
-    "inverter_nfet": MODEL,
-    "inverter_pfet": PFET,
-    "write":         PFET,
-    "hold_up":       PFET,
-    "hold_down":     MODEL,
-}
 INTERNAL = ("GATEP", "GATEN")
 
 # ---- offsets, nm -----------------------------------------------------------
 
-NFET_LIFT       = 140           # core top edge to the nfet row, past the switch gate contacts (licon.14)
 CORE_WIRE       = (250, 50)     # m1 gate wires in the core's top band, below its top edge
 CORE_LI         = (220, 50)     # li LOGIC_DOWN wire there
-FIRST_LEVEL     = 275           # n-diffusion top to the first contact level (licon.14)
-LEVEL_PITCH     = 470           # contact levels in the gap, so that diagonal pads clear poly.2
-LAST_LEVEL      = 320           # last contact level to the p-diffusion (licon.9 + psdm.5a)
-CLOCK_LEVEL     = 320           # tallest pfet top to the CLK contacts (licon.9 + psdm.5a)
-TAP_GAP         = 280           # CLK contacts to the n-tap strip, for the m2 spacing
-TAP             = 300           # n-tap diffusion height
 TAP_INSET       = 180           # n-tap ends inside the side edges (nsd enclosure by the n-well)
-WELL_TOP        = 180           # n-well past the n-tap
-WELL_EDGE       = 130           # n-well to the top edge, where a cell above has its p-tap (difftap.11)
-SEPARATE        = 2 * CONTACT_TO_GATE + DIFF_SPACE    # contact columns of two devices that share none
 CONTACT         = 85            # half size of a contact cut
 POLY_PAD        = (135, 165)    # half sizes of the poly around a poly contact
 LI_PAD          = 170           # half width of the li on a lone poly contact, past the cut (li.5, li.6)
@@ -41,149 +21,6 @@ STACK_PAD       = (160, 135)    # half sizes of the m1 under a via 1 stack
 COLUMN_PAD      = (130, 160)    # half sizes of the m1 and m2 of a via 1 on a contact column
 RUN             = 140           # half height of an m2 run
 VIA2            = 140           # half size of a via 2
-VIA2_END        = 190           # m2 past a via 2 centre at a run's end (via2.4a), as the core's bias runs
-BIAS_PAD        = 160           # half width of the core's bias stack pads, as shared.bias_stack draws them
-VIA_APART       = 300           # via 1 to via 2 on one m2 stub
-COLUMN_X        = 2 * (STRAP // 2 + M3_SPACE + SHIELD // 2)    # COLUMN strap, one shield in from OUTP
-
-
-def pitch(length):
-    """Contact column to contact column across one gate."""
-    return length + 2 * CONTACT_TO_GATE
-
-
-def grid(value):
-    return -(-value // GRID) * GRID
-
-
-# ---- sizes -----------------------------------------------------------------
-
-def control_sizes(record):
-    """{name: (w, l)} in nm of the logic and latch devices."""
-    design_record.check_control(record)
-    sizes = {}
-    for name, model in KINDS.items():
-        where = f"control.{name}"
-        width, length, fingers = dimensions(record["control"][name], where, model)
-        if fingers != 1:
-            raise DesignError(f"{where}.fingers = {fingers}: the unit cell draws its logic and latch devices "
-                              f"with one finger each")
-        sizes[name] = (width, length)
-    # Each n/p pair shares one poly column across the gap.
-    for pair in ("logic", "inverter"):
-        if sizes[f"{pair}_nfet"][1] != sizes[f"{pair}_pfet"][1]:
-            raise DesignError(f"control.{pair}_nfet.l and control.{pair}_pfet.l differ; the unit cell joins "
-                              f"their gates in one poly column, so they must be equal")
-    return sizes
-
-
-# ---- floorplan -------------------------------------------------------------
-
-class UnitFloorplan(Floorplan):
-    """The current core at the unit cell's width, and the logic and latch above it.
-
-    Above the core's top edge lie the nfet row, a gap with three levels of
-    gate contacts, the pfet row in an n-well, the CLK contacts and the n-tap
-    strip under the VDDD line. Left to right: the OAI21 pairs (ROW, ROW_NEXT,
-    COLUMN) as one merged chain, the SELB write stack, the cross-coupled pair,
-    the SEL write stack and the inverter pair. The hold-down nfets reach out
-    under the write stacks from the drains of the cross-coupled pfets, so
-    that GATEP and GATEN each drop straight to the core's top band and run
-    there to their switch gates.
-    """
-
-    def __init__(self, record, width=None):
-        self.control = control_sizes(record)
-        core = Floorplan(record)
-        bar = switch_bar(core.switches(core.width)[0], "P").x1
-
-        logic, write, hold_up, inverter = (pitch(self.control[name][1])
-                                           for name in ("logic_pfet", "write", "hold_up", "inverter_pfet"))
-        hold_down = pitch(self.control["hold_down"][1])
-
-        # The COLUMN stub runs left from the third contact column to its strap.
-        first = grid(max(bar + POLY_SPACE - CONTACT_TO_GATE, WELL_ENCLOSURE + CONTACT_TO_GATE,
-                         COLUMN_X + VIA_APART - 2 * logic))
-        chain = [first + index * logic for index in range(4)]
-        latch = max(chain[3] + 2 * SEPARATE + 2 * write, chain[3] + SEPARATE + hold_down)
-        stack = latch - SEPARATE - 2 * write
-        self.columns = {
-            "chain":    chain,
-            "write_p":  [stack + index * write for index in range(3)],
-            "latch":    [latch + index * hold_up for index in range(3)],
-        }
-        start = self.columns["latch"][2] + SEPARATE
-        self.columns["write_n"] = [start + index * write for index in range(3)]
-        end = self.columns["write_n"][2]
-        least = self.columns["latch"][2] + hold_down + SEPARATE
-        if self.control["write"][0] == self.control["inverter_pfet"][0] and end >= least:
-            inverter_left = end
-        else:
-            inverter_left = max(end + SEPARATE, least)
-        self.columns["inverter"] = [inverter_left, inverter_left + inverter]
-
-        right = self.columns["inverter"][1]
-        needed = grid(max(right + CONTACT_TO_GATE + WELL_ENCLOSURE, right + bar + POLY_SPACE - CONTACT_TO_GATE,
-                          2 * (COLUMN_X + 2 * (SHIELD // 2 + M3_SPACE + STRAP // 2)) + STRAP_CLEARANCE))
-        super().__init__(record, max(needed, width or 0))
-
-        # heights
-        nfets = [self.control[name][0] for name in ("logic_nfet", "hold_down", "inverter_nfet")]
-        pfets = [self.control[name][0] for name in ("logic_pfet", "write", "hold_up", "inverter_pfet")]
-        self.nfet_bottom = self.height + NFET_LIFT
-        self.levels = [self.nfet_bottom + max(nfets) + FIRST_LEVEL + index * LEVEL_PITCH for index in range(3)]
-        self.pfet_bottom = self.levels[2] + LAST_LEVEL
-        self.clock = self.pfet_bottom + max(pfets) + CLOCK_LEVEL
-        self.tap = self.clock + TAP_GAP
-        self.top = grid(self.tap + TAP + WELL_TOP + WELL_EDGE)
-        self.supply = self.nfet_bottom + min(nfets) // 2
-        self.selb = self.pfet_bottom + self.control["logic_pfet"][0] // 2
-        if self.top > PITCH:
-            raise DesignError(f"the unit cell needs a height of {self.top / 1000:g} um, "
-                              f"more than the {PITCH / 1000:g} um pitch")
-
-        # A bias via run under COLUMN would couple the column line into a bias line.
-        runs = min(self.pad(self.width) - BIAS_PAD, self.straps(self.width)[0] - VIA2_END)
-        if runs < self.shields(self.width)[1]:
-            raise DesignError(f"the core's bias via runs reach x = {runs / 1000:g} um, under the COLUMN "
-                              f"strap or its shield")
-
-    def shields(self, width):
-        """x of the VSSA shields: either side of COLUMN, and between VB_CAS and OUTN."""
-        source, cascode = self.straps(width)
-        return (COLUMN_X // 2 // GRID * GRID, (COLUMN_X + source) // 2 // GRID * GRID,
-                -(-(cascode + width) // 2 // GRID) * GRID)
-
-    def placed(self, name, device, column, bottom):
-        """A logic or latch device with its left contact column on x = column."""
-        width, length = self.control[device]
-        return Transistor(name, width, length, 1, column + pitch(length) // 2, bottom + width // 2, KINDS[device])
-
-    def logic(self):
-        """{name: Transistor} of the logic and latch, by schematic name."""
-        chain, write_p, latch = self.columns["chain"], self.columns["write_p"], self.columns["latch"]
-        write_n, inverter = self.columns["write_n"], self.columns["inverter"]
-        hold_down = pitch(self.control["hold_down"][1])
-        up, down = self.pfet_bottom, self.nfet_bottom
-        placed = [
-            ("XROW_PFET",      "logic_pfet",    chain[0],                 up),
-            ("XNEXT_PFET",     "logic_pfet",    chain[1],                 up),
-            ("XCOLUMN_PFET",   "logic_pfet",    chain[2],                 up),
-            ("XDATA_P",        "write",         write_p[0],               up),
-            ("XCLOCK_P",       "write",         write_p[1],               up),
-            ("XUP_P",          "hold_up",       latch[0],                 up),
-            ("XUP_N",          "hold_up",       latch[1],                 up),
-            ("XCLOCK_N",       "write",         write_n[0],               up),
-            ("XDATA_N",        "write",         write_n[1],               up),
-            ("XINVERTER_PFET", "inverter_pfet", inverter[0],              up),
-            ("XROW_NFET",      "logic_nfet",    chain[0],                 down),
-            ("XNEXT_NFET",     "logic_nfet",    chain[1],                 down),
-            ("XCOLUMN_NFET",   "logic_nfet",    chain[2],                 down),
-            ("XDOWN_P",        "hold_down",     latch[0] - hold_down,     down),
-            ("XDOWN_N",        "hold_down",     latch[2],                 down),
-            ("XINVERTER_NFET", "inverter_nfet", inverter[0],              down),
-        ]
-        return {name: self.placed(name, device, column, bottom) for name, device, column, bottom in placed}
 
 
 # ---- pieces ----------------------------------------------------------------
