@@ -7,8 +7,7 @@ import json
 import pytest
 
 from woolly_cells import DesignError, spice
-from woolly_cells.benches import top_rate
-from woolly_cells.benches.shared import EDGE
+from woolly_cells.benches import top, top_rate
 
 LSB       = 7.938e-3
 TOLERANCE = top_rate.TOLERANCE
@@ -36,89 +35,17 @@ def usage_log(loaded=12.5, operating=40.0, transient=400.0, stepping=330.0, acce
     return "\n".join(parts) + extra
 
 
-# ---- stimulus --------------------------------------------------------------
-
-def test_clock_is_low_at_the_start_and_rises_each_period():
-    assert top_rate.rising_edges(STOP) == pytest.approx([1e-9, 11e-9])
-    assert top_rate.falling_edges(STOP) == pytest.approx([6e-9, 16e-9])
-    assert top_rate.clock_wave(STOP, 1.8).startswith("pwl(0.000000e+00 0.000000 ")
-
-
-def test_edge_that_would_end_after_the_run_is_left_out():
-    assert top_rate.falling_edges(16e-9 + EDGE / 2 + 1e-13) == pytest.approx([6e-9, 16e-9])
-    assert top_rate.falling_edges(16e-9 + EDGE / 2) == pytest.approx([6e-9])
-
-
-def test_bits_change_at_the_rising_edges_only():
-    waves = top_rate.bit_waves((0, 63, 32), STOP, 1.8)
-    # B5 rises once at 1 ns and holds; B0 rises at 1 ns and falls at 11 ns
-    assert waves["B5"] == "pwl(0.000000e+00 0.000000 9.500000e-10 0.000000 1.050000e-09 1.800000)"
-    assert "1.095000e-08 1.800000 1.105000e-08 0.000000" in waves["B0"]
-
-
-def test_each_window_is_read_before_the_next_latch_opening():
-    found = top_rate.windows((0, 63, 32), STOP)
-    assert [each["code"] for each in found] == [0, 63, 32]
-    assert [each["read"] for each in found] == pytest.approx([6e-9 - EDGE, 16e-9 - EDGE, STOP])
-
-
-def test_sequence_shorter_than_the_run_fails():
-    with pytest.raises(DesignError):
-        top_rate.launches((0, 63), STOP)
-
-
-# ---- netlist ---------------------------------------------------------------
-
-def test_ports_in_the_expected_order_pass(tmp_path):
-    path = tmp_path / "dac6.spice"
-    path.write_text("* top\n.subckt dac6 " + " ".join(top_rate.PORTS) + "\nR1 a b 1\n.ends dac6\n")
-    assert top_rate.ports(path) == top_rate.PORTS
-    assert top_rate.elements(path) == {"devices": 0, "resistors": 1, "capacitors": 0}
-
-
-def test_ports_with_two_swapped_fail(tmp_path):
-    swapped = list(top_rate.PORTS)
-    swapped[8], swapped[9] = swapped[9], swapped[8]
-    path = tmp_path / "dac6.spice"
-    path.write_text(".subckt dac6 " + " ".join(swapped) + "\n.ends dac6\n")
-    with pytest.raises(DesignError, match="not B0"):
-        top_rate.ports(path)
-
-
-def test_missing_or_foreign_netlist_fails(tmp_path):
-    with pytest.raises(DesignError):
-        top_rate.ports(tmp_path / "none.spice")
-    path = tmp_path / "other.spice"
-    path.write_text(".subckt loads OUTP OUTN VDDA VSSA\n.ends loads\n")
-    with pytest.raises(DesignError, match="no subcircuit"):
-        top_rate.ports(path)
-
-
 # ---- codes -----------------------------------------------------------------
-
-def test_ideal_output_runs_from_minus_to_plus_full_scale():
-    # 63 LSB of 7.938 mV is 0.5001 V, split evenly about zero
-    assert top_rate.ideal(0, LSB) == pytest.approx(-0.250047, abs=1e-6)
-    assert top_rate.ideal(63, LSB) == pytest.approx(0.250047, abs=1e-6)
-    assert top_rate.ideal(32, LSB) == pytest.approx(LSB / 2)
-
-
-def test_record_lsb_is_two_unit_currents_on_one_load():
-    record = {"unit_current": 10e-6, "load": {"ohms": {"tt": 396.9}}}
-    assert top_rate.record_lsb(record) == pytest.approx(7.938e-3)
-    with pytest.raises(DesignError):
-        top_rate.record_lsb({"unit_current": 10e-6, "load": {"ohms": {}}})
-
 
 def test_code_just_inside_the_tolerance_holds():
     for sign in (1, -1):
-        value = top_rate.ideal(63, LSB) + sign * (TOLERANCE - TINY) * LSB
+        value = top.ideal(63, LSB) + sign * (TOLERANCE - TINY) * LSB
         assert top_rate.judge([read(63, value)], LSB)["holds"]
 
 
 def test_code_just_past_the_tolerance_fails_both_ways():
     for sign in (1, -1):
-        value = top_rate.ideal(32, LSB) + sign * (TOLERANCE + TINY) * LSB
+        value = top.ideal(32, LSB) + sign * (TOLERANCE + TINY) * LSB
         assert not top_rate.judge([read(32, value)], LSB)["holds"]
 
 
@@ -128,17 +55,17 @@ def test_flat_output_fails():
 
 
 def test_swapped_outputs_fail():
-    swapped = [read(code, -top_rate.ideal(code, LSB)) for code in (0, 63)]
+    swapped = [read(code, -top.ideal(code, LSB)) for code in (0, 63)]
     assert not top_rate.judge(swapped, LSB)["holds"]
 
 
 def test_half_the_swing_fails():
-    halved = [read(code, top_rate.ideal(code, LSB) / 2) for code in (0, 63)]
+    halved = [read(code, top.ideal(code, LSB) / 2) for code in (0, 63)]
     assert not top_rate.judge(halved, LSB)["holds"]
 
 
 def test_worst_code_is_picked_in_either_order():
-    small, large = read(0, top_rate.ideal(0, LSB) + 0.5 * LSB), read(63, top_rate.ideal(63, LSB) - 2.0 * LSB)
+    small, large = read(0, top.ideal(0, LSB) + 0.5 * LSB), read(63, top.ideal(63, LSB) - 2.0 * LSB)
     for order in ([small, large], [large, small]):
         worst = top_rate.judge(order, LSB)["worst"]
         assert worst["code"] == 63 and worst["error_lsb"] == pytest.approx(-2.0)
@@ -188,7 +115,7 @@ def test_garbled_data_file_fails(tmp_path):
 # ---- sweep -----------------------------------------------------------------
 
 def sweep_waves(values=None):
-    values = values if values is not None else [top_rate.ideal(code, LSB) for code in range(64)]
+    values = values if values is not None else [top.ideal(code, LSB) for code in range(64)]
     return {"v-sweep": [float(code) for code in range(len(values))], "vout": values}
 
 
@@ -209,7 +136,7 @@ def test_sweep_without_its_scale_fails():
 
 
 def test_transient_against_sweep_just_past_the_agreement_fails_both_ways():
-    swept = [top_rate.ideal(code, LSB) for code in range(64)]
+    swept = [top.ideal(code, LSB) for code in range(64)]
     for sign in (1, -1):
         inside = [read(63, swept[63] + sign * (AGREEMENT - TINY) * LSB)]
         past = [read(63, swept[63] + sign * (AGREEMENT + TINY) * LSB)]
@@ -218,7 +145,7 @@ def test_transient_against_sweep_just_past_the_agreement_fails_both_ways():
 
 
 def test_worst_agreement_is_picked_in_either_order():
-    swept = [top_rate.ideal(code, LSB) for code in range(64)]
+    swept = [top.ideal(code, LSB) for code in range(64)]
     small, large = read(0, swept[0] + 0.2 * LSB), read(32, swept[32] - 0.6 * LSB)
     for order in ([small, large], [large, small]):
         assert top_rate.agreement(order, swept, LSB)["worst"]["code"] == 32
@@ -263,7 +190,7 @@ def test_reads_that_do_not_line_up_with_the_reference_fail():
 def reference_file(tmp_path, holds=True, sweep=True):
     found = {"holds": holds, "transient": {"codes": {"rows": [read(0, -0.25), read(63, 0.25, 15.9e-9)]}}}
     if sweep:
-        found["sweep"] = {"vout": [top_rate.ideal(code, LSB) for code in range(64)]}
+        found["sweep"] = {"vout": [top.ideal(code, LSB) for code in range(64)]}
     path = tmp_path / "reference.json"
     path.write_text(json.dumps(found))
     return path
@@ -321,16 +248,6 @@ def test_phases_of_a_run_add_up():
     assert times["rate_s_per_ns"] == pytest.approx(16.5)
     assert times["whole_run_s_per_ns"] == pytest.approx((12.5 + 360.0) / 20)
     assert times["accepted"] == 2100
-
-
-def test_clocks_just_past_their_bounds_fail():
-    low, high = top_rate.CLOCKS
-    top_rate.clocks_agree(low * 100 + TINY, 100.0)
-    top_rate.clocks_agree(high * 100 - TINY, 100.0)
-    with pytest.raises(DesignError):
-        top_rate.clocks_agree(low * 100 - TINY, 100.0)
-    with pytest.raises(DesignError):
-        top_rate.clocks_agree(high * 100 + TINY, 100.0)
 
 
 def test_log_without_a_block_fails():

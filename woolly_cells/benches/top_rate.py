@@ -5,7 +5,6 @@
 import argparse
 import json
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -13,25 +12,19 @@ from pathlib import Path
 import numpy as np
 
 from woolly_cells import BUILD, DesignError, record as design_record, run_stamp, spice
-from woolly_cells.benches.shared import EDGE, pwl, require_netlists, trace, write_result
+from woolly_cells.benches.shared import trace, write_result
+from woolly_cells.benches.top import (BITS, COUNTS, EXTRACTED, IBIAS, LOAD, PORTS, bit_waves, clock_wave,
+                                      clocks_agree, count, elements, ideal, phases, ports, record_lsb, usage,
+                                      windows)
 
-EXTRACTED = BUILD / "extracted" / "dac6.spice"
 RESULT    = BUILD / "bench" / "top_rate.json"
 FOLDER    = spice.RUNS / "top_rate"
 DATA      = "top.txt"
 SWEPT     = "sweep.txt"
-
-CELL      = "dac6"
-PORTS     = ("B0", "B1", "B2", "B3", "B4", "B5", "CLK", "IBIAS", "OUTP", "OUTN", "VDDA", "VSSA", "VDDD", "VSSD")
-BITS      = 6
 CORNER    = "tt"
 
-PERIOD    = 10e-9      # 100 MS/s
-FIRST     = 1e-9       # first CLK rising edge
 STOP      = 20e-9
 STEP      = 10e-12     # output step, which is also the largest time step
-LOAD      = 1e-12      # per output, to ground
-IBIAS     = 10e-6
 SEQUENCE  = (0, 63, 32, 31, 1, 62, 0)
 
 # ngspice's default solver, Sparse 1.3, took 49 minutes for the top's
@@ -41,105 +34,12 @@ OPTIONS   = "klu"
 TOLERANCE = 3.0        # LSB, each read code against its ideal value
 AGREEMENT = 1.0        # LSB, transient against DC sweep at each read code
 CLOSENESS = 0.01       # of the reference value, for a run with other options
-CLOCKS    = (0.9, 1.01)  # ngspice's elapsed time over the wall time
 
 MARKERS    = {"loaded":     "usage after loading",
               "operating":  "usage after the operating point",
               "transient":  "usage after the transient",
               "sweep":      "usage after the sweep"}
-COUNTS     = {"equations":  "Circuit Equations",
-              "timepoints": "Transient timepoints",
-              "accepted":   "Accepted timepoints",
-              "rejected":   "Rejected timepoints"}
-ELAPSED    = "Total elapsed time (seconds)"
 STEPPING   = "Transient analysis time"
-USAGE_LINE = re.compile(r"^\s*([A-Za-z][^=]*?)\s*=\s*(\S+)\s*$")
-
-
-# ---- netlist ---------------------------------------------------------------
-
-def ports(path):
-    """Port order of the top's subcircuit, which must be the one the benches assume."""
-    path = Path(path)
-    require_netlists(path)
-    with path.open() as text:
-        for line in text:
-            words = line.split()
-            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == CELL:
-                found = tuple(word.upper() for word in words[2:])
-                if found != PORTS:
-                    raise DesignError(f"{path}: {CELL} has ports {' '.join(found)}, not {' '.join(PORTS)}")
-                return found
-    raise DesignError(f"{path} holds no subcircuit {CELL}")
-
-
-def elements(path):
-    """Devices, resistors and capacitors of an extracted netlist, by the first letter of each line."""
-    counts = {"devices": 0, "resistors": 0, "capacitors": 0}
-    letters = {"x": "devices", "r": "resistors", "c": "capacitors"}
-    with Path(path).open() as text:
-        for line in text:
-            kind = letters.get(line[:1].lower())
-            if kind:
-                counts[kind] += 1
-    return counts
-
-
-# ---- stimulus --------------------------------------------------------------
-
-def rising_edges(stop):
-    """CLK rising edges inside the run, one each period from the first."""
-    edges = []
-    while FIRST + len(edges) * PERIOD + EDGE / 2 < stop:
-        edges.append(FIRST + len(edges) * PERIOD)
-    return edges
-
-
-def falling_edges(stop):
-    return [at + PERIOD / 2 for at in rising_edges(stop) if at + PERIOD / 2 + EDGE / 2 < stop]
-
-
-def clock_wave(stop, vdd):
-    """CLK low from the start, so that the operating point has the latches open."""
-    edges = sorted([(at, 1) for at in rising_edges(stop)] + [(at, 0) for at in falling_edges(stop)])
-    return pwl(0, edges, vdd)
-
-
-def launches(sequence, stop):
-    """Each code after the first, launched at a CLK rising edge, as many as the run holds."""
-    edges = rising_edges(stop)
-    if len(sequence) < len(edges) + 1:
-        raise DesignError(f"a run to {stop:.3e} s launches {len(edges)} codes, but the sequence has "
-                          f"{len(sequence) - 1} after the first")
-    return list(zip(edges, sequence[1:]))
-
-
-def bit_waves(sequence, stop, vdd):
-    """B0 to B5 as PWL, each changing only where its bit of the launched code changes."""
-    steps = launches(sequence, stop)
-    waves = {}
-    for bit in range(BITS):
-        level = (sequence[0] >> bit) & 1
-        changes = []
-        for at, code in steps:
-            new = (code >> bit) & 1
-            if new != level:
-                changes.append((at, new))
-                level = new
-        waves[f"B{bit}"] = pwl((sequence[0] >> bit) & 1, changes, vdd)
-    return waves
-
-
-def windows(sequence, stop):
-    """Codes at the output, each read at the end of its window, just before the next latch opening."""
-    falls = falling_edges(stop)
-    codes = [sequence[0]] + [code for _, code in launches(sequence, stop)]
-    starts = [0.0] + falls
-    found = []
-    for index, start in enumerate(starts):
-        read = falls[index] - EDGE if index < len(falls) else stop
-        found.append({"code": codes[index], "start": start, "read": read})
-    return found
 
 
 # ---- decks -----------------------------------------------------------------
@@ -158,68 +58,13 @@ def sweep_deck(corner, netlist, options=OPTIONS):
 
 # ---- run times -------------------------------------------------------------
 
-def usage(log, names):
-    """Each marked rusage block of a log as a table of its numeric lines."""
-    lines = log.splitlines()
-    places = {}
-    for name in names:
-        found = [index for index, line in enumerate(lines) if line.strip() == MARKERS[name]]
-        if len(found) != 1:
-            raise DesignError(f"the log holds {len(found)} lines '{MARKERS[name]}', not one")
-        places[name] = found[0]
-    ends = sorted(places.values()) + [len(lines)]
-    blocks = {}
-    for name, start in places.items():
-        stop = ends[ends.index(start) + 1]
-        table = {}
-        for line in lines[start + 1:stop]:
-            matched = USAGE_LINE.match(line)
-            if not matched:
-                continue
-            try:
-                table[matched[1]] = float(matched[2])
-            except ValueError:
-                table[matched[1]] = None
-        if not isinstance(table.get(ELAPSED), float) or not np.isfinite(table[ELAPSED]):
-            raise DesignError(f"the block '{MARKERS[name]}' gives no readable '{ELAPSED}'")
-        blocks[name] = table
-    return blocks
-
-
-def count(block, key):
-    value = block.get(COUNTS[key])
-    if value is None or not np.isfinite(value) or value < 0 or value != int(value):
-        raise DesignError(f"the rusage block gives no count '{COUNTS[key]}'")
-    return int(value)
-
-
-def phases(blocks, order):
-    """Seconds from the start to the first block, and between each block and the one before."""
-    elapsed = [blocks[name][ELAPSED] for name in order]
-    spans = np.diff([0.0] + elapsed)
-    if np.any(spans < 0):
-        raise DesignError(f"ngspice's elapsed time falls between blocks: {elapsed}")
-    return dict(zip(order, spans.tolist())), elapsed[-1]
-
-
-def clocks_agree(ngspice, wall):
-    """ngspice's own elapsed time against the wall time taken around the run."""
-    if not wall > 0:
-        raise DesignError(f"a wall time of {wall} s")
-    ratio = ngspice / wall
-    if not CLOCKS[0] <= ratio <= CLOCKS[1]:
-        raise DesignError(f"ngspice counted {ngspice:.1f} s of a {wall:.1f} s run (ratio {ratio:.3f}), "
-                          f"outside {CLOCKS[0]} to {CLOCKS[1]}")
-    return ratio
-
-
 def transient_times(log, wall, stop):
     """Load, operating point and transient seconds of one run, and its rates in s per simulated ns.
 
     ngspice's transient analysis time leaves out the operating point that
     the transient solves first, so it is the stepping alone.
     """
-    blocks = usage(log, ("loaded", "operating", "transient"))
+    blocks = usage(log, {name: MARKERS[name] for name in ("loaded", "operating", "transient")})
     spans, total = phases(blocks, ("loaded", "operating", "transient"))
     ratio = clocks_agree(total, wall)
     stepping = blocks["transient"].get(STEPPING)
@@ -238,7 +83,7 @@ def transient_times(log, wall, stop):
 
 
 def sweep_times(log, wall, codes):
-    blocks = usage(log, ("loaded", "sweep"))
+    blocks = usage(log, {name: MARKERS[name] for name in ("loaded", "sweep")})
     spans, total = phases(blocks, ("loaded", "sweep"))
     ratio = clocks_agree(total, wall)
     return {"wall_s": wall, "ngspice_s": total, "clock_ratio": ratio, "load_s": spans["loaded"],
@@ -247,19 +92,6 @@ def sweep_times(log, wall, codes):
 
 
 # ---- output ----------------------------------------------------------------
-
-def ideal(code, lsb):
-    """V(OUTN) - V(OUTP) of an ideal converter, zero between codes 31 and 32."""
-    return (code - (2 ** BITS - 1) / 2) * lsb
-
-
-def record_lsb(record, corner=CORNER):
-    """Two unit currents times the record's load at the corner, one LSB of the differential output."""
-    ohms = record["load"]["ohms"].get(corner)
-    if ohms is None:
-        raise DesignError(f"the design record has no load value at {corner}")
-    return 2 * record["unit_current"] * ohms
-
 
 def reads(waves, chosen):
     """V(OUTN) - V(OUTP) at the end of each window."""
@@ -276,7 +108,7 @@ def reads(waves, chosen):
 
 
 def judge(values, lsb, tolerance=TOLERANCE):
-    """Each read code against its ideal value; the worst error and the codes that miss."""
+    """Each read code against its ideal value, with the worst error and the codes that miss."""
     if not values:
         raise DesignError("no code was read")
     if not lsb > 0:
@@ -289,7 +121,7 @@ def judge(values, lsb, tolerance=TOLERANCE):
 
 
 def sweep_values(waves, codes=2 ** BITS):
-    """The swept output by code; every code must be there once."""
+    """The swept output by code, every code there once."""
     scale = next((name for name in waves if name.endswith("sweep")), None)
     if scale is None or "vout" not in waves:
         raise DesignError("the sweep wrote no swept code or no vout")
@@ -302,7 +134,7 @@ def sweep_values(waves, codes=2 ** BITS):
 
 
 def agreement(values, swept, lsb, limit=AGREEMENT):
-    """Each transient read against the DC sweep at the same code; the worst difference in LSB."""
+    """Each transient read against the DC sweep at the same code, with the worst difference in LSB."""
     if not values:
         raise DesignError("no transient read to compare with the sweep")
     rows = []
@@ -362,7 +194,7 @@ def timed(deck, folder):
 
 
 def transient(record, netlist=EXTRACTED, label="default", options=OPTIONS, step=STEP, stop=STOP, sequence=SEQUENCE):
-    """One transient of the top at tt with the clock running; its rate, and the output at every read."""
+    """One transient of the top at tt with the clock running, its rate and the output at every read."""
     ports(netlist)
     corner = spice.corner(CORNER)
     before = machine()
@@ -478,7 +310,7 @@ def command(argv):
 
 
 def measure(options, record, found, reference):
-    """The runs of one call, each judged as it ends; the reasons for which the measurement failed."""
+    """The runs of one call, each judged as it ends, and the reasons for which the measurement failed."""
     failed = []
     found["transient"] = transient(record, options.netlist, options.label, options.options, options.step)
     if not found["transient"]["codes"]["holds"]:
