@@ -55,6 +55,21 @@ def test_divider_runs_and_returns_its_figures(tmp_path):
     assert "hs a" in result.log
 
 
+def test_run_takes_its_own_start_up_file(tmp_path):
+    init = spice.SPICEINIT.replace("set ngbehavior=hsa", "set ngbehavior=spe")
+    result = spice.run(DIVIDER, tmp_path / "divider", expect=["mid"], init=init)
+    assert (tmp_path / "divider" / ".spiceinit").read_text() == init
+    assert "hs a" not in result.log and "spe" in result.log
+
+
+def test_ordered_run_keeps_notes_in_place(tmp_path):
+    # noopiter sends the operating point straight to gmin stepping, whose note goes to stderr
+    deck = control("echo before the point", "option noopiter", "op", "echo after the point")
+    log = spice.run(deck, tmp_path / "ordered", ordered=True).log
+    before, note, after = (log.index(text) for text in ("before the point", "gmin stepping", "after the point"))
+    assert before < note < after
+
+
 def test_run_starts_from_an_empty_folder(tmp_path):
     folder = tmp_path / "divider"
     folder.mkdir()

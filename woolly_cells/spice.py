@@ -159,8 +159,12 @@ class Result:
         return read_data(self.folder / name)
 
 
-def run(deck, folder, expect=()):
-    """Run one deck in its own folder on one thread; return the figures it printed."""
+def run(deck, folder, expect=(), init=SPICEINIT, ordered=False):
+    """Run one deck in its own folder on one thread; return the figures it printed.
+
+    An ordered run keeps ngspice's notes in place among its progress lines,
+    unbuffered, so that each note can be told to the point it belongs to.
+    """
     binary = shutil.which("ngspice")
     if binary is None:
         raise SimulationError("ngspice is not on PATH")
@@ -168,12 +172,17 @@ def run(deck, folder, expect=()):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(init)
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    command = [binary, "-b", "deck.sp"]
+    if ordered:
+        done = subprocess.run(["stdbuf", "-o0", "-e0", *command], cwd=folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log = done.stdout
+    else:
+        done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+        log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode} in {folder}: {_first_error(log)}")

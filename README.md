@@ -41,6 +41,7 @@ The table below lists the make targets. Each writes only under build/, which is 
 | bench | the benches of the current core, unit cell, bias generator, loads and decoder strips, and their reports in doc/ |
 | doc | the sizing datasheet doc/sizing.md, rendered from the bias generator's and the decoders' records |
 | rate | one timed transient and one timed DC sweep of the extracted top at tt (build/bench/top_rate.json), outside CI |
+| steps | the transient step study of the extracted top: cost, settling and ripple at each largest time step (build/bench/top_steps.json), outside CI |
 
 Every view is a file that make remakes only when the design record or its own generator has changed, so the stages of .ci/run build each view once. A cell alone is drawn with `python3 -m woolly_cells.layout build/design/dac6.json CELL`, and the same form of woolly_cells.netlist writes its schematic. The bias generator is drawn from build/design/bias_generator.json and the two decoder strips from build/design/decoders.json. The block, dac6, takes both: `python3 -m woolly_cells.layout build/design/bias_generator.json build/design/decoders.json dac6` places the drawn GDS of its subcells, so they are drawn first. Cell (7,0) of the matrix, which is never selected, is the cell unit_cell_off, whose source gate is on VSSA.
 
@@ -50,9 +51,9 @@ The folders below hold the project.
 
 | folder | contents |
 |---|---|
-| woolly_cells/ | the tool: runner, tables, Pelgrom fit, drawn-device correction, sizing, decoder sizing, matrix switching sequence, netlist writer |
-| woolly_cells/benches/ | the benches: shared waveform readers and report helpers, one module for each cell, one for each of the unit cell's transition, closing and truth benches, and one for the simulation rate of the extracted top |
-| woolly_cells/layout/ | the layout writer: shared geometry and the Magic runner, the gate rows and routing of the decoder strips, and one module for each cell |
+| woolly_cells/ | the tool: runner, tables, Pelgrom fit, drawn-device correction, sizing, decoder sizing, floorplan of the current core and unit cell, matrix switching sequence, netlist writer, and the capacitor-free DC copy of an extracted netlist |
+| woolly_cells/benches/ | the benches: shared waveform readers and report helpers, one module for each cell, one for each of the unit cell's transition, closing and truth benches, the ports and stimulus of the extracted top, its linearity bench, which signoff runs, and the rate and step studies of the extracted top |
+| woolly_cells/layout/ | the layout writer: drawing pieces and the Magic runner, the gate rows and routing of the decoder strips, and one module for each cell |
 | woolly_cells/templates/ | Jinja2 templates of schematics, decks and the sizing datasheet |
 | signoff/ | dac6.toml, the locked limits copied from the specification, and the pending list |
 | doc/ | sizing datasheet, bench reports, design review table and CI times |
