@@ -32,7 +32,7 @@ export PYTHONHASHSEED := 0
 # A recipe that fails part-way must not leave a view that looks finished.
 .DELETE_ON_ERROR:
 
-.PHONY: all install tables pelgrom record decoders netlist layout extract bench doc rate test signoff clean
+.PHONY: all install tables pelgrom record decoders netlist layout extract bench doc rate steps test signoff clean
 
 all: extract
 
@@ -153,6 +153,10 @@ doc: $(BENCH) $(DECODERS)
 # A rate is taken afresh at every call, and no other target depends on it.
 rate: build/extracted/dac6.spice
 	$(PYTHON) -m woolly_cells.benches.top_rate
+
+# Each transient of the top at every largest time step of the study, outside CI.
+steps: build/extracted/dac6.spice
+	$(PYTHON) -m woolly_cells.benches.top_steps
 
 # ---- checks ----------------------------------------------------------------
 

@@ -51,7 +51,7 @@ The folders below hold the project.
 
 | folder | contents |
 |---|---|
-| woolly_cells/ | the tool: runner, tables, Pelgrom fit, drawn-device correction, sizing, decoder sizing, floorplan of the current core and unit cell, matrix switching sequence, netlist writer, and the capacitor-free DC copy of an extracted netlist |
+| woolly_cells/ | the tool: runner, tables, Pelgrom fit, drawn-device correction, sizing, decoder sizing, floorplan of the current core and unit cell, matrix switching sequence, netlist writer, the capacitor-free DC copy of an extracted netlist, and a copy of the extraction with its small coupling capacitors grounded, which the step study tries (`python3 -m woolly_cells.grounded 0.1`) |
 | woolly_cells/benches/ | the benches: shared waveform readers and report helpers, one module for each cell, one for each of the unit cell's transition, closing and truth benches, the ports and stimulus of the extracted top, its linearity bench, which signoff runs, and the rate and step studies of the extracted top |
 | woolly_cells/layout/ | the layout writer: drawing pieces and the Magic runner, the gate rows and routing of the decoder strips, and one module for each cell |
 | woolly_cells/templates/ | Jinja2 templates of schematics, decks and the sizing datasheet |
