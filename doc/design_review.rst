@@ -11,11 +11,14 @@ dac6 design review table
 ========
 
 dac6 is a 6-bit current-steering DAC on SKY130 1.8 V devices, sized and drawn
-by woolly-cells. Its plan went through two design reviews. The first upheld ten
-findings, DR1 to DR10, corrected the supply current budget and did not uphold
-one finding. The second, of the sizing's operating point and of the step, hold
-and supply benches, upheld four findings, DR11 to DR14, and noted one minor
-point. This document holds the result. For each finding it gives the case that
+by woolly-cells. Its plan went through three design reviews and one finding by
+measurement. The first review upheld ten findings, DR1 to DR10, corrected the
+supply current budget and did not uphold one finding. The second, of the
+sizing's operating point and of the step, hold and supply benches, upheld four
+findings, DR11 to DR14, and noted one minor point. The third, of the simulation
+budget and the linearity bench, upheld five findings, DR15 to DR19, and noted
+three minor points. A measurement of the block's full-scale step at the same
+review gave DR20. This document holds the result. For each finding it gives the case that
 fails, its severity, the fix or the reason for none, and the test or run that
 covers it with its state.
 
@@ -36,9 +39,10 @@ Each finding carries one of the severities below.
 
 The table below lists the upheld findings DR1 to DR10 in the order of the first
 review, then the corrected budget as B1 and the finding not upheld as N1, then
-DR11 to DR14 of the second review and its minor point as M1. The figures in the
+DR11 to DR14 of the second review and its minor point as M1, then DR15 to DR19
+of the third review with its minor points M2 to M4, and DR20. The figures in the
 failing cases are those of the dac6 design review record (sections 2 to 5),
-from its readings and short ngspice checks. This project
+from its readings and short ngspice checks (sections 2 to 7). This project
 has not rerun them. Its own figures come from the tests and runs named in the
 last column.
 
@@ -168,6 +172,7 @@ last column.
      - The loads bench takes the LSB of each mismatch sample from that
        sample's own two loads
        (``tests/test_bench_loads.py::test_gain_error_of_two_given_loads``).
+       The linearity bench takes its LSB from codes 0 and 63 of the same sweep.
        Open in ``dac6:spec:ripple_vddd`` and ``dac6:spec:ripple_vdda`` until
        the block and its ripple benches are built.
 
@@ -212,8 +217,8 @@ last column.
      - The patch turns one active cell at a named position into a variant
        whose source W is halved, in schematic and layout, and leaves the
        shared unit size as it is.
-     - Open in ``todo:fault:unit_source_halved``, with its target in
-       ``dac6:spec:dnl``.
+     - Open in ``todo:fault:unit_source_halved``. Its target, the dnl row,
+       is met by ``signoff run`` in CI.
 
    * - DR8
      - A fault has to turn a passing item into a failing one. Planting
@@ -291,7 +296,8 @@ last column.
      - ``tests/test_spice.py::test_resistor_corner_and_temperature`` passes in
        CI.
 
-       The INL of the loaded block is open in ``dac6:spec:inl``.
+       The INL of the loaded block is measured by the linearity bench, and
+       ``signoff run`` meets the inl row in CI.
 
    * - DR11
      - The gm/ID tables are swept at W = 1 um, and the kit's models are binned
@@ -331,9 +337,11 @@ last column.
      - Every operating point is taken with CLK low, the ripple benches hold
        CLK low, and a post script fails when V(63) - V(0) is more than a few
        LSB off its ideal. The unit cell benches start every run with CLK low.
-     - Open in ``dac6:spec:dnl``, ``dac6:spec:inl``,
-       ``dac6:spec:ripple_vddd`` and ``dac6:spec:ripple_vdda`` until the
-       block and its benches are built.
+     - The linearity bench sweeps with CLK low and fails when V(63) - V(0)
+       lies more than 5 % from its expected value
+       (``tests/test_bench_linearity.py::test_full_scale_just_past_the_guard_fails``
+       passes in CI). Open in ``dac6:spec:ripple_vddd`` and
+       ``dac6:spec:ripple_vdda`` until the ripple benches are built.
 
    * - DR13
      - With three unit cells at tt and 50 mV at 10 MHz on VDDD, the
@@ -365,6 +373,119 @@ last column.
      - IBIAS comes from its own source in the power bench, so it is counted
        once.
      - Open in ``dac6:spec:supply_current`` until the power bench is built.
+
+   * - DR15
+     - The linearity stage could not fit its budget. The capacitor-free
+       sweep took 169 s at tt, 162 s at ss, 653 s at ff and 223 s for each
+       of 40 samples, 9,904 CPU seconds or 82.5 minutes on 2 cores, against
+       12 minutes.
+     - medium
+     - The stage is budgeted in CPU seconds, with a target of 0.3 s a code,
+       and the levers are tried in order and recorded with their figures,
+       the failed ones too. The gap stands in the CI time record while it
+       lasts.
+     - ``signoff run`` measures the linearity bench at every corner and in
+       the 40 samples in every CI run, and ``bash .ci/run`` prints the
+       stage's time. Sections 4 and 6 of the dac6 CI time record give the
+       levers, the rate reached and the gap, which the pending row
+       ``todo:ci:projection`` holds.
+
+   * - DR16
+     - The fault unit_source_halved makes signoff simulate the dnl row again
+       in a planted copy, 43 sweeps and a rebuild of the top, inside a
+       faults stage budgeted at a few minutes.
+     - medium
+     - The faults stage is budgeted as a second linearity stage.
+     - Section 6 of the dac6 CI time record counts it. Open in
+       ``todo:fault:unit_source_halved`` until the fault lands.
+
+   * - DR17
+     - The planned transients simulate about 1,820 ns, 102 minutes on 2
+       cores at 6.7 s per ns, and the sfdr run alone passes signoff's
+       30-minute default for one run.
+     - medium
+     - Each transient bench names its largest step, proved by a run at half
+       that step. The ripple benches run with CLK low, the benches that time
+       an edge aim at 2 s per ns, and a bench that can pass 30 minutes names
+       its minutes.
+     - Section 5 of the dac6 CI time record gives each figure at every step
+       from 10 ps to 1 ns with its half-step partner, the step that holds
+       and its cost. Open in ``dac6:spec:settle``,
+       ``dac6:spec:ripple_vddd`` and ``dac6:spec:ripple_vdda`` until the
+       benches are built.
+
+   * - DR18
+     - signoff's ``extracted`` key belongs to the cell, so a lighter
+       extraction for some benches would carry the step and hold benches too.
+       A netlist with resistance on the analog nets alone moved the
+       full-scale step by up to 66 mV.
+     - medium
+     - A project extraction keeps every resistance of Magic's and moves only
+       coupling capacitors under a stated size to ground, with each net's
+       total kept, and only while the step bench at tt on it stays within 2 %
+       of the settle limit of the same bench on signoff's own netlist, in
+       every CI run.
+     - The form was tried (section 5 of the dac6 CI time record) and is not
+       used. The block is signed off on signoff's own RC netlist.
+
+   * - DR19
+     - The end-point guard compared V(63) - V(0) with 63 times the tt LSB,
+       so at ss (loads near 480 ohm) and ff (LSB 6.77 mV) it rejected a
+       correct design by 9 to 13 LSB.
+     - medium
+     - The expected full scale is that of the run's corner, twice the load
+       current times the corner's load from the design record, within 5 %.
+       The first 40-sample run of the linearity bench on the block put two
+       samples 6.8 % above 2 x 63 x 10 uA x the record's load, because the
+       bias generator's own mismatch moves every unit current of a sample
+       together. The guard therefore takes the load current from VDDA in the
+       same run, so that a sample's own bias sets its expected full scale,
+       while a latch state chosen by the solver still fails it.
+     - ``tests/test_bench_linearity.py::test_full_scale_just_past_the_guard_fails``,
+       ``tests/test_bench_linearity.py::test_full_scale_just_inside_the_guard_holds``
+       and
+       ``tests/test_bench_linearity.py::test_expected_full_scale_is_every_unit_on_both_outputs``
+       pass in CI, and ``signoff run`` meets the dnl and inl rows with the
+       guard at every corner and in the 40 samples.
+
+   * - M2
+     - A flat sweep passes even when the real ff sweep falls back at half its
+       codes.
+     - low
+     - The linearity bench prints how many codes fell back to a full
+       operating point, and a goal bounds the count at the worst corner.
+     - The stretch row ``sweep_fallbacks`` and its goal in
+       signoff/dac6.toml, judged by ``signoff run`` in CI. At ff about half
+       the codes still fall back (section 4 of the dac6 CI time record).
+
+   * - M3
+     - The capacitor-free DC copy is a netlist that signoff did not hold to
+       the schematic.
+     - low
+     - It is the one such netlist a bench may run, and a test holds it to the
+       whole RC extraction.
+     - ``tests/test_dc_copy_top.py::test_copy_reads_the_whole_extraction_within_a_microvolt``
+       holds the copy within 1 uV of the RC extraction at four codes at tt
+       and ff in CI.
+
+   * - M4
+     - The runs that prove the solver levers need signoff's RC netlist.
+     - low
+     - They run in pytest after ``make extract`` and are counted in the test
+       stage.
+     - ``tests/test_dc_copy_top.py::test_copy_reads_the_whole_extraction_within_a_microvolt``
+       in CI.
+
+   * - DR20
+     - With no change of code, the full scale grows by about 0.4 LSB while
+       CLK is high, so a final value taken in one clock phase lies 0.4 LSB
+       from the other, inside a 0.5 LSB settling band.
+     - high
+     - The step bench runs at least three clock periods after the step,
+       takes the final value per phase and prints phase_shift_lsb, which a
+       goal bounds at 0.1 LSB. The cause is to be found on the extracted top
+       and mended in the cell, the bias decoupling or the clock routing.
+     - Open in ``dac6:spec:settle`` until the step bench is built.
 
 4 Coverage
 ==========

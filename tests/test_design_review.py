@@ -20,7 +20,7 @@ def test_every_named_test_exists():
 
 def test_every_upheld_finding_has_a_row():
     ids = {row["id"] for row in review.read()}
-    assert {f"DR{number}" for number in range(1, 11)} <= ids
+    assert {f"DR{number}" for number in range(1, 21)} <= ids
 
 
 # ---- names -----------------------------------------------------------------
