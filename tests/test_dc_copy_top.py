@@ -53,12 +53,12 @@ def copy(corner):
 def runs():
     require_netlists(EXTRACTED)
     corners = [spice.corner(name) for name in CORNERS]
-    jobs = [(reference, corner) for corner in corners] + [(copy, corner) for corner in corners]
+    # Start the copy's ff sweep first: with its fallbacks it is the longest run.
+    jobs = [(copy, corners[1]), (reference, corners[1]), (reference, corners[0]), (copy, corners[0])]
     workers = int(os.environ.get("WOOLLY_JOBS", len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
         done = list(pool.map(lambda job: job[0](job[1]), jobs))
-    return {name: {"reference": done[index], "copy": done[index + len(corners)]}
-            for index, name in enumerate(CORNERS)}
+    return {"ff": {"copy": done[0], "reference": done[1]}, "tt": {"reference": done[2], "copy": done[3]}}
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -17,7 +17,10 @@ DATA      = "sweep.txt"
 COPY      = "dc_copy.spice"
 FOLDER    = "sweep"
 GUARD     = 0.05       # full scale against the corner's expected value
-OPTIONS   = "klu noopiter"
+# Set gmin to ten times ngspice's default. At ff and -40 C the stacks of the
+# decoders hold nodes that only leakage ties, and at 1e-12 S half the codes
+# fall back to gmin stepping. It moves the output by less than 0.5 uV.
+OPTIONS   = "klu noopiter gmin=1e-11"
 
 # Run the sweep under ngbehavior=spe, not signoff's hsa. Under hs, ngspice-45
 # solves every point of a DC sweep from scratch, and spe keeps the trimming of
