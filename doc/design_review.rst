@@ -245,14 +245,14 @@ last column.
        45 minutes. Linearity is one DC sweep a run, transients simulate only
        what each figure needs, and layout faults are planted in the smallest
        cell that shows them. No stage is limited in seconds.
-     - ``bash .ci/run`` prints each stage's time in CI, and section 2 of the
-       dac6 CI time record sets the times against the budget.
+     - ``bash .ci/run`` prints each stage's time in CI, and section 1 of the
+       dac6 CI time record gives the stages of a run on two cores.
 
        The RC extraction of the top runs in the sign-off stage. Its
-       simulation rate and the time that it projects for every bench and
-       fault are in sections 3 to 5 of the dac6 CI time record. The
-       projection is far past 45 minutes. The benches, which carry most of
-       the time, are open in the specification's rows.
+       simulation rates and the time that they project for every bench and
+       fault are in sections 3 to 6 of the dac6 CI time record. The
+       projection is past 60 minutes on two cores. The benches that are not
+       built yet are open in the specification's rows.
 
    * - DR10
      - VB_SRC sees about 10 kohm against a few pF, so after a full-scale step
@@ -387,8 +387,10 @@ last column.
      - ``signoff run`` measures the linearity bench at every corner and in
        the 40 samples in every CI run, and ``bash .ci/run`` prints the
        stage's time. Sections 4 and 6 of the dac6 CI time record give the
-       levers, the rate reached and the gap, which the pending row
-       ``todo:ci:projection`` holds.
+       levers, the rate reached and the gap. The locked pending list admits
+       no new row, so the gap is carried by the reason of
+       ``todo:fault:unit_source_halved``, the fault that reruns the
+       linearity runs.
 
    * - DR16
      - The fault unit_source_halved makes signoff simulate the dnl row again

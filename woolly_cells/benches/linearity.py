@@ -31,7 +31,7 @@ MARKERS   = {"loaded": "usage after loading",
              "sweep":  "usage after the sweep"}
 FALLBACK  = "Starting dynamic gmin stepping"
 PROGRESS  = re.compile(r"Reference value\s*:\s*(\S+)")
-SETTINGS  = ("NETLIST", "HEADER", "DIR", "CORNER", "VDD")
+SETTINGS  = ("NETLIST", "HEADER", "DIR", "CORNER")
 
 
 # ---- inputs ----------------------------------------------------------------

@@ -43,6 +43,8 @@ The table below lists the make targets. Each writes only under build/, which is 
 | rate | one timed transient and one timed DC sweep of the extracted top at tt (build/bench/top_rate.json), outside CI |
 | steps | the transient step study of the extracted top: cost, settling and ripple at each largest time step (build/bench/top_steps.json), outside CI |
 
+The sign-off runs the linearity bench, woolly_cells.benches.linearity, as a command at every corner and in the 40 mismatch samples. It writes a capacitor-free DC copy of signoff's RC netlist of the top, with the VSSA wiring reduced to the nodes that carry current, and sweeps all 64 codes in one warm-started DC run under ngspice's spe mode. The dac6 CI time record (section 2) gives its settings and why they differ from signoff's, and tests/test_dc_copy_top.py holds the copy within 1 uV of the whole RC netlist. The bench needs stdbuf from coreutils.
+
 Every view is a file that make remakes only when the design record or its own generator has changed, so the stages of .ci/run build each view once. A cell alone is drawn with `python3 -m woolly_cells.layout build/design/dac6.json CELL`, and the same form of woolly_cells.netlist writes its schematic. The bias generator is drawn from build/design/bias_generator.json and the two decoder strips from build/design/decoders.json. The block, dac6, takes both: `python3 -m woolly_cells.layout build/design/bias_generator.json build/design/decoders.json dac6` places the drawn GDS of its subcells, so they are drawn first. Cell (7,0) of the matrix, which is never selected, is the cell unit_cell_off, whose source gate is on VSSA.
 
 ## 4 Repository
