@@ -466,16 +466,19 @@ last column.
      - low
      - It is the one such netlist a bench may run, and a test holds it to the
        whole RC extraction.
-     - ``tests/test_dc_copy_top.py::test_copy_reads_the_whole_extraction_within_a_microvolt``
+     - ``tests/test_dc_copy_top.py::test_copy_reads_the_extraction_within_a_microvolt``
        holds the copy within 1 uV of the RC extraction at four codes at tt
-       and ff in CI.
+       and ff in CI, each code solved from scratch under signoff's start-up
+       file. The reference leaves out only the capacitors, which stamp
+       nothing in DC, because with them the first point at ff of one
+       extraction had not converged after 40 minutes of gmin stepping.
 
    * - M4
      - The runs that prove the solver levers need signoff's RC netlist.
      - low
      - They run in pytest after ``make extract`` and are counted in the test
        stage.
-     - ``tests/test_dc_copy_top.py::test_copy_reads_the_whole_extraction_within_a_microvolt``
+     - ``tests/test_dc_copy_top.py::test_copy_reads_the_extraction_within_a_microvolt``
        in CI.
 
    * - DR20

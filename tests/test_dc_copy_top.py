@@ -15,7 +15,7 @@ from woolly_cells.benches.shared import require_netlists
 EXTRACTED = BUILD / "extracted" / "dac6.spice"
 FOLDER    = spice.RUNS / "dc_copy_top"
 CODES     = [0, 21, 42, 63]
-LIMIT     = 1e-6     # V, the copy against the whole extraction
+LIMIT     = 1e-6     # V, the copy against the extraction
 CORNERS   = ("tt", "ff")
 
 
@@ -26,12 +26,26 @@ def header(corner, folder):
     return path
 
 
+def without_capacitors(folder):
+    """The RC extraction with its capacitor lines left out and every other line as it is.
+
+    A capacitor stamps nothing in DC. With the capacitors in, gmin stepping of
+    one extraction's first point at ff had not finished after 40 minutes.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "dac6.spice"
+    lines = EXTRACTED.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith(("C", "c"))) + "\n")
+    return path
+
+
 def reference(corner):
-    """The whole RC extraction under signoff's start-up file, where each point of a sweep starts cold."""
+    """The extraction under signoff's start-up file, where each point of a sweep starts cold."""
     folder = FOLDER / f"reference_{corner.name}"
     record = design_record.load()
     names = linearity.ports(dc_copy.read(EXTRACTED), linearity.bits(record))
-    deck = linearity.deck(header(corner, FOLDER / f"header_{corner.name}"), EXTRACTED, names,
+    netlist = without_capacitors(FOLDER / f"netlist_{corner.name}")
+    deck = linearity.deck(header(corner, FOLDER / f"header_{corner.name}"), netlist, names,
                           linearity.bits(record), "klu noopiter", CODES[1] - CODES[0])
     waves = spice.run(deck, folder).data(linearity.DATA)
     if not np.allclose(waves["v-sweep"], CODES):
@@ -62,11 +76,11 @@ def runs():
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_copy_reads_the_whole_extraction_within_a_microvolt(runs, corner):
+def test_copy_reads_the_extraction_within_a_microvolt(runs, corner):
     whole = runs[corner]["reference"]
     ours, found = runs[corner]["copy"]
     difference = np.abs(ours - whole)
-    print(f"{corner}: copy less whole extraction at codes {CODES}: "
+    print(f"{corner}: copy less the extraction without capacitors at codes {CODES}: "
           + ", ".join(f"{value * 1e9:+.2f} nV" for value in ours - whole)
           + f"; {found['fallback_codes']:.0f} codes fell back, {found['sweep_s']:.1f} s for the sweep")
     assert difference.max() <= LIMIT

@@ -96,7 +96,7 @@ At ff the codes that fall back are the row carries (8, 16 and on) and the low co
 
 ### 4.3 Guard of the DC copy
 
-The test tests/test_dc_copy_top.py holds the bench's sweep of its DC copy to the whole RC extraction under signoff's start-up file, where each of the codes 0, 21, 42 and 63 is solved from scratch. The limit is 1 uV. In the run of section 1 at commit 955d25e the copy lay within 0.37 uV of the whole extraction at tt and within 0.44 uV at ff.
+The test tests/test_dc_copy_top.py holds the bench's sweep of its DC copy to the RC extraction under signoff's start-up file, where each of the codes 0, 21, 42 and 63 is solved from scratch. The limit is 1 uV. The reference leaves out the extraction's capacitors and nothing else, since a capacitor stamps nothing in DC. Magic's resistance extraction numbers the nodes afresh in each build, and in the CI run at commit 1db76c4 the reference with its capacitors in did not get past the first point at ff: dynamic gmin stepping had not finished after 40 minutes, and neither had the direct Newton start or source stepping after 8 minutes, while the same deck without the capacitors solved the four codes in 59 s. In the run of section 1 at commit 955d25e the copy lay within 0.37 uV of the whole extraction at tt and within 0.44 uV at ff.
 
 ### 4.4 Rate reached
 
