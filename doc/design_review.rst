@@ -484,13 +484,17 @@ last column.
    * - DR20
      - With no change of code, the full scale grows by about 0.4 LSB while
        CLK is high, so a final value taken in one clock phase lies 0.4 LSB
-       from the other, inside a 0.5 LSB settling band.
+       from the other. On the extracted block the clock and the decoder and
+       cell lines kick the bias lines, and after a full-scale step the output
+       does not stay within 0.5 LSB of its level from 4 ns.
      - high
-     - The step bench runs at least three clock periods after the step,
-       takes the final value per phase and prints phase_shift_lsb, which a
-       goal bounds at 0.1 LSB. The cause is to be found on the extracted top
-       and mended in the cell, the bias decoupling or the clock routing.
-     - Open in ``dac6:spec:settle`` until the step bench is built.
+     - The step bench runs at least three clock periods after the step and
+       takes one final value per code, its own level, since a final value per
+       clock phase leaves the clock's step out of the settle figure. It prints
+       phase_shift_lsb, which a goal bounds at 0.1 LSB. The coupling is to be
+       mended in the cell, the bias decoupling or the clock routing.
+     - Open in ``dac6:spec:settle``. The built block fails the row, and the
+       step bench is not built.
 
 4 Coverage
 ==========

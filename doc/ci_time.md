@@ -117,7 +117,7 @@ The target of 0.3 s a code is not reached. A warm code still takes about 35 Newt
 
 ### 5.1 Step study
 
-The study woolly_cells.benches.top_steps (`make steps`) takes settle_ns and the 10 MHz ripple of V(OUTN) - V(OUTP) on the RC extraction at tt, at each largest time step from 10 ps to 1 ns. The step run starts from an operating point with CLK low at code 0, launches code 63 at the CLK rising edge at 1 ns, opens the latches at 6 ns and runs to 36 ns. settle_ns runs from 6 ns to the last time in that CLK-low half period at which the output lies outside the final value +- 0.5 LSB, with the final value read at the end of the third CLK-low half period and the record's LSB at tt. The ripple run holds CLK low and code 32 and puts 50 mV of 10 MHz on VDDA for 200 ns, of which the last 100 ns give the tone's peak to peak by a single-bin DFT. All runs were made by `python3 -m woolly_cells.benches.top_steps` on 2026-12-23 at commit 633780e with local changes, with 1 to 13 ngspice processes on the eight cores. The table gives them.
+The study woolly_cells.benches.top_steps (`make steps`) takes settle_ns and the 10 MHz ripple of V(OUTN) - V(OUTP) on the RC extraction at tt, at each largest time step from 10 ps to 1 ns. The step run starts from an operating point with CLK low at code 0, launches code 63 at the CLK rising edge at 1 ns, opens the latches at 6 ns and runs to 36 ns. settle_ns runs from 6 ns to the last time in that CLK-low half period at which the output lies outside the final value +- 0.5 LSB, with the final value read at the end of the third CLK-low half period and the record's LSB at tt. It is thus read within the first CLK-low half period and against the CLK-low level alone, so it serves only to choose the time step. It is no figure of the settle row, which the block fails (design review table, DR20). The ripple run holds CLK low and code 32 and puts 50 mV of 10 MHz on VDDA for 200 ns, of which the last 100 ns give the tone's peak to peak by a single-bin DFT. All runs were made by `python3 -m woolly_cells.benches.top_steps` on 2026-12-23 at commit 633780e with local changes, with 1 to 13 ngspice processes on the eight cores. The table gives them.
 
 | step (ps) | step run, stepping (s) | rate (s per ns) | settle_ns | ripple run, stepping (s) | rate (s per ns) | ripple (uV p-p) |
 |---|---|---|---|---|---|---|

@@ -116,14 +116,14 @@ In the first layout of the current core, the output straps ran 0.74 um from the 
 
 The tool models the lines as three nodes: VB_CAS (A), VB_SRC (B) and the middle nodes of the 63 cells lumped (M). IBIAS is a current source, so A reaches B only through RB. B sees the reference source's gm. Each cascode follows A with its source, so M joins A through the cascodes' gate-source capacitance and B through the sources' gate-drain capacitance, while the common node above it is held by the conducting switch. The capacitances and conductances are read from the tables at the solved node voltages of each corner, the conductances scaled by the ratios of section 6, and the wiring capacitances come from the extracted current core. The kick is the charge that the outputs' swing puts on each node through its extracted coupling. The network C dV/dt = -G V starts from the kick shared over C and is solved exactly, and the error is the change of the cascode current at 4 ns.
 
-Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load. The kick itself needs none at this layout, but the floor halves the swing of the transition dip on each line, which the step bench of the whole block will see. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The figures of this section come from the decoupling step, `make build/design/bias_generator.json` on 2026-12-23 at commit 8df6257. The table below gives the lines at ss with the capacitors drawn.
+Each line gets an inversion-mode nfet_01v8 capacitor of at least its own gate load, which halves the swing of the transition dip on each line. The tool grows both capacitors by a quarter at a time while the error at ss exceeds 0.1 LSB. The figures of this section come from the decoupling step, `make build/design/bias_generator.json` on 2026-12-23 at commit 8df6257. The table below gives the lines at ss with the capacitors drawn.
 
 | line | gate load (pF) | wiring (pF) | capacitor (pF) | fingers x W / L (um) | kick (fC) |
 |---|---|---|---|---|---|
 | VB_SRC | 1.720 | 0.149 | 1.721 | 11 x 11.15 / 2.0 | -0.0331 |
 | VB_CAS | 0.491 | 0.106 | 0.492 | 4 x 8.22 / 2.0 | +0.0112 |
 
-The error that the model predicts 4 ns after the step is given below for each corner. The bias generator bench report holds the extracted bench beside it.
+The error that the model predicts 4 ns after the step is given below for each corner. The model counts only the charge from the output straps. It leaves out the clock, decoder and cell lines, whose coupling moves the bias lines far more on the extracted block, so these figures bound no settling of the whole block (design review table, DR20). The bias generator bench report holds the extracted bench beside it.
 
 | corner | predicted error (LSB) |
 |---|---|
